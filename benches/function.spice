@@ -19,7 +19,7 @@ vsrc src 0 dc 0 sin(0 {amp} {ftone})
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout iref vdd 0 driver
+xdut rfin rfout iref vdd 0 0 driver
 
 .save v(rfout)
 

@@ -18,7 +18,7 @@ vsrc src 0 dc 0 pulse(0 {kick} 1n 20p 20p 100p 1)
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout iref vdd 0 driver
+xdut rfin rfout iref vdd 0 0 driver
 
 .save v(rfout) v(vdd) i(vdd) v(xdut.ld1) v(xdut.ld2) v(xdut.xcore.g1) v(xdut.xcore.g2)
 

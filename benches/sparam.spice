@@ -15,7 +15,7 @@ iref vdd iref 50u
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-xdut rfin rfout iref vdd 0 driver
+xdut rfin rfout iref vdd 0 0 driver
 
 .control
 set num_threads=1
