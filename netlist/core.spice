@@ -1,14 +1,16 @@
-* chroma-span core: both gain stages, bias, coupling and match capacitors
-* The inductors L1, L2 and Lm stay outside the core and land on ld1, ld2 and lm.
+* chroma-span core: both gain stages, bias, coupling, match and decoupling capacitors
+* The inductors L1, L2 and Lm stay outside the core and land on ld1, ld2 and lm. vss1 carries
+* stage 1, the bias, Cdec1 and the substrate, vss2 stage 2's sources, Cm, the decoupling and
+* M3's gate return.
 .subckt core rfin rfout ld1 vdd1 ld2 lm iref vdd vss1 vss2
 
 * input coupling, 6 pF: 8 ohm at 3.168 GHz
-xcin rfin g1 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcin g1 rfin sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * stage 1 and its supply drop
 xstage1 g1 ld1 vss1 stage1
-* Four 305 ohm legs in parallel give 76 ohm. At 4.4 mA they drop 0.34 V, so M1's drain stays
-* under 1.95 V at 1.98 V.
+* Four 305 ohm legs in parallel give 76 ohm. At 5 mA they drop 0.38 V, and with L1's DC drop
+* M1's drain idles at 1.35 V at tt and 1.46 V at ff_cold, under the 1.95 V rating.
 xr1s_a vdd vdd1 vss1 sky130_fd_pr__res_high_po w=5.73 l=4.1
 xr1s_b vdd vdd1 vss1 sky130_fd_pr__res_high_po w=5.73 l=4.1
 xr1s_c vdd vdd1 vss1 sky130_fd_pr__res_high_po w=5.73 l=4.1
@@ -17,17 +19,40 @@ xr1s_d vdd vdd1 vss1 sky130_fd_pr__res_high_po w=5.73 l=4.1
 xcdec1 vdd1 vss1 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * interstage coupling, 5 pF against stage 2's 0.4 pF input
-xcc ld1 g2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc g2 ld1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * stage 2
-xstage2 g2 ld2 vdd vss2 vss1 stage2
-* VDD decoupling at the cascode gate, 6 pF
-xcdec vdd vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xstage2 g2 ld2 g3 vss2 vss1 stage2
+
+* cascode gate
+* M3's gate returns to vss2 through its own 6 pF, so its RF current never flows through the
+* package's supply inductance. 740 ohm from vdd puts the corner near 36 MHz.
+xrg3 vdd g3 vss1 sky130_fd_pr__res_high_po w=1.41 l=2
+xcg3 g3 vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+
+* vdd decoupling to vss2
+* 30 pF keeps vdd an AC ground against the package's 1.3 nH in band. With that inductance it
+* resonates near 0.8 GHz at about 6.6 ohm, so two of the five squares sit behind 6.5 ohm to
+* damp it.
+xcdec_a vdd vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcdec_b vdd vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcdec_c vdd vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcdec_d damp vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcdec_e damp vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xrdamp_a vdd damp vss1 sky130_fd_pr__res_high_po w=30 l=0.5
+xrdamp_b vdd damp vss1 sky130_fd_pr__res_high_po w=30 l=0.5
+xrdamp_c vdd damp vss1 sky130_fd_pr__res_high_po w=30 l=0.5
 
 * output L-match, shunt C at D2 and series Lm outside
-* 0.5 pF with Lm = 1.5 nH steps the 50 ohm port up to about 65 - j20 ohm at D2 at 3.96 GHz
-* (hand calculation, L2 and device capacitance left out).
-xcm ld2 vss2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* 0.5 pF with Lm = 2.5 nH steps the 50 ohm port up to about 90 - j30 ohm at D2 at 3.96 GHz
+* (hand calculation, L2 and device capacitance left out). Lm was re-centred with the bottom
+* plates and wire loads below in place.
+* The 6.5 ohm in series with Cm gives the output some loss near 20 GHz, where it would
+* otherwise look almost lossless.
+xcm ld2 cm sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xrcm_a cm vss2 vss1 sky130_fd_pr__res_high_po w=30 l=0.5
+xrcm_b cm vss2 vss1 sky130_fd_pr__res_high_po w=30 l=0.5
+xrcm_c cm vss2 vss1 sky130_fd_pr__res_high_po w=30 l=0.5
 * output coupling, 6 pF
 xcout lm rfout sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
@@ -35,10 +60,19 @@ xcout lm rfout sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xbias iref g1 g2 vdd vss1 bias
 
 * estimated wire loads, removed once the core is drawn
-cw_g1 g1 vss1 20f
-cw_d1 ld1 vss1 20f
-cw_g2 g2 vss1 20f
+cw_g1 g1 vss1 30f
+cw_d1 ld1 vss1 30f
+cw_g2 g2 vss1 30f
 cw_d2 ld2 vss1 30f
 cw_lm lm vss1 15f
+
+* MIM bottom plates (met3 to substrate, 12.37 aF/um2 and 41 aF/um of edge), removed once the
+* core is drawn
+cb_rfin rfin vss1 45f
+cb_d1 ld1 vss1 84f
+cb_d2 ld2 vss1 45f
+cb_rfout rfout vss1 45f
+cb_cm cm vss1 6f
+cb_vss2 vss2 vss1 270f
 
 .ends core

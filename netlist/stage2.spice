@@ -1,21 +1,35 @@
-* Stage 2: cascode with series R-C shunt feedback
+* Stage 2: cascode with series R-C shunt feedback and source degeneration
 .subckt stage2 g d vdd vss sub
 
+* Sources return on vss (the metal-only vss2 pin), bodies sit on sub (vss1, the substrate).
+
 * input device
-* 100 fingers of 2 um at 9.3 mA: 47 uA/um, gm/ID 7.2 S/A, fT 42 GHz, gm about 67 mS.
+* 100 fingers of 2 um at 9.4 mA: 47 uA/um, gm about 67 mS (gm/ID 7.1 S/A), fT near 42 GHz.
 * High current density buys output swing, since class A sets P1dB by the drain current.
-xm2 casc g vss sub sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100
+xm2 casc g source sub sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100
 + ad=29 as=29.58 pd=229 ps=233.58
 
-* cascode, gate at VDD
-* Same size as M2. Its VDS is its own VGS (about 1.0 V with body effect), which sets the trough room at D2.
+* source degeneration
+* Four 19.6 ohm legs give 4.9 ohm (gm Rs about 0.33, 46 mV of headroom)
+xrs2_a source vss sub sky130_fd_pr__res_high_po w=30 l=0.5
+xrs2_b source vss sub sky130_fd_pr__res_high_po w=30 l=0.5
+xrs2_c source vss sub sky130_fd_pr__res_high_po w=30 l=0.5
+xrs2_d source vss sub sky130_fd_pr__res_high_po w=30 l=0.5
+
+* cascode
+* Same size as M2. Its gate sits at vdd through the core's RC, and D2 sits one L2 drop
+* (about 0.17 V at 9.4 mA) below vdd, so VDS3 is VGS3 less that drop: 0.85 V against
+* VGS3 = 1.02 V at tt. That sets the trough room at D2.
 xm3 d vdd casc sub sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100
 + ad=29 as=29.58 pd=229 ps=233.58
 
 * feedback, sets the output match
-* 827 ohm at typical (head 115 + body 712)
-xrf2 g fb sub sky130_fd_pr__res_high_po w=2.85 l=6
+* 1055 ohm at typical (head 115 + body 940)
+xrf2 g fb sub sky130_fd_pr__res_high_po w=2.85 l=8
 * 6 pF, blocks VDD at D2 from the gate bias
 xcf2 fb d sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+
+* estimated wire load, removed once the core is drawn
+cw_casc casc sub 30f
 
 .ends stage2
