@@ -5,8 +5,11 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BENCHES := sparam compression function power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OUTSIDE := signoff/outside/driver_outside.toml
+CW_CORNERS := tt,ss_hot
+CROSSINGS := ss_hot_high,ss_cold_low,ff_cold_low,ff_hot_high,ss_cold_1v98_low,ss_cold_1v98_high,ff_hot_1v98_low,ff_hot_1v98_high
 
-.PHONY: all setup test pytest signoff tables budget plots clean
+.PHONY: all setup test pytest signoff tables budget plots cw crossings clean
 
 # typical corner, schematic
 all: setup
@@ -49,6 +52,18 @@ budget: setup
 # doc/plots/sparam_tt.png and compression_tt.png, from the runs that make leaves in build/
 plots: setup
 	$(PY) -m chroma_span.plots build/signoff doc/plots
+
+# Outside CI. signoff sim exits non-zero on a missed row, which the record keeps, so its
+# status is left to the generator, which fails on any run that printed no figures.
+cw: setup
+	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) compression cw --corner $(CW_CORNERS) \
+	  --samples 0 --seed 1 -j 3 --out build/outside/cw > build/cw.log 2>&1
+	$(PY) -m chroma_span.cw_report build/outside/cw $(OUTSIDE) doc/cw.md --corners $(CW_CORNERS)
+
+crossings: setup
+	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) sparam power --corner $(CROSSINGS) \
+	  --samples 0 --seed 1 -j 3 --out build/outside/crossings > build/crossings.log 2>&1
+	$(PY) -m chroma_span.crossings build/outside/crossings $(OUTSIDE) doc/crossings.md --corners $(CROSSINGS)
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-* chroma-span supply current after power-up, and ring-down after a kick
+* chroma-span supply current after power-up, ring-down after a kick, fast power-up stress
 
 .include ../netlist/inductor.spice
 .include ../netlist/stage1.spice
@@ -7,10 +7,10 @@
 .include ../netlist/core.spice
 .include ../netlist/driver.spice
 
-.param start=0 kick=0
+.param start=0 kick=0 rise=1u
 
-* VDD ramps from 0 over 1 us in the first run and is flat in the second
-vdd vdd 0 dc {vdd} pwl(0 {start*vdd} 1u {vdd})
+* VDD ramps from 0 over 1 us in the first run, is flat in the second and rises in 10 ns in the third
+vdd vdd 0 dc {vdd} pwl(0 {start*vdd} {rise} {vdd})
 iref vdd iref 50u
 
 * 50 ohm source, quiet in the first run, a 100 ps pulse at 1 ns in the second
@@ -21,6 +21,7 @@ rload rfout 0 50
 xdut rfin rfout iref vdd 0 0 driver
 
 .save v(rfout) v(vdd) i(vdd) v(xdut.ld1) v(xdut.ld2) v(xdut.xcore.g1) v(xdut.xcore.g2)
++ v(xdut.xcore.g3) v(xdut.xcore.xstage2.casc) i(l.xdut.xl1.l1) i(l.xdut.xl2.l1)
 
 .control
 set num_threads=1
@@ -33,7 +34,10 @@ tran 1n 1.6u 0 1n
 let ivdd = -i(vdd)
 let vdd = v(vdd)
 let out = v(rfout)
-wrdata ramp.txt ivdd vdd out
+* drain currents of M1 and M2, carried by L1 and L2 alone
+let id1 = i(l.xdut.xl1.l1)
+let id2 = i(l.xdut.xl2.l1)
+wrdata ramp.txt ivdd vdd out id1 id2
 
 * Kick from the settled point. A 10 ps step resolves a mode up to 10 GHz, which a coarse
 * step would damp numerically and hide.
@@ -48,6 +52,26 @@ let d2 = v(xdut.ld2)
 let g1 = v(xdut.xcore.g1)
 let g2 = v(xdut.xcore.g2)
 wrdata kick.txt out d1 d2 g1 g2
+
+* Fast power-up. A 10 ns edge kicks G2 towards VDD through Cc and Cf2 and lifts it for a few
+* hundred ns, so the run goes on until both gates have settled. The 10 ps step resolves the
+* D1 and D2 ringing at the peak.
+alterparam start = 0
+alterparam kick = 0
+alterparam rise = 10n
+reset
+tran 10p 1u 0 10p
+let ivdd = -i(vdd)
+let vdd = v(vdd)
+let g1 = v(xdut.xcore.g1)
+let g2 = v(xdut.xcore.g2)
+let vds1 = v(xdut.ld1)
+let vdg1 = v(xdut.ld1) - v(xdut.xcore.g1)
+let vds2 = v(xdut.xcore.xstage2.casc)
+let vdg2 = v(xdut.xcore.xstage2.casc) - v(xdut.xcore.g2)
+let vds3 = v(xdut.ld2) - v(xdut.xcore.xstage2.casc)
+let vdg3 = v(xdut.ld2) - v(xdut.xcore.g3)
+wrdata powerup.txt ivdd vdd g1 g2 vds1 vdg1 vds2 vdg2 vds3 vdg3
 .endc
 
 .end

@@ -31,6 +31,33 @@ def measure_step(path, frequency):
     return table.names, dbm(tone.amplitude), peaks
 
 
+def compression_point(steps):
+    """Output 1-dB compression point, small-signal gain and the index of the first step past it."""
+    if len(steps) < 3:
+        raise MeasurementError(f"{len(steps)} steps, need at least 3")
+    small_signal = steps[0].gain
+    spread = steps[1].gain - small_signal
+    if abs(spread) > SMALL_SIGNAL_SPREAD_DB:
+        raise MeasurementError(
+            f"gain moves {spread:+.3f} dB between the lowest two steps "
+            f"({steps[0].pin:g} and {steps[1].pin:g} dBm): the sweep does not start small enough"
+        )
+
+    # Expansion ahead of compression is allowed, so take the first crossing
+    target = small_signal - COMPRESSION_DB
+    crossing = next((index for index, step in enumerate(steps) if step.gain <= target), None)
+    if crossing is None:
+        lowest = min(step.gain for step in steps) - small_signal
+        raise MeasurementError(
+            f"gain never falls {COMPRESSION_DB:g} dB below {small_signal:.3f} dB "
+            f"(at most {lowest:+.3f} dB up to {steps[-1].pin:g} dBm): the sweep stops short of compression"
+        )
+    before, after = steps[crossing - 1], steps[crossing]
+    fraction = (before.gain - target) / (before.gain - after.gain)
+    pin_1db = before.pin + fraction * (after.pin - before.pin)
+    return pin_1db + target, small_signal, crossing
+
+
 def measure(directory):
     runs = read_runs(directory / "steps.txt", ("index", "pin_dbm", "freq_hz"))
     if len(runs) < 3:
@@ -52,29 +79,11 @@ def measure(directory):
     if not steps[0].peaks:
         raise MeasurementError(f"{directory / 'comp_0.txt'}: no device voltage columns beside time and out")
 
-    small_signal = steps[0].gain
-    spread = steps[1].gain - small_signal
-    if abs(spread) > SMALL_SIGNAL_SPREAD_DB:
-        raise MeasurementError(
-            f"gain moves {spread:+.3f} dB between the lowest two steps "
-            f"({steps[0].pin:g} and {steps[1].pin:g} dBm): the sweep does not start small enough"
-        )
-
-    # Expansion ahead of compression is allowed, so take the first crossing
-    target = small_signal - COMPRESSION_DB
-    crossing = next((index for index, step in enumerate(steps) if step.gain <= target), None)
-    if crossing is None:
-        lowest = min(step.gain for step in steps) - small_signal
-        raise MeasurementError(
-            f"gain never falls {COMPRESSION_DB:g} dB below {small_signal:.3f} dB "
-            f"(at most {lowest:+.3f} dB up to {steps[-1].pin:g} dBm): the sweep stops short of compression"
-        )
-    before, after = steps[crossing - 1], steps[crossing]
-    fraction = (before.gain - target) / (before.gain - after.gain)
-    pin_1db = before.pin + fraction * (after.pin - before.pin)
+    op1db, small_signal, crossing = compression_point(steps)
+    after = steps[crossing]
 
     figures = Figures()
-    figures["op1db_dbm"] = pin_1db + target
+    figures["op1db_dbm"] = op1db
     figures["gain_db"] = small_signal
     for name, peak in after.peaks.items():
         figures[f"peak_{name}_v"] = peak

@@ -49,8 +49,14 @@ def write_sweep(directory, pins=PINS, a1=A1, a3=A3, out=None):
     return directory
 
 
-def test_one_db_constant():
-    assert (1 - 10 ** (-1 / 20)) / 0.75 == pytest.approx(0.145, abs=1e-3)
+def test_compression_point_is_one_db_down(tmp_path):
+    # Gain falls 0.5 dB a step from -19 dBm and reaches 9 dB exactly on the
+    # -17 dBm step, so OP1dB = -17 + 9 = -8 dBm. A 0.5 dB or 2 dB point would
+    # land on -8.5 or -7 dBm.
+    gains = [10.0, 10.0, 9.5, 9.0, 8.5, 8.0, 7.5]
+    figures = compression.measure(sweep_from_gains(tmp_path, gains))
+    assert figures["gain_db"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["op1db_dbm"] == pytest.approx(-8.0, abs=1e-3)
 
 
 def test_cubic_compressor(tmp_path):
@@ -199,4 +205,48 @@ def test_bad_steps_table(tmp_path, text, match):
     write_sweep(tmp_path, pins=PINS[:3])
     (tmp_path / "steps.txt").write_text(text)
     with pytest.raises(MeasurementError, match=match):
+        compression.measure(tmp_path)
+
+
+def write_device_sweep(directory, levels):
+    # Each device column swings 0.1 V around its level, which rises 10 mV a step
+    time = printed_times(6e-9, 5e-12)
+    phase = 2 * np.pi * FREQUENCY * time + 0.3
+    rows = []
+    for index, pin in enumerate(PINS):
+        x = input_amplitude(pin) * np.cos(phase)
+        columns = {"time": time, "out": A1 * x - A3 * x**3}
+        for name, level in levels.items():
+            columns[name] = level + 0.01 * index + 0.1 * np.cos(phase)
+        write_wrdata(directory / f"comp_{index}.txt", columns)
+        rows.append((index, pin, FREQUENCY))
+    write_runs(directory / "steps.txt", ("index", "pin_dbm", "freq_hz"), rows)
+    return directory
+
+
+# The step past the 1 dB point is index 26 (-4 dBm), so the vds2 peak is
+# 1.6 + 0.26 + 0.1 = 1.96 V wherever its column sits
+DEVICE_ORDERS = {
+    "worst first": {"vds2": 1.6, "vds1": 1.0, "vgs1": 0.7},
+    "worst between": {"vds1": 1.0, "vds2": 1.6, "vgs1": 0.7},
+    "worst last": {"vgs1": 0.7, "vds1": 1.0, "vds2": 1.6},
+}
+
+
+@pytest.mark.parametrize("order", sorted(DEVICE_ORDERS))
+def test_device_voltage_is_largest_column(tmp_path, order):
+    figures = compression.measure(write_device_sweep(tmp_path, DEVICE_ORDERS[order]))
+    assert int(np.argmax(PINS > PIN_1DB)) == 26
+    assert figures["peak_vds2_v"] == pytest.approx(1.96, abs=1e-3)
+    assert figures["peak_vds1_v"] == pytest.approx(1.36, abs=1e-3)
+    assert figures["peak_vgs1_v"] == pytest.approx(1.06, abs=1e-3)
+    assert figures["vdev_max_v"] == figures["peak_vds2_v"]
+
+
+@pytest.mark.parametrize("repeat", [1, 15, 30])
+def test_repeated_input_power(tmp_path, repeat):
+    pins = PINS.copy()
+    pins[repeat] = pins[repeat - 1]
+    write_sweep(tmp_path, pins=pins)
+    with pytest.raises(MeasurementError, match="steps.txt: pin_dbm must rise with index"):
         compression.measure(tmp_path)

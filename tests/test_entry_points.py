@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -7,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+import chroma_span
 import test_compression
 import test_power
 
@@ -36,7 +38,7 @@ def figures(result):
     return {name: float(line.split(" = ")[1]) for name, line in zip(names, lines)}
 
 
-@pytest.mark.parametrize("module", ["sparam", "compression", "function", "power"])
+@pytest.mark.parametrize("module", ["sparam", "compression", "function", "power", "package", "ground", "cw"])
 def test_missing_input_fails(tmp_path, module):
     result = run(module, tmp_path)
     assert result.returncode != 0
@@ -93,3 +95,36 @@ def test_bad_option_is_one_line(tmp_path):
     result = run("power", tmp_path, "--window")
     assert result.returncode != 0
     assert len(result.stderr.splitlines()) == 1
+
+
+# run and parse_number in-process
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("position", ["first", "last"])
+def test_non_finite_figure_is_refused(capsys, value, position):
+    figures = {"gain_db": 12.5, "k_min": 1.25}
+    figures = {"bad_db": value, **figures} if position == "first" else {**figures, "bad_db": value}
+    code = chroma_span.run("chroma_span.probe", lambda: figures)
+    printed = capsys.readouterr()
+    assert code == 1
+    assert printed.out == ""
+    assert printed.err == f"chroma_span.probe: bad_db is not finite ({value})\n"
+
+
+def test_finite_figures_are_printed(capsys):
+    code = chroma_span.run("chroma_span.probe", lambda: {"gain_db": 12.5, "k_min": 1.25, "ring_out_mv": -3e-5})
+    printed = capsys.readouterr()
+    assert code == 0
+    assert printed.out == "gain_db = 12.5\nk_min = 1.25\nring_out_mv = -3e-05\n"
+    assert printed.err == ""
+
+
+@pytest.mark.parametrize("field", ["1e999", "-1e999", "1.0E+309"])
+def test_overflowing_number_is_refused(field):
+    with pytest.raises(chroma_span.MeasurementError, match=rf"^steps.txt:4: '{re.escape(field)}' is out of range$"):
+        chroma_span.parse_number(field, "steps.txt:4")
+
+
+@pytest.mark.parametrize("field, value", [("1e308", 1e308), ("-2.5e-3", -2.5e-3), ("+.5", 0.5), ("7", 7.0)])
+def test_number_in_range_is_read(field, value):
+    assert chroma_span.parse_number(field, "steps.txt:4") == value

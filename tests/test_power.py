@@ -196,3 +196,58 @@ def test_options():
     assert (options.window, options.kick) == (20e-9, 2e-9)
     options = power.parse_options([])
     assert (options.window, options.kick) == (50e-9, 1e-9)
+
+
+# Supply current moving at a steady rate. The window means sit at the window
+# centres, 25 ns and 75 ns before the end, so
+#   drift = 50 ns rate / (1 - 25 ns rate)
+# which is +1.51 % at 3e5 /s and -1.49 % at -3e5 /s, both over the 1 % limit,
+# and about 0.6 % either way at 1.2e5 /s.
+def steady_rate_case(directory, rate):
+    settled_case(directory)
+    time = ramp_times(2e-6)
+    write_ramp(directory, time, CURRENT * (1 + rate * (time - 2e-6)))
+    return directory
+
+
+@pytest.mark.parametrize("rate, drift", [(3e5, r"\+1\.51%"), (-3e5, r"-1\.49%")])
+def test_drift_of_either_sign_fails(tmp_path, rate, drift):
+    steady_rate_case(tmp_path, rate)
+    with pytest.raises(MeasurementError, match=f"ramp.txt: supply current drifts {drift} between"):
+        power.measure(tmp_path)
+
+
+@pytest.mark.parametrize("rate", [1.2e5, -1.2e5])
+def test_small_drift_of_either_sign_passes(tmp_path, rate):
+    figures = power.measure(steady_rate_case(tmp_path, rate))
+    assert figures["idd_ma"] == pytest.approx(CURRENT * 1e3 * (1 - 25e-9 * rate), rel=1e-6)
+    assert figures["pdc_mw"] == pytest.approx(1.8 * CURRENT * 1e3 * (1 - 25e-9 * rate), rel=1e-6)
+
+
+def test_ring_from_settled_level_when_kicked_at_start(tmp_path):
+    # Kicked at 0 s, the record opens on the first 20 mV crest of a 5 GHz
+    # cosine ring around 0.3 V. Counted from 0.3 V, the kick peak is 20 mV and
+    # the ring is 20 exp(-90.1 / 20) = 0.221 mV. The 90 ns crest rounds to just
+    # outside the last 20 ns, so the next one at 90.1 ns is the largest.
+    def shape(time):
+        return 0.3 + 20e-3 * np.exp(-time / 20e-9) * np.cos(2 * np.pi * 5e9 * time)
+
+    settled_case(tmp_path)
+    write_kick(tmp_path, {"out": shape})
+    figures = power.measure(tmp_path, kick=0.0)
+    assert figures["kick_peak_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["ring_out_mv"] == pytest.approx(20 * math.exp(-90.1 / 20), rel=1e-3)
+
+
+def test_ring_from_settled_level_after_start_transient(tmp_path):
+    # The output opens 10 mV high and settles with a 0.1 ns time constant
+    # before the 1 ns kick, so the figures are those of test_decaying_kick
+    def shape(time):
+        return ring(0.3, 20e-3, 20e-9)(time) + 10e-3 * np.exp(-time / 0.1e-9)
+
+    settled_case(tmp_path)
+    write_kick(tmp_path, {**DECAYING, "out": shape})
+    figures = power.measure(tmp_path)
+    near_peak = math.sin(2 * math.pi * 0.24)
+    assert figures["kick_peak_mv"] == pytest.approx(20 * math.exp(-0.06 / 20) * near_peak, rel=1e-3)
+    assert figures["ring_out_mv"] == pytest.approx(20 * math.exp(-89.06 / 20) * near_peak, rel=1e-2)

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -51,13 +52,24 @@ def test_hand_worked_two_port(tmp_path):
     assert figures["s21_3960_db"] == pytest.approx(20 * math.log10(3), abs=1e-6)
 
 
-def test_skrf_stability_matches_rollett_formula():
-    network = load(CASES / "wide.s2p")
-    _, s = parse(CASES / "wide.s2p")
-    s11, s21, s12, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-    assert np.allclose(network.stability, k, rtol=1e-12)
+def test_rollett_matches_formula_on_ngspice_case():
+    k_worst, delta_worst = [], []
+    for name in ("band.s2p", "wide.s2p"):
+        path = CASES / name
+        _, s = parse(path)
+        s11, s21, s12, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]
+        delta = s11 * s22 - s12 * s21
+        k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+
+        measured_k, measured_delta = sparam.rollett(load(path), path)
+        assert np.allclose(measured_k, k, rtol=1e-9, atol=0)
+        assert np.allclose(measured_delta, abs(delta), rtol=1e-9, atol=0)
+        k_worst.append(k.min())
+        delta_worst.append(abs(delta).max())
+
+    figures = sparam.measure(CASES)
+    assert figures["k_min"] == pytest.approx(min(k_worst), rel=1e-9)
+    assert figures["delta_max"] == pytest.approx(max(delta_worst), rel=1e-9)
 
 
 def test_ngspice_case_matches_nodal_analysis():
@@ -228,3 +240,93 @@ def test_missing_file(tmp_path, file):
 
 def test_empty_file(tmp_path):
     expect_failure(tmp_path, "empty", wide="")
+
+
+# Output match and isolation across the band. |S22| runs 0.2 to 0.7, so the
+# worst is 20 log10(0.7) = -3.098 dB, and |S12| runs 0.01 to 0.1, so the worst
+# is 20 log10(0.1) = -20 dB.
+RAMPS = {
+    "s22_max_db": ((1, 1), -0.2, -0.7, -3.0980),
+    "s12_max_db": ((0, 1), 0.01j, 0.1j, -20.0),
+}
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+@pytest.mark.parametrize("name", sorted(RAMPS))
+def test_worst_over_band_in_either_order(tmp_path, name, order):
+    (row, column), best, worst, expected = RAMPS[name]
+    values = np.linspace(best, worst, len(band_grid()))
+    band = sweep(band_grid())
+    band[:, row, column] = values[::-1] if order == "worst first" else values
+    figures = sparam.measure(write_pair(tmp_path, band=band))
+    assert figures[name] == pytest.approx(expected, abs=1e-4)
+
+
+# S12 or S21 at zero leaves K with nothing under it. S21 = 0 in the band
+# fails the port order check first, so it is placed in the wide file.
+ZERO_POINTS = [
+    ("band", 0, (0, 1), "3.168"),
+    ("band", -1, (0, 1), "4.752"),
+    ("wide", 0, (1, 0), "0.1"),
+    ("wide", -1, (1, 0), "19.95"),
+    ("wide", -1, (0, 1), "19.95"),
+]
+
+
+@pytest.mark.parametrize("file, row, entry, ghz", ZERO_POINTS)
+def test_k_undefined_is_an_error(tmp_path, file, row, entry, ghz):
+    band, wide = sweep(band_grid()), sweep(wide_grid())
+    target = band if file == "band" else wide
+    target[(row, *entry)] = 0
+    write_pair(tmp_path, band=band, wide=wide)
+    match = rf"{file}.s2p: K undefined at {re.escape(ghz)} GHz"
+    with pytest.raises(MeasurementError, match=match):
+        sparam.measure(tmp_path)
+
+    path = tmp_path / f"{file}.s2p"
+    with pytest.raises(MeasurementError, match=match):
+        sparam.rollett(load(path), path)
+
+
+# Wide sweep low edge, 0.1 GHz with 0.5 % tolerance
+@pytest.mark.parametrize("start, accepted", [(0.1e9, True), (0.1004e9, True), (0.102e9, False), (0.2e9, False)])
+def test_wide_sweep_low_edge(tmp_path, start, accepted):
+    grid = start * (20e9 / start) ** (np.arange(116) / 115)
+    write_touchstone(tmp_path / "band.s2p", band_grid(), sweep(band_grid()))
+    write_touchstone(tmp_path / "wide.s2p", grid, sweep(grid))
+    if accepted:
+        assert sparam.measure(tmp_path)["k_min"] == pytest.approx(HAND_K, abs=1e-6)
+    else:
+        with pytest.raises(MeasurementError, match=rf"wide.s2p: starts at {start / 1e9:g} GHz, above 0.1 GHz"):
+            sparam.measure(tmp_path)
+
+
+# Band low edge, 3.168 GHz with 1 MHz tolerance. Moving the first point down
+# would also open a step over 10 MHz, so only upward moves are tried.
+@pytest.mark.parametrize("offset, accepted", [(0.0, True), (0.9e6, True), (1.5e6, False), (5e6, False)])
+def test_band_sweep_low_edge(tmp_path, offset, accepted):
+    grid = band_grid()
+    grid[0] += offset
+    write_touchstone(tmp_path / "band.s2p", grid, sweep(grid))
+    write_touchstone(tmp_path / "wide.s2p", wide_grid(), sweep(wide_grid()))
+    if accepted:
+        assert sparam.measure(tmp_path)["k_min"] == pytest.approx(HAND_K, abs=1e-6)
+    else:
+        match = rf"band.s2p: starts at {grid[0] / 1e9:.6g} GHz, not at the 3.168 GHz band edge"
+        with pytest.raises(MeasurementError, match=match):
+            sparam.measure(tmp_path)
+
+
+def test_band_sweep_missing_first_row(tmp_path):
+    lines = band_text().splitlines(keepends=True)
+    del lines[5]
+    expect_failure(tmp_path, r"starts at 3.178\d* GHz, not at the 3.168 GHz band edge", band="".join(lines))
+
+
+@pytest.mark.parametrize("field", ["1e999", "-1.0e+400"])
+def test_overflowing_field(tmp_path, field):
+    lines = band_text().splitlines(keepends=True)
+    words = lines[20].split()
+    words[3] = field
+    lines[20] = " ".join(words) + "\n"
+    expect_failure(tmp_path, rf"band.s2p:21: '{re.escape(field)}' is out of range", band="".join(lines))

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -36,13 +37,16 @@ def test_fundamental_exact_off_the_sample_grid(tmp_path):
     assert abs(amplitude_db(table)) < TOLERANCE_DB
 
 
-def test_naive_full_record_fft_misses(tmp_path):
-    table = read_waves(tone_file(tmp_path / "tone.txt"))
-    out = table.column("out")
-    spectrum = np.fft.rfft(out) * 2 / len(out)
-    bin_width = 1 / (len(out) * (table.time[1] - table.time[0]))
-    naive = abs(spectrum[round(FREQUENCY / bin_width)])
-    assert abs(20 * math.log10(naive / 0.1)) > 100 * TOLERANCE_DB
+@pytest.mark.parametrize("amplitude", [0.1, 0.0])
+def test_fundamental_rejects_offset_and_harmonics(tmp_path, amplitude):
+    # A 1.2 V offset and strong second and third harmonics leak about 6 mV
+    # into the nearest bin of a full-record FFT. Whole cycles must leave the
+    # fundamental within 1e-5 V, with no tone at all as well.
+    time = printed_times(6.1e-9, 5e-12)
+    phase = 2 * np.pi * FREQUENCY * time
+    out = 1.2 + amplitude * np.cos(phase + 0.7) + 0.5 * np.cos(2 * phase + 1.1) + 0.3 * np.cos(3 * phase + 0.2)
+    table = read_waves(write_wrdata(tmp_path / "tone.txt", {"time": time, "out": out}))
+    assert fundamental(table, "out", FREQUENCY).amplitude == pytest.approx(amplitude, abs=1e-5)
 
 
 @pytest.mark.parametrize("stop", [5.0e-9, 5.93e-9, 6.1e-9, 7.77e-9])
@@ -136,3 +140,10 @@ def test_garbled_wrdata(tmp_path, text, match):
 def test_missing_wrdata(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         read_waves(tmp_path / "tone.txt")
+
+
+@pytest.mark.parametrize("field", ["1e999", "-1.5E+400"])
+def test_overflowing_wrdata_field(tmp_path, field):
+    path = rows_file(tmp_path, f" time out \n 0.0 1.0 \n 1.0 {field} \n")
+    with pytest.raises(MeasurementError, match=rf"tone.txt:3: '{re.escape(field)}' is out of range"):
+        read_waves(path, required=("out",))

@@ -1,0 +1,22 @@
+"""Small-signal figures and the kick ring-down with the integration model of grounds and supply."""
+
+from . import run, signoff_dir, sparam
+from .power import kick_response
+
+KICK_S = 1e-9
+
+
+def measure(directory):
+    figures = sparam.measure(directory)
+    kick_peak, ringing = kick_response(directory / "kick.txt", KICK_S)
+    figures["ring_out_mv"] = ringing * 1e3
+    figures["kick_peak_mv"] = kick_peak * 1e3
+    return figures
+
+
+def main(argv=None):
+    return run("chroma_span.package", lambda: measure(signoff_dir()))
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

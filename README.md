@@ -59,6 +59,8 @@ the datasheet) is listed in signoff/pending, which CI prints on every run.
 |---|---|
 | `make` | sets up the Python environment, runs the four benches at tt through `signoff sim` and prints the results table |
 | `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make cw` | steady CW compression at 3.96 GHz at tt and ss_hot, outside CI, recorded in doc/cw.md (about 4 minutes) |
+| `make crossings` | sparam and power at the corner crossings that CI leaves out, recorded in doc/crossings.md (about 30 s) |
 
 `make tables` writes the gm/ID and fT tables of nfet_01v8 and pfet_01v8 into build/tables and
 draws doc/plots/gmid_ft.png. `make budget` recomputes the figures of doc/error_budget.md.

@@ -10,13 +10,13 @@ The first cut had L1 = 4 nH and Rf1 = 485 ohm (l = 3 um). S11 was -4.2 dB at 3.1
 below 4 GHz the stage-1 load was capacitive and the feedback resistor saw a gain with a large
 phase, which pulled the input conductance away from 20 mS. We shortened Rf1 to 314 ohm
 (l = 1.5 um) and raised L1 to 6.5 nH, which puts the D1 resonance near 3.4 GHz as planned. S11
-is now -9.8 dB worst in band (signoff sim sparam, tt, schematic, with the final bias).
+was then -9.8 dB worst in band (signoff sim sparam, tt, first-cut schematic).
 
 ## S22 at -6.5 dB with Cm = 0.3 pF
 
 With Cm = 0.3 pF and L2 = 6 nH the drain saw too little step-up, and S22 was -6.5 dB at
-3.168 GHz (scratch ngspice run with an ideal gate bias, tt). Cm = 0.5 pF with L2 = 8 nH gives
--8.2 dB worst in band (signoff sim sparam, tt, schematic, with the final bias).
+3.168 GHz (scratch ngspice run with an ideal gate bias, tt). Cm = 0.5 pF with L2 = 8 nH gave
+-8.2 dB worst in band (signoff sim sparam, tt, first-cut schematic).
 
 ## Port source power in ngspice
 
@@ -27,10 +27,13 @@ sqrt(8 R P) for an available power P.
 
 ## Compression is the fast-envelope figure
 
-The gate bias networks settle in tens of ns, far longer than one compression run (30 cycles,
-7.6 ns). The gates therefore stay at their idle voltage and the measured P1dB is the one that a
-fast OFDM envelope sees. A slow envelope would also shift the gate by rectification, which this
-bench does not show.
+The gate bias networks settle over 100 to 250 ns, far longer than one compression run (30
+cycles, 7.6 ns). The tone rectifies at G2 and pulls it down by about 15 mV through Cc, and the
+bench reads the output before Rb2 has brought the gate back. An earlier version of this note
+said that the gates stay at their idle voltage and that the figure is therefore the one a fast
+envelope sees. That was wrong in direction: the bench's figure is about 1 dB below the steady
+CW P1dB (first cut, tt: +4.62 against +5.61 dBm), so it is the conservative one and stays the
+row. `make cw` records the steady figure (doc/cw.md).
 
 ## M1 current 20 % above its mirror ratio
 
@@ -39,7 +42,9 @@ instead of 4 mA (bias block test deck and signoff sim function, tt). The replica
 VDS = VGS = 0.87 V while M1's drain sits at 1.47 V, and at L = 0.15 um DIBL and channel-length
 modulation lift M1's current by about 36 % per volt. We set the stage-1 PMOS mirror to 1:3.5
 (175 uA), which gives 4.4 mA. A cascoded replica would track the drain voltage better but needs
-headroom that the mirror does not have at 1.62 V.
+headroom that the mirror does not have at 1.62 V. In the repaired design, with both sources degenerated and
+M1's drain at 1.35 V, the mirror is 1:4.5 (225 uA) and M1 runs at 5.0 mA (scratch
+operating-point run, tt).
 
 ## Compression sweep too short for a weak stage 2
 
@@ -48,3 +53,55 @@ up to -4 dBm input, so the sweep ended without a P1dB and the post script failed
 fault copy, tt). A failed measurement catches nothing, so the sweep now runs to 0 dBm input,
 and that fault is aimed at s21_min, which it fails at ss_hot (6.5 dB) and ff_hot (7.7 dB)
 (signoff sim sparam on a patched copy).
+
+## The first cut was stable only with an ideal ground
+
+With both ports on board ground, the 1 nH supply branch kept and one inductance from the joined
+grounds to board ground, the first cut held K above 1 and abs(delta) below 1 only up to 75 pH
+at tt, 145 pH at ss_hot, 65 pH at ss_cold, 45 pH at ff_cold and 105 pH at ff_hot (signoff sim
+ground at each corner, 5 pH steps, first-cut sizes with only the ground split). So it fails the
+50 pH row at ff_cold. K fell first near 1.9 GHz, where the 6 pF of vdd decoupling resonates
+with the supply inductance, and the 23.4 dB of S21 at ff_cold put that resonance inside the
+loop that the shared ground closes. We gave stage 2 its own return (vss2), made the decoupling
+30 pF with two of its five squares behind 6.5 ohm, gave M3's gate its own RC to vss2, put
+6.5 ohm in series with Cm and brought the gain back to budget (next note). The tolerance is now
+185 pH at ff_cold and 265 pH or more at the other corners (signoff sim ground, five corners).
+
+## Gain spread over corners
+
+The first cut's S21 ran from 15.6 dB (ss_hot) to 23.4 dB (ff_cold), and most of the 7.8 dB came
+from temperature: at the same bias current gm falls by about a third from -40 C to 105 C
+(M1 gives 51 mS at ff_cold against 33 mS at ss_hot, at 5.3 and 4.7 mA, in scratch
+operating-point runs of the repaired design), and ss_hot also pairs it with low Rf. Shortening the feedback resistors alone lowers the gain but keeps the
+spread. We degenerated both sources instead (Rs1 = 9.8 ohm, Rs2 = 4.9 ohm, gm Rs of 0.4 and
+0.33), so more of each stage's gain is set by resistor ratios, and scaled each replica's
+source resistor to keep the mirror ratio. A first try with 14.7 and 9.8 ohm cut the spread to
+5 dB but left 9.6 dB at ss_hot (signoff sim sparam). The final sizes give 12.1 to 16.3 dB, a
+spread of 4.2 dB (signoff sim sparam, five corners, schematic with bottom plates).
+
+## S11 of -6.1 dB after degeneration
+
+Degeneration lowered stage 1's gain to about 2.3, so with Rf1 at 427 ohm the input resistance
+rose to 82 to 97 ohm across the band and S11 reached -6.07 dB at tt (signoff sim sparam).
+Rin = Rf1/(1 + Av1) wants Rf1 near 50 (1 + Av1), so Rf1 went down to 285 ohm and M1's current
+up to 5 mA, and S11 is now -8.4 dB at worst.
+
+## Bottom plates and wire loads moved the band
+
+Adding the MIM bottom plates (45 fF on each 54 um square) and 30 fF of wiring at g1, d1, g2,
+the cascode node and d2 made S21 droop 1 dB towards the top band edge and left S22 at -5.4 dB
+at ss_hot (signoff sim sparam). Lm went from 1.5 to 2.5 nH, L1 from 6.5 to 5.5 nH and L2 from
+8 to 7 nH, with L2 chosen on the package bench so that the supply branch is present. S22 is
+now -7.1 dB at worst and S11 -8.4 dB.
+
+## A node named gnd
+
+The first ground-tolerance deck joined vss1 and vss2 on a node called gnd. ngspice treats gnd
+as node 0, so the swept inductor was shorted on both ends, the operating point reported a
+singular matrix and every step gave the same K. The node is now called joined.
+
+## wrs2p found no S-parameters
+
+The package deck first had a .save line for the kick's nodes, which also limited what the .sp
+runs kept, and wrs2p stopped with "vector S_1_1 is not available". The save now sits in the
+control block, after the S-parameter runs and before the transient.
