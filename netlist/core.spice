@@ -44,8 +44,8 @@ xrdamp_b vdd damp vss1 sky130_fd_pr__res_high_po w=30 l=0.5
 xrdamp_c vdd damp vss1 sky130_fd_pr__res_high_po w=30 l=0.5
 
 * output L-match, shunt C at D2 and series Lm outside
-* 0.5 pF with Lm = 2.5 nH steps the 50 ohm port up to about 90 - j30 ohm at D2 at 3.96 GHz
-* (hand calculation, L2 and device capacitance left out). Lm was re-centred with the bottom
+* 0.5 pF with Lm = 2.7 nH steps the 50 ohm port up to about 92 - j26 ohm at D2 at 3.96 GHz
+* (hand calculation with the snubber, L2 and device capacitance left out). Lm was re-centred with the bottom
 * plates and wire loads below in place.
 * The 6.5 ohm in series with Cm gives the output some loss near 20 GHz, where it would
 * otherwise look almost lossless.
@@ -53,6 +53,13 @@ xcm ld2 cm sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xrcm_a cm vss2 vss1 sky130_fd_pr__res_high_po w=30 l=0.5
 xrcm_b cm vss2 vss1 sky130_fd_pr__res_high_po w=30 l=0.5
 xrcm_c cm vss2 vss1 sky130_fd_pr__res_high_po w=30 l=0.5
+* output snubber
+* Past the band Lm isolates D2, so without this the output port looks almost lossless near
+* 20 GHz (abs(S22) -0.1 dB, mu 1.01). 49 ohm and 0.1 pF take it to about -3.4 dB and mu 1.48
+* for 0.2 dB of S21 in band.
+xrsnub lm snub vss1 sky130_fd_pr__res_high_po w=12 l=0.5
+xcsnub snub vss2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * output coupling, 6 pF
 xcout lm rfout sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 

@@ -8,5 +8,5 @@ xl1 vdd1 ld1 inductor l=5.5n
 * package's supply branch in place (6 and 8 nH were 0.1 dB lower).
 xl2 vdd ld2 inductor l=7n
 * series arm of the output match
-xlm ld2 lm inductor l=2.5n
+xlm ld2 lm inductor l=2.7n
 .ends driver

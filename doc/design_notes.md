@@ -105,3 +105,11 @@ singular matrix and every step gave the same K. The node is now called joined.
 The package deck first had a .save line for the kick's nodes, which also limited what the .sp
 runs kept, and wrs2p stopped with "vector S_1_1 is not available". The save now sits in the
 control block, after the S-parameter runs and before the transient.
+
+## The output still looked lossless near 20 GHz
+
+With 6.5 ohm in series with Cm, abs(S22) at 20 GHz stayed at -0.09 dB and mu at 1.01 at every
+corner (scratch runs of the signoff sparam deck). Past the band Lm isolates D2 from the port,
+so nothing at D2 can add loss there. A snubber of 49 ohm and 0.1 pF from lm to vss2 takes
+abs(S22) at 20 GHz to -2.6 to -4.3 dB and mu to 1.35 to 1.64, for 0.1 to 0.2 dB of in-band S21
+and 0.5 dB of S22, which Lm at 2.7 nH (from 2.5 nH) wins back.
