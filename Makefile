@@ -1,24 +1,27 @@
 # chroma-span: benches, tests and sign-off
 
 PYTHON ?= /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := .venv
 PY := $(VENV)/bin/python
-BENCHES := sparam compression function power
+BENCHES := sparam compression function power package ground
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUTSIDE := signoff/outside/driver_outside.toml
 CW_CORNERS := tt,ss_hot
 CROSSINGS := ss_hot_high,ss_cold_low,ff_cold_low,ff_hot_high,ss_cold_1v98_low,ss_cold_1v98_high,ff_hot_1v98_low,ff_hot_1v98_high
 
-.PHONY: all setup test pytest signoff tables budget plots cw crossings clean
+.PHONY: all setup test pytest signoff layout layout-plot tables budget plots cw crossings clean
 
-# typical corner, schematic
-all: setup
+# typical corner, extracted core
+all: setup layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/driver.toml $$bench --corner tt > build/sim_$$bench.log 2>&1 \
 	    || { cat build/sim_$$bench.log; exit 1; }; \
 	  grep "^$$bench tt:" build/sim_$$bench.log; \
 	done
-	@echo; echo "Typical corner, schematic (signoff sim, tt)"
+	@echo; echo "Typical corner, extracted core (signoff sim, tt)"
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/driver.sim.$$bench/spec/table.md; done \
 	  | sort -u | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
 
@@ -35,12 +38,25 @@ test: pytest signoff
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
+
+# drawn core: build/layout/core.mag with its generated cells, and core.gds
+# Magic exits 0 even when the script stops, so the log and the GDS are checked.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
+	@! grep -E "^Error|invalid command|wrong # args" build/layout/magic.log
+	@test -s build/layout/core.gds
+
+# doc/plots/core_layout.png from the GDS
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # sizing tables and the error budget
 tables: setup

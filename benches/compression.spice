@@ -21,7 +21,7 @@ rload rfout 0 50
 xdut rfin rfout iref vdd 0 0 driver
 
 .save v(rfout) v(xdut.ld1) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.ld2)
-+ v(xdut.xcore.xstage2.casc) v(xdut.xcore.g3)
++ v(xdut.xcore.casc) v(xdut.xcore.g3)
 
 .control
 set num_threads=1
@@ -43,13 +43,13 @@ while pin < 0.5
   alterparam amp = $&amp
   reset
   tran $&tstep $&tstop 0 $&tstep
-  linearize v(rfout) v(xdut.ld1) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.ld2) v(xdut.xcore.xstage2.casc) v(xdut.xcore.g3)
+  linearize v(rfout) v(xdut.ld1) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.ld2) v(xdut.xcore.casc) v(xdut.xcore.g3)
   let out = v(rfout)
   let vds1 = v(xdut.ld1)
   let vdg1 = v(xdut.ld1) - v(xdut.xcore.g1)
-  let vds2 = v(xdut.xcore.xstage2.casc)
-  let vdg2 = v(xdut.xcore.xstage2.casc) - v(xdut.xcore.g2)
-  let vds3 = v(xdut.ld2) - v(xdut.xcore.xstage2.casc)
+  let vds2 = v(xdut.xcore.casc)
+  let vdg2 = v(xdut.xcore.casc) - v(xdut.xcore.g2)
+  let vds3 = v(xdut.ld2) - v(xdut.xcore.casc)
   let vdg3 = v(xdut.ld2) - v(xdut.xcore.g3)
   wrdata comp_{$&index}.txt out vds1 vdg1 vds2 vdg2 vds3 vdg3
   echo "$&index $&pin 3.96e9" >> steps.txt

@@ -21,7 +21,7 @@ rload rfout 0 50
 xdut rfin rfout iref vdd 0 0 driver
 
 .save v(rfout) v(vdd) i(vdd) v(xdut.ld1) v(xdut.ld2) v(xdut.xcore.g1) v(xdut.xcore.g2)
-+ v(xdut.xcore.g3) v(xdut.xcore.xstage2.casc) i(l.xdut.xl1.l1) i(l.xdut.xl2.l1)
++ v(xdut.xcore.g3) v(xdut.xcore.casc) i(l.xdut.xl1.l1) i(l.xdut.xl2.l1)
 
 .control
 set num_threads=1
@@ -67,9 +67,9 @@ let g1 = v(xdut.xcore.g1)
 let g2 = v(xdut.xcore.g2)
 let vds1 = v(xdut.ld1)
 let vdg1 = v(xdut.ld1) - v(xdut.xcore.g1)
-let vds2 = v(xdut.xcore.xstage2.casc)
-let vdg2 = v(xdut.xcore.xstage2.casc) - v(xdut.xcore.g2)
-let vds3 = v(xdut.ld2) - v(xdut.xcore.xstage2.casc)
+let vds2 = v(xdut.xcore.casc)
+let vdg2 = v(xdut.xcore.casc) - v(xdut.xcore.g2)
+let vds3 = v(xdut.ld2) - v(xdut.xcore.casc)
 let vdg3 = v(xdut.ld2) - v(xdut.xcore.g3)
 wrdata powerup.txt ivdd vdd g1 g2 vds1 vdg1 vds2 vdg2 vds3 vdg3
 .endc

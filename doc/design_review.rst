@@ -31,8 +31,11 @@ failing case, its severity, the fix or the reason for none, and the test or run 
    * - R3
      - LVS does not compare resistor bodies, so a short resistor in the layout passes LVS.
      - high
-     - The layout fault draws Rf1 at a third of its body length, aimed at S21 extracted.
-     - Not yet covered. The core is not drawn.
+     - signoff's LVS does compare resistor length, so a short Rf1 fails LVS before any row. The
+       layout fault is a metal2 shield under Cf1 and Cc, which adds about 0.48 pF at D1 and
+       which LVS cannot see.
+     - ``tests/faults/d1_shield.patch`` in ``signoff/core.toml``, caught by ``s21_min`` on the
+       extracted core (6.78 dB at ss_hot, signoff run).
    * - R4
      - Cin of 1 pF and M1's Miller capacitance left S11 near -3.6 dB at ss_hot.
      - high
@@ -60,7 +63,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - Extracted compression runs could exceed the CI time.
      - medium
      - Compression runs 30 cycles at 40 points a cycle (1,200 output points).
-     - The timing of one extracted run is not yet recorded. The core is not drawn.
+     - One extracted run at tt takes 1 min 48 s against 6 s on the schematic (signoff sim, with
+       the cascode probe renamed to the extracted net xstage2_casc).
    * - R9
      - A 13 dB typical target leaves about 9.4 dB at ss_hot.
      - medium

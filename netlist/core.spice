@@ -22,7 +22,7 @@ xcdec1 vdd1 vss1 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xcc g2 ld1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * stage 2
-xstage2 g2 ld2 g3 vss2 vss1 stage2
+xstage2 g2 ld2 g3 vss2 vss1 casc stage2
 
 * cascode gate
 * M3's gate returns to vss2 through its own 6 pF, so its RF current never flows through the
@@ -39,25 +39,27 @@ xcdec_b vdd vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xcdec_c vdd vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xcdec_d damp vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xcdec_e damp vss2 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-xrdamp_a vdd damp vss1 sky130_fd_pr__res_high_po w=30 l=0.5
-xrdamp_b vdd damp vss1 sky130_fd_pr__res_high_po w=30 l=0.5
-xrdamp_c vdd damp vss1 sky130_fd_pr__res_high_po w=30 l=0.5
+* The l = 0.51 resistors here are the shortest res_high_po that passes Magic's rules (a 0.35 um
+* body), each widened to keep the value it had at l = 0.5.
+xrdamp_a vdd damp vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
+xrdamp_b vdd damp vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
+xrdamp_c vdd damp vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
 
 * output L-match, shunt C at D2 and series Lm outside
 * 0.5 pF with Lm = 2.7 nH steps the 50 ohm port up to about 92 - j26 ohm at D2 at 3.96 GHz
-* (hand calculation with the snubber, L2 and device capacitance left out). Lm was re-centred with the bottom
-* plates and wire loads below in place.
+* (hand calculation with the snubber, L2 and device capacitance left out). Lm was re-centred
+* with estimated bottom-plate and wire loads, which the extracted layout now replaces.
 * The 6.5 ohm in series with Cm gives the output some loss near 20 GHz, where it would
 * otherwise look almost lossless.
 xcm ld2 cm sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xrcm_a cm vss2 vss1 sky130_fd_pr__res_high_po w=30 l=0.5
-xrcm_b cm vss2 vss1 sky130_fd_pr__res_high_po w=30 l=0.5
-xrcm_c cm vss2 vss1 sky130_fd_pr__res_high_po w=30 l=0.5
+xrcm_a cm vss2 vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
+xrcm_b cm vss2 vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
+xrcm_c cm vss2 vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
 * output snubber
 * Past the band Lm isolates D2, so without this the output port looks almost lossless near
 * 20 GHz (abs(S22) -0.1 dB, mu 1.01). 49 ohm and 0.1 pF take it to about -3.4 dB and mu 1.48
 * for 0.2 dB of S21 in band.
-xrsnub lm snub vss1 sky130_fd_pr__res_high_po w=12 l=0.5
+xrsnub lm snub vss1 sky130_fd_pr__res_high_po w=12.07 l=0.51
 xcsnub snub vss2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * output coupling, 6 pF
@@ -65,21 +67,5 @@ xcout lm rfout sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * bias
 xbias iref g1 g2 vdd vss1 bias
-
-* estimated wire loads, removed once the core is drawn
-cw_g1 g1 vss1 30f
-cw_d1 ld1 vss1 30f
-cw_g2 g2 vss1 30f
-cw_d2 ld2 vss1 30f
-cw_lm lm vss1 15f
-
-* MIM bottom plates (met3 to substrate, 12.37 aF/um2 and 41 aF/um of edge), removed once the
-* core is drawn
-cb_rfin rfin vss1 45f
-cb_d1 ld1 vss1 84f
-cb_d2 ld2 vss1 45f
-cb_rfout rfout vss1 45f
-cb_cm cm vss1 6f
-cb_vss2 vss2 vss1 270f
 
 .ends core

@@ -11,9 +11,10 @@ xm1 d g source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=60
 * source degeneration
 * Two 19.6 ohm legs give 9.8 ohm, so gm Rs is about 0.4 and the stage's gm falls to 29 mS.
 * The hot corners lose 20 % of gm at constant current, and the degeneration takes part of that
-* out of the gain.
-xrs1_a source vss vss sky130_fd_pr__res_high_po w=30 l=0.5
-xrs1_b source vss vss sky130_fd_pr__res_high_po w=30 l=0.5
+* out of the gain. Each leg is drawn at l = 0.51, the shortest body that Magic's rules accept,
+* and widened to keep its value.
+xrs1_a source vss vss sky130_fd_pr__res_high_po w=30.16 l=0.51
+xrs1_b source vss vss sky130_fd_pr__res_high_po w=30.16 l=0.51
 
 * feedback, Rin = Rf1/(1 + Av1)
 * 285 ohm at typical (head 115 + body 170) against Av1 of 2.2 to 2.4 in band

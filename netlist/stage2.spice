@@ -1,7 +1,9 @@
 * Stage 2: cascode with series R-C shunt feedback and source degeneration
-.subckt stage2 g d vdd vss sub
+.subckt stage2 g d vdd vss sub casc
 
 * Sources return on vss (the metal-only vss2 pin), bodies sit on sub (vss1, the substrate).
+* casc is a port only so that benches can probe M2's drain by the same name on the schematic
+* and on the extraction.
 
 * input device
 * 100 fingers of 2 um at 9.4 mA: 47 uA/um, gm about 67 mS (gm/ID 7.1 S/A), fT near 42 GHz.
@@ -10,11 +12,12 @@ xm2 casc g source sub sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100
 + ad=29 as=29.58 pd=229 ps=233.58
 
 * source degeneration
-* Four 19.6 ohm legs give 4.9 ohm (gm Rs about 0.33, 46 mV of headroom)
-xrs2_a source vss sub sky130_fd_pr__res_high_po w=30 l=0.5
-xrs2_b source vss sub sky130_fd_pr__res_high_po w=30 l=0.5
-xrs2_c source vss sub sky130_fd_pr__res_high_po w=30 l=0.5
-xrs2_d source vss sub sky130_fd_pr__res_high_po w=30 l=0.5
+* Four 19.6 ohm legs give 4.9 ohm (gm Rs about 0.33, 46 mV of headroom). Each leg is drawn at
+* l = 0.51, the shortest body that Magic's rules accept, and widened to keep its value.
+xrs2_a source vss sub sky130_fd_pr__res_high_po w=30.16 l=0.51
+xrs2_b source vss sub sky130_fd_pr__res_high_po w=30.16 l=0.51
+xrs2_c source vss sub sky130_fd_pr__res_high_po w=30.16 l=0.51
+xrs2_d source vss sub sky130_fd_pr__res_high_po w=30.16 l=0.51
 
 * cascode
 * Same size as M2. Its gate sits at vdd through the core's RC, and D2 sits one L2 drop
@@ -28,8 +31,5 @@ xm3 d vdd casc sub sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100
 xrf2 g fb sub sky130_fd_pr__res_high_po w=2.85 l=8
 * 6 pF, blocks VDD at D2 from the gate bias
 xcf2 fb d sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-
-* estimated wire load, removed once the core is drawn
-cw_casc casc sub 30f
 
 .ends stage2

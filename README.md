@@ -28,8 +28,8 @@ whose diode replicas bias the RF gates through 5 kohm resistors. The three induc
 Every figure below is from the schematic (kit transistors, junction areas and estimated wire
 loads), from `signoff run signoff/driver.toml` over the five corners (tt; ss, 1.62 V, 105 C, res
 and cap low; ss, 1.62 V, -40 C, high; ff, 1.98 V, -40 C, high; ff, 1.62 V, 105 C, low). Mismatch
-is 16 fixed-seed samples at tt. The core is not drawn yet, so no figure is extracted, and the
-behavioural model is not built yet.
+is 16 fixed-seed samples at tt. The driver's rows are not yet judged on the drawn core (see
+below), and the behavioural model is not built yet.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
@@ -50,8 +50,25 @@ behavioural model is not built yet.
 The main curves at tt are in doc/plots/sparam_tt.png and doc/plots/compression_tt.png, drawn by
 `make plots` from the runs of `make`.
 
-What is still unmet or not built (the model, the drawn core, the layout fault, the crossings and
+What is still unmet or not built (the model, the driver on the drawn core, the crossings and
 the datasheet) is listed in signoff/pending, which CI prints on every run.
+
+## Drawn core
+
+layout/core.tcl draws the core in Magic from the kit's device generators, with hand-placed
+wires. The plot in doc/plots/core_layout.png shows the floor plan: the signal runs from rfin on
+the left edge to rfout on the right edge, the inductor ports sit on the top edge, and the bottom
+row is the vdd decoupling on the vss2 plate. signoff/core.toml checks the core on its own, with
+DRC in KLayout's deck and Magic's full rules, LVS, and S21 of the driver around the extracted
+core at three corners.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| S21 in band, extracted core | at least 9 dB | 13.7 dB | 11.4 dB | 15.4 dB |
+
+The core is 372 by 189 um (70,308 um2) and carries 5.0 pF of extracted wiring capacitance. About
+3 pF of that is metal4 over metal3 inside the MIM capacitors, which the extraction counts beside
+each MIM device, so each MIM reads about 4 % high.
 
 ## Using it
 
@@ -61,6 +78,8 @@ the datasheet) is listed in signoff/pending, which CI prints on every run.
 | `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
 | `make cw` | steady CW compression at 3.96 GHz at tt and ss_hot, outside CI, recorded in doc/cw.md (about 4 minutes) |
 | `make crossings` | sparam and power at the corner crossings that CI leaves out, recorded in doc/crossings.md (about 30 s) |
+| `make layout` | draws the core into build/layout (core.mag and core.gds) |
+| `make layout-plot` | draws doc/plots/core_layout.png from the GDS with KLayout's Python module |
 
 `make tables` writes the gm/ID and fT tables of nfet_01v8 and pfet_01v8 into build/tables and
 draws doc/plots/gmid_ft.png. `make budget` recomputes the figures of doc/error_budget.md.
@@ -75,8 +94,9 @@ pending list. CI runs `.ci/run`, which installs what it uses and calls `make tes
 | Path | Contents |
 |---|---|
 | netlist/ | one block a file: stage1, stage2, bias, core, inductor, driver |
+| layout/ | the Magic script that draws the core, and its plot script |
 | benches/ | ngspice decks: sparam, compression, function, power |
 | chroma_span/ | measurement code run after each deck, sizing tables, error budget, plots |
-| signoff/ | driver.toml, the locked driver.limits.toml and the pending list |
+| signoff/ | driver.toml and core.toml, their locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | error budget, design review table, design notes, plots |
