@@ -71,12 +71,12 @@ plots: setup
 
 # Outside CI. signoff sim exits non-zero on a missed row, which the record keeps, so its
 # status is left to the generator, which fails on any run that printed no figures.
-cw: setup
-	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) compression cw --corner $(CW_CORNERS) \
+cw: setup layout
+	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) compression cw --corner $(CW_CORNERS) --schematic \
 	  --samples 0 --seed 1 -j 3 --out build/outside/cw > build/cw.log 2>&1
 	$(PY) -m chroma_span.cw_report build/outside/cw $(OUTSIDE) doc/cw.md --corners $(CW_CORNERS)
 
-crossings: setup
+crossings: setup layout
 	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) sparam power --corner $(CROSSINGS) \
 	  --samples 0 --seed 1 -j 3 --out build/outside/crossings > build/crossings.log 2>&1
 	$(PY) -m chroma_span.crossings build/outside/crossings $(OUTSIDE) doc/crossings.md --corners $(CROSSINGS)

@@ -11,7 +11,8 @@ from pathlib import Path
 from . import MeasurementError, parse_number, read_text
 
 FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
-NETLIST_FILE = re.compile(r"([a-z0-9_]+)\.([a-z]+)\.spice")
+NETLIST_FILE = re.compile(r"([a-z0-9_]+)(?:\.([a-z]+))?\.spice")
+EXTRACTED_HEADER = "extracted by Magic"
 
 
 @dataclass
@@ -50,15 +51,24 @@ def read_run(out, bench, corner, needed=()):
 
 
 def netlist_kind(out):
+    # signoff names a schematic CELL.schematic.spice and an extraction CELL.spice, whose first
+    # line says that Magic extracted it
     folder = Path(out) / "netlists"
     files = sorted(folder.glob("*.spice")) if folder.is_dir() else []
     matches = [NETLIST_FILE.fullmatch(path.name) for path in files]
     if not files or not all(matches):
-        raise MeasurementError(f"{folder}: no netlists named CELL.KIND.spice")
-    kinds = sorted({match.group(2) for match in matches})
+        raise MeasurementError(f"{folder}: no netlists named CELL.spice or CELL.KIND.spice")
+    kinds = set()
+    for path, match in zip(files, matches):
+        if match.group(2):
+            kinds.add(match.group(2))
+        elif EXTRACTED_HEADER in path.read_text(errors="replace").split("\n", 1)[0]:
+            kinds.add("extracted")
+        else:
+            raise MeasurementError(f"{path}: neither a CELL.KIND.spice name nor an extraction header")
     cells = [match.group(1) for match in matches]
     listed = cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + f" and {cells[-1]}"
-    return " and ".join(kinds), listed
+    return " and ".join(sorted(kinds)), listed
 
 
 def netlist_state(root="."):
@@ -68,9 +78,9 @@ def netlist_state(root="."):
             raise MeasurementError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
         return result.stdout.strip()
 
-    commit = git("log", "-1", "--format=%h", "--", "netlist")
-    changed = git("status", "--porcelain", "--", "netlist")
-    return f"netlist/ at commit {commit}" + (" with uncommitted changes" if changed else "")
+    commit = git("log", "-1", "--format=%h", "--", "netlist", "layout")
+    changed = git("status", "--porcelain", "--", "netlist", "layout")
+    return f"netlist/ and layout/ at commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
 def read_config(path, seen=None):

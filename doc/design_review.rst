@@ -2,8 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it (findings R1 to
-R12). A second reading of the plan and the specification raised case S1. The table keeps the
-failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+R12). A second reading of the plan and the specification raised case S1. The first cut was then
+run through stress cases by a designer who had no part in it (V1 to V7), and the changed plan
+for grounds, supply and band group 3 was read again (W1 to W4). The table keeps the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. W4
+binds the band-group-3 version and is covered with it.
+
+Unless a row says otherwise, a figure in the last column is from ``signoff run
+signoff/driver.toml`` on the extracted core at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +26,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - high
      - Five corners, each with its worst passives and supply (tt, ss_hot, ss_cold, ff_cold,
        ff_hot). The opposite pairings are run once outside CI.
-     - The locked corners in every ``signoff run``. The crossings are not run yet.
+     - The locked corners in every ``signoff run``. ``make crossings`` ran the eight crossings
+       once outside CI (doc/crossings.md).
    * - R2
      - A short Rb1 as the planted fault moves S21 by 0.1 to 0.4 dB and catches nothing.
      - high
@@ -41,7 +48,7 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - high
      - Cin, Cf1, Cf2 and Cout of 6 pF, Cc of 5 pF, L1 resonating D1 near 3.4 GHz, Rf1 sized from
        the complex gain.
-     - ``s11_max`` at every corner, on the schematic (worst -9.46 dB at ss_cold, signoff run).
+     - ``s11_max`` at every corner (worst -8.80 dB at ss_cold).
    * - R5
      - A fast VDD edge lifts G2 through Cc and Cf2, and a reading taken early gives a wrong pdc.
      - medium
@@ -52,24 +59,25 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - M1's drain sits at 1.98 V at ff_cold without a supply drop.
      - medium
      - R1s (76 ohm) and Cdec1 feed stage 1.
-     - Project row ``device_voltage`` at every corner (worst 1.71 V at ff_cold, signoff run, schematic).
+     - Project row ``device_voltage`` at every corner (worst 1.74 V at ff_cold).
    * - R7
      - Cm at the port side needs 7.5 mA of fundamental current at -3 dBm.
      - medium
-     - Cm (0.5 pF) at D2 with Lm = 1.5 nH, so the drain sees about 65 ohm
+     - Cm (0.5 pF) at D2 with Lm = 2.7 nH, so the drain sees about 92 - j26 ohm
        at 3.96 GHz (hand calculation) rather than the 25 ohm of Cm at the port.
-     - ``op1db`` at every corner and over mismatch (worst +2.64 dBm at ss_hot, signoff run, schematic).
+     - ``op1db`` at every corner and over mismatch (worst +2.56 dBm at ss_hot, +4.05 dBm lowest
+       over mismatch).
    * - R8
      - Extracted compression runs could exceed the CI time.
      - medium
      - Compression runs 30 cycles at 40 points a cycle (1,200 output points).
-     - One extracted run at tt takes 1 min 48 s against 6 s on the schematic (signoff sim, with
-       the cascode probe renamed to the extracted net xstage2_casc).
+     - One extracted run at tt takes 106 s against 6 s on the schematic (signoff sim compression,
+       tt). The whole ``.ci/run`` time is recorded in doc/design_notes.md.
    * - R9
      - A 13 dB typical target leaves about 9.4 dB at ss_hot.
      - medium
      - Typical S21 target of 14.5 dB at the worst in-band frequency.
-     - ``s21_min`` at ss_hot (15.6 dB, signoff run, schematic).
+     - ``s21_min`` at ss_hot (11.4 dB, against 13.7 dB at tt).
    * - R10
      - Three tones together put third-order products on the measured bins.
      - low
@@ -79,12 +87,13 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - abs(delta) below 0.9 cannot hold at 0.1 GHz.
      - low
      - abs(delta) is budgeted at 0.9 in band and below 1 everywhere.
-     - ``delta_max`` at every corner (worst 0.915 at ff_hot, signoff run, schematic).
+     - ``delta_max`` at every corner (worst 0.903 at ff_hot).
    * - R12
      - res_high_po's head alone is 345.8/(w + 0.16) ohm, and M2 sits near its replica's drain
        voltage.
      - low
-     - Noted in the plan. Both feedback resistors use w = 2.85 um.
+     - Noted in the plan. Both feedback resistors use w = 2.85 um. The degeneration, damping
+       and snubber resistors of a few ohms are wide legs in parallel.
      - Review table only.
    * - S1
      - The power-up run has no RF and no maximum step, so a 4 GHz internal oscillation growing
@@ -96,3 +105,77 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        residual output excursion is a project row.
      - Project row ``quiet_output`` at every corner, and ``tests/test_power.py`` on a growing
        4 GHz oscillation.
+   * - V1
+     - Stable only with an ideal ground. With both ports on board ground and one inductance from
+       the core's ground to board ground, K fell below 1 at 20 pH with an ideal supply, and at
+       0.3 nH the kick never decayed (1.45 V peak to peak at 3.17 GHz at tt).
+     - high
+     - Stage 2 and the output return on their own pin vss2. The gain came back to budget with
+       source degeneration, so that resistor ratios set more of it. The package bench holds the
+       integration model, and a second bench sweeps one common ground inductance with the
+       supply branch kept. The first cut held only 45 pH at ff_cold in that sweep.
+     - Project rows on the package bench at every corner (K 3.42 at worst, abs(delta) 0.903,
+       S21 11.3 dB, S11 -8.9 dB, S22 -7.5 dB, ring-down below 0.0001 mV) and
+       ``ground_tolerance`` (220 pH at ff_cold, 300 pH or more elsewhere).
+   * - V2
+     - The MIM bottom plates and the wiring took S22 from -8.17 to -5.65 dB at ss_cold and S21
+       down by 1 dB at ss_hot before any extraction.
+     - medium
+     - The bottom plates and 30 fF of wiring at g1, d1, g2, the cascode node and d2 went into
+       the schematic, and Lm, L1 and L2 were re-centred with them. The drawn core replaced the
+       estimates with its extraction.
+     - ``s22_max`` at every corner (worst -7.01 dB at ss_hot).
+   * - V3
+     - VDS3 is VGS3 less L2's DC drop, not VGS3, and M1's drain idles near 1.35 V, not 1.5 V.
+     - low
+     - The comments in stage2.spice, bias.spice and core.spice were corrected, and
+       inductor.spice states the DC resistance (2.51 ohm per nH).
+     - ``device_voltage`` at every corner.
+   * - V4
+     - The compression bench's figure sits below the steady CW P1dB, and the design notes said
+       the opposite.
+     - low
+     - The note was corrected. The bench's figure stays the row. ``make cw`` holds each step for
+       1 us and checks that two late windows agree.
+     - doc/cw.md (steady +4.92 dBm against +4.59 dBm fast at tt, +3.03 against +2.83 dBm at
+       ss_hot, schematic).
+   * - V5
+     - A 10 ns supply edge lifts G2 for hundreds of ns and draws three times the idle current.
+     - low
+     - The power bench adds a 10 ns power-up and prints the peak VDS and VDG of M1, M2 and M3 in
+       either polarity.
+     - Project row ``powerup_device_voltage`` at every corner (worst 1.73 V at ff_cold).
+   * - V6
+     - 11 of 27 slips in the measurement code passed every test, and three tests could not fail.
+     - medium
+     - A test with a known answer for each slip, in both orders where a worst is picked. The
+       three tests now call the package.
+     - pytest. Each new test was run against a copy with its slip applied and failed there.
+   * - V7
+     - At 20 GHz abs(S22) was -0.12 dB and mu 1.01.
+     - low
+     - A 49 ohm and 0.1 pF snubber from lm to vss2. 6.5 ohm in series with Cm alone did not
+       help, since Lm isolates D2 from the port at 20 GHz.
+     - ``k_min`` and ``package_k_min`` at every corner. abs(S22) at 20 GHz is -2.6 to -4.3 dB
+       and mu 1.35 to 1.64 (scratch runs of the sparam deck on the schematic).
+   * - W1
+     - With the package, vdd sees about 1.3 nH against 3 pF of decoupling, which resonates at
+       2.5 GHz, so S21 could lose 3.8 dB at the low band edge.
+     - high
+     - Cdec of 30 pF with two of its five squares behind 6.5 ohm, M3's gate with its own RC to
+       vss2, and L2 chosen on the package bench with the supply branch present.
+     - ``package_s21_min`` and the other package rows at every corner (S21 11.3 dB at ss_hot
+       against 11.4 dB without the package).
+   * - W2
+     - A substrate split under stage 2 has no isolation layer that both kits and signoff agree
+       on.
+     - medium
+     - vss2 is metal only. The substrate, every tap and every body stay on vss1, and stage 2 has
+       a body port.
+     - LVS of the drawn core in ``signoff run signoff/core.toml``. The band-group-3 core is not
+       drawn yet.
+   * - W3
+     - A 100 pH tolerance could not be reached by gain alone without S21 falling below 9 dB.
+     - medium
+     - The tolerance is a row of at least 50 pH at every corner, with 100 pH as a stretch row.
+     - ``ground_tolerance`` and ``ground_tolerance_stretch`` (220 pH at worst).

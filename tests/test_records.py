@@ -146,6 +146,19 @@ def test_netlist_kind(tmp_path):
     assert records.netlist_kind(tmp_path) == ("schematic", "bias, stage1 and stage2")
 
 
+def test_netlist_kind_extracted(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "core.spice").write_text("* core, extracted by Magic\n.subckt core a b\n")
+    assert records.netlist_kind(tmp_path) == ("extracted", "core")
+
+
+def test_netlist_kind_unknown_plain_name(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "core.spice").write_text("* core\n")
+    with pytest.raises(MeasurementError, match="extraction header"):
+        records.netlist_kind(tmp_path)
+
+
 def test_netlist_kind_without_netlists(tmp_path):
     with pytest.raises(MeasurementError, match="no netlists"):
         records.netlist_kind(tmp_path)
