@@ -137,8 +137,8 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - low
      - The note was corrected. The bench's figure stays the row. ``make cw`` holds each step for
        1 us and checks that two late windows agree.
-     - doc/cw.md (steady +4.92 dBm against +4.59 dBm fast at tt, +3.03 against +2.83 dBm at
-       ss_hot, schematic).
+     - doc/cw.md (steady +5.17 dBm against +4.85 dBm fast at tt, +3.16 against +2.95 dBm at
+       ss_hot, both on the schematic).
    * - V5
      - A 10 ns supply edge lifts G2 for hundreds of ns and draws three times the idle current.
      - low

@@ -71,6 +71,11 @@ with both ports on board ground and the 1 nH supply branch kept, at which K stay
 abs(delta) below 1 from 0.1 to 20 GHz. The sweep stops at 300 pH, so 300 pH means that no step
 failed. The first cut, stable only with an ideal ground, reached 45 pH at ff_cold.
 
+The mismatch of the bias mirrors shows as a spread of the drain currents. Over the 16 samples at
+tt, M1 runs at 4.85 to 5.29 mA (sigma 3.0 %) and M2 at 8.91 to 10.07 mA (sigma 2.7 %), and the
+DC power spans 26.4 to 28.4 mW (`signoff sim signoff/driver.toml power --corner tt --samples 16`,
+extracted). The power bench prints these currents as id1_ma and id2_ma.
+
 Outside CI, `make crossings` ran sparam and power at the eight corner crossings that the five
 corners leave out (doc/crossings.md), and `make cw` recorded the steady CW P1dB at tt and ss_hot
 (doc/cw.md). The main curves at tt are in doc/plots/sparam_tt.png and

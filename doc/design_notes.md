@@ -113,3 +113,41 @@ corner (scratch runs of the signoff sparam deck). Past the band Lm isolates D2 f
 so nothing at D2 can add loss there. A snubber of 49 ohm and 0.1 pF from lm to vss2 takes
 abs(S22) at 20 GHz to -2.6 to -4.3 dB and mu to 1.35 to 1.64, for 0.1 to 0.2 dB of in-band S21
 and 0.5 dB of S22, which Lm at 2.7 nH (from 2.5 nH) wins back.
+
+## Resistors of l = 0.5 failed Magic's DRC
+
+The kit's generator draws a res_high_po of l = 0.5 with a 0.34 um body, and Magic's full rules
+want at least 0.35 um (poly.1a on the P+ poly). Every such leg (Rs1, Rs2, Rdamp, Rcm, Rsnub and
+the two replica resistors) is now l = 0.51, widened so that the kit's formula gives the same
+value within 0.1 %. The MIM generator stops at 30 um a side, so each 54 um square is a 2 x 2
+array of 27 um units, which LVS merges back into one device.
+
+## Probes of the cascode node on the extraction
+
+The flat extraction names stage 2's internal node xstage2_casc, so the compression and power
+decks, which probed v(xdut.xcore.xstage2.casc), stopped with "no such vector" on the extracted
+core. casc is now a port of stage2, so the node has the same name on the schematic and on the
+extraction, and the layout labels g1, g2, g3 and casc in the top cell, so that a copy with a
+planted layout fault can still be probed.
+
+## Extraction against the estimated loads
+
+On the extracted core S21 is 0.6 to 0.8 dB lower than on the schematic with its estimated wire
+and bottom-plate loads (13.7 against 14.4 dB at tt, 11.4 against 12.0 dB at ss_hot, 15.4 against
+16.2 dB at ff_cold), most of it at the 4.752 GHz edge (signoff run, signoff/core.toml, and
+signoff sim sparam on the schematic). The extraction carries 5.0 pF of wiring in all. Every row
+still holds, so the sizes were not re-centred.
+
+## Extracted run times
+
+One compression sweep on the extracted core takes 106 s at tt against about 6 s on the
+schematic, and the power bench 198 s, most of it in the 1 us power-up at a 10 ps step (signoff
+sim, tt, one thread each). The whole `signoff run signoff/driver.toml` took 859 s on 8 cores,
+551 s of it in the rows.
+
+## Circuit faults on the drawn core
+
+Once the driver's rows were simulated on the extraction, the circuit faults that patched only
+the netlist changed nothing that was simulated, and none was caught (signoff run, faults
+check). A slip entered in the schematic is drawn too, so each circuit fault now patches the
+netlist and layout/core.tcl alike and rebuilds the layout in its copy.
