@@ -1,10 +1,9 @@
 """Writes doc/crossings.md from the sparam and power runs at the crossings outside CI."""
 
-from pathlib import Path
-
 from . import MeasurementError
 from .records import (
     corner_words, corners, generate, markdown_table, netlist_kind, netlist_state, read_config, read_run, row,
+    write_document,
 )
 
 BENCHES = ("sparam", "power")
@@ -105,11 +104,7 @@ def write(out, config_path, document, names):
         "",
         markdown_table(header, rows),
     ]
-    if failures:
-        lines += ["", "Runs that gave no figures:", ""]
-        lines += [f"- {run.bench} at {run.corner}: {run.failure}" for run in failures]
-    Path(document).write_text("\n".join(lines) + "\n")
-    return failures
+    return write_document(document, lines, failures)
 
 
 def main(argv=None):

@@ -1,10 +1,10 @@
 """Writes doc/cw.md from the steady CW sweep and the fast compression runs."""
 
-from pathlib import Path
-
 from . import MeasurementError
 from .cw import SETTLE_LIMIT_DB, WINDOW_CYCLES, WINDOW_GAP_S
-from .records import corner_words, corners, generate, markdown_table, netlist_kind, netlist_state, read_config, read_run
+from .records import (
+    corner_words, corners, generate, markdown_table, netlist_kind, netlist_state, read_config, read_run, write_document,
+)
 
 NEEDED = {
     "compression": ("op1db_dbm", "gain_db"),
@@ -68,11 +68,7 @@ def write(out, config_path, document, names):
         "",
         markdown_table(header, rows),
     ]
-    if failures:
-        lines += ["", "Runs that gave no figures:", ""]
-        lines += [f"- {run.bench} at {run.corner}: {run.failure}" for run in failures]
-    Path(document).write_text("\n".join(lines) + "\n")
-    return failures
+    return write_document(document, lines, failures)
 
 
 def main(argv=None):

@@ -157,3 +157,11 @@ def generate(program, write, argv=None):
     for run in failures:
         print(f"{program}: {run.bench} at {run.corner}: {run.failure}", file=sys.stderr)
     return 1 if failures else 0
+
+
+def write_document(document, lines, failures):
+    if failures:
+        lines = lines + ["", "Runs that gave no figures:", ""]
+        lines += [f"- {run.bench} at {run.corner}: {run.failure}" for run in failures]
+    Path(document).write_text("\n".join(lines) + "\n")
+    return failures
