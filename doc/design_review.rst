@@ -32,9 +32,10 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - A short Rb1 as the planted fault moves S21 by 0.1 to 0.4 dB and catches nothing.
      - high
      - The circuit fault became Cf1 at a tenth of its value, aimed at S11.
-     - ``tests/faults/cf1_tenth.patch``. With Rf1 = 314 ohm the slip lifts S11 only to -7.92 dB
-       at ss_hot (signoff run, fault copy), so it is not caught and is listed as a miss in ``signoff/pending``.
-       ``tests/faults/cin_tenth.patch`` (S11 -2.64 dB at ff_hot) is caught.
+     - ``tests/faults/cf1_tenth.patch``, drawn in the layout too. With Rf1 = 285 ohm the slip
+       lifts S11 only to -7.81 dB at ss_hot on the extracted core, so it is not caught and is
+       listed as a miss in ``signoff/pending``. ``tests/faults/cin_tenth.patch`` (S11 -3.03 dB
+       at ff_hot) and ``tests/faults/psource2_copied.patch`` (S21 2.45 dB at ss_hot) are caught.
    * - R3
      - LVS does not compare resistor bodies, so a short resistor in the layout passes LVS.
      - high

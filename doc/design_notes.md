@@ -150,4 +150,7 @@ sim, tt, one thread each). The whole `signoff run signoff/driver.toml` took 859 
 Once the driver's rows were simulated on the extraction, the circuit faults that patched only
 the netlist changed nothing that was simulated, and none was caught (signoff run, faults
 check). A slip entered in the schematic is drawn too, so each circuit fault now patches the
-netlist and layout/core.tcl alike and rebuilds the layout in its copy.
+netlist and layout/core.tcl alike and rebuilds the layout in its copy. On the extracted core cin_tenth
+gives S11 of -3.03 dB at ff_hot and psource2_copied S21 of 2.45 dB at ss_hot, and both are
+caught. cf1_tenth (S11 -7.81 dB at ss_hot) and replica2_double (P1dB +0.10 dBm at ss_hot) stay
+listed misses (signoff run, faults check).
