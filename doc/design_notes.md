@@ -143,7 +143,9 @@ still holds, so the sizes were not re-centred.
 One compression sweep on the extracted core takes 106 s at tt against about 6 s on the
 schematic, and the power bench 198 s, most of it in the 1 us power-up at a 10 ps step (signoff
 sim, tt, one thread each). The whole `signoff run signoff/driver.toml` took 859 s on 8 cores,
-551 s of it in the rows.
+551 s of it in the rows. The final `.ci/run`, on a clean clone with an empty HOME and 8 cores,
+took 990 s: pytest 23 s, signoff/core.toml about 40 s, and signoff/driver.toml with 560 s in the
+rows and 348 s in the faults.
 
 ## Circuit faults on the drawn core
 
