@@ -49,16 +49,18 @@ xrdamp_c vdd damp vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
 * 0.5 pF with Lm = 2.7 nH steps the 50 ohm port up to about 92 - j26 ohm at D2 at 3.96 GHz
 * (hand calculation with the snubber, L2 and device capacitance left out). Lm was re-centred
 * with estimated bottom-plate and wire loads, which the extracted layout now replaces.
-* The 6.5 ohm in series with Cm gives the output some loss near 20 GHz, where it would
-* otherwise look almost lossless.
+* The 6.5 ohm in series with Cm lowers the Q of the match. Without it K falls from 3.16 to
+* 2.63 at ff_cold and S22 rises by 0.5 to 1.2 dB (scratch sparam runs on the schematic). It
+* adds no loss near 20 GHz, where Lm
+* isolates D2 from the port, so the snubber below does that.
 xcm ld2 cm sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xrcm_a cm vss2 vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
 xrcm_b cm vss2 vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
 xrcm_c cm vss2 vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
 * output snubber
 * Past the band Lm isolates D2, so without this the output port looks almost lossless near
-* 20 GHz (abs(S22) -0.1 dB, mu 1.01). 49 ohm and 0.1 pF take it to about -3.4 dB and mu 1.48
-* for 0.2 dB of S21 in band.
+* 20 GHz (abs(S22) -0.1 dB, mu 1.01). 49 ohm and 0.1 pF take it to -2.6 to -4.3 dB and mu 1.35
+* to 1.64 over the corners, for 0.1 to 0.2 dB of S21 in band.
 xrsnub lm snub vss1 sky130_fd_pr__res_high_po w=12.07 l=0.51
 xcsnub snub vss2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
