@@ -6,13 +6,14 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := .venv
 PY := $(VENV)/bin/python
-BENCHES := sparam compression function power package ground
+BENCHES := sparam compression function power package ground model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUTSIDE := signoff/outside/driver_outside.toml
 CW_CORNERS := tt,ss_hot
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSINGS := ss_hot_high,ss_cold_low,ff_cold_low,ff_hot_high,ss_cold_1v98_low,ss_cold_1v98_high,ff_hot_1v98_low,ff_hot_1v98_high
 
-.PHONY: all setup test pytest signoff layout layout-plot tables budget plots cw crossings clean
+.PHONY: all setup test pytest signoff layout layout-plot tables budget plots cw crossings model evm datasheet clean
 
 # typical corner, extracted core
 all: setup layout
@@ -65,9 +66,11 @@ tables: setup
 budget: setup
 	$(PY) -m chroma_span.budget
 
-# doc/plots/sparam_tt.png and compression_tt.png, from the runs that make leaves in build/
+# doc/plots/sparam_corners.png and compression_corners.png, from the folder of a sign-off run
+# (make signoff leaves it in build/signoff/driver; another one is given as SIGNOFF_RUN=folder)
+SIGNOFF_RUN ?= build/signoff/driver
 plots: setup
-	$(PY) -m chroma_span.plots build/signoff doc/plots
+	$(PY) -m chroma_span.plots $(SIGNOFF_RUN) doc/plots --config signoff/driver.toml
 
 # Outside CI. signoff sim exits non-zero on a missed row, which the record keeps, so its
 # status is left to the generator, which fails on any run that printed no figures.
@@ -80,6 +83,20 @@ crossings: setup layout
 	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) sparam power --corner $(CROSSINGS) \
 	  --samples 0 --seed 1 -j 3 --out build/outside/crossings > build/crossings.log 2>&1
 	$(PY) -m chroma_span.crossings build/outside/crossings $(OUTSIDE) doc/crossings.md --corners $(CROSSINGS)
+
+# Behavioural model: the model bench at the five corners on the extraction, its fitted
+# parameters copied into model/, then the hopping OFDM signal through each corner's model
+model: setup layout
+	-OPENBLAS_NUM_THREADS=1 signoff sim signoff/driver.toml model --corner $(MODEL_CORNERS) \
+	  --samples 0 --seed 1 -j 5 --out build/model > build/model.log 2>&1
+	$(PY) -m chroma_span.model_files build/model signoff/driver.toml model --corners $(MODEL_CORNERS)
+
+evm: setup
+	OPENBLAS_NUM_THREADS=1 $(PY) -m chroma_span.evm model doc/evm.md doc/plots
+
+# electrical table of doc/datasheet.md, from the folder of a sign-off run
+datasheet: setup
+	$(PY) -m chroma_span.datasheet $(SIGNOFF_RUN) doc/datasheet.md --config signoff/driver.toml
 
 clean:
 	rm -rf build spec

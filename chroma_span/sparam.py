@@ -10,6 +10,8 @@ BAND_EDGE_TOLERANCE_HZ = 1e6
 WIDE_HZ = (0.1e9, 20e9)
 WIDE_EDGE_TOLERANCE = 0.005
 CENTRE_HZ = 3.96e9
+BAND_CENTRES_HZ = (3.432e9, 3.960e9, 4.488e9)
+BAND_HALF_WIDTH_HZ = 264e6
 
 # `sp lin 159` across the band gives 10.025 MHz steps, so the limit sits just
 # above that while a single missing row (20 MHz) still fails.
@@ -62,6 +64,17 @@ def rollett(network, path):
     return k, np.abs(delta)
 
 
+def flatness(frequency, s21_db):
+    """Largest peak-to-peak S21 within any one 528 MHz band."""
+    spreads = []
+    for centre in BAND_CENTRES_HZ:
+        inside = np.abs(frequency - centre) <= BAND_HALF_WIDTH_HZ + BAND_EDGE_TOLERANCE_HZ
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"fewer than 2 points in the band at {centre / 1e9:g} GHz")
+        spreads.append(np.ptp(s21_db[inside]))
+    return float(max(spreads))
+
+
 def measure(directory):
     band_path = directory / "band.s2p"
     wide_path = directory / "wide.s2p"
@@ -84,6 +97,7 @@ def measure(directory):
     figures["k_min"] = float(min(np.min(band_k), np.min(wide_k)))
     figures["delta_max"] = float(max(np.max(band_delta), np.max(wide_delta)))
     figures["s21_3960_db"] = float(np.interp(CENTRE_HZ, band.f, s21_db))
+    figures["flatness_db"] = flatness(band.f, s21_db)
     return figures
 
 

@@ -1,5 +1,6 @@
 """Fundamental of a single-tone transient, and the run tables that list the tones."""
 
+import cmath
 import math
 from dataclasses import dataclass
 
@@ -20,7 +21,19 @@ class Tone:
     stop: float
 
 
-def fundamental(table, name, frequency):
+@dataclass
+class Phasor:
+    value: complex
+    start: float
+    stop: float
+
+    @property
+    def phase(self):
+        return cmath.phase(self.value)
+
+
+def phasor(table, name, frequency):
+    """Complex fundamental, A exp(j phase) for A cos(2 pi f t + phase) on the record's own time axis."""
     time = table.time
     values = table.column(name)
     uniform_step(table)
@@ -42,8 +55,13 @@ def fundamental(table, name, frequency):
     inside = time > start
     points = np.concatenate(([start], time[inside]))
     samples = np.concatenate(([np.interp(start, time, values)], values[inside]))
-    phasor = 2 / length * np.trapezoid(samples * np.exp(-2j * np.pi * frequency * points), points)
-    return Tone(float(abs(phasor)), float(start), float(time[-1]))
+    value = 2 / length * np.trapezoid(samples * np.exp(-2j * np.pi * frequency * points), points)
+    return Phasor(complex(value), float(start), float(time[-1]))
+
+
+def fundamental(table, name, frequency):
+    tone = phasor(table, name, frequency)
+    return Tone(float(abs(tone.value)), tone.start, tone.stop)
 
 
 def dbm(amplitude):

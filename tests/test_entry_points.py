@@ -57,7 +57,7 @@ def test_sparam_prints(tmp_path):
     for name in ("band.s2p", "wide.s2p"):
         shutil.copy(CASES / name, tmp_path)
     printed = figures(run("sparam", tmp_path))
-    assert list(printed) == ["s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db"]
+    assert list(printed) == ["s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db", "flatness_db"]
 
 
 def test_function_prints(tmp_path):

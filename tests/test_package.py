@@ -47,7 +47,7 @@ def package_case(directory, band=S, wide=S):
 def test_constant_two_port(tmp_path):
     figures = package.measure(package_case(tmp_path))
     assert list(figures) == [
-        "s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db",
+        "s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db", "flatness_db",
         "ring_out_mv", "kick_peak_mv",
     ]
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(4), abs=1e-6)

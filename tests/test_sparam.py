@@ -92,6 +92,24 @@ def test_centre_gain_is_interpolated(tmp_path):
     assert figures["s21_3960_db"] == pytest.approx(20 * math.log10(3) + 0.792, abs=1e-5)
 
 
+@pytest.mark.parametrize("band_index", [0, 1, 2])
+def test_flatness_is_the_worst_band(tmp_path, band_index):
+    # a 0.5 dB step inside one band, and a 0.2 dB tilt across each of the others
+    grid = band_grid()
+    centres = (3.432e9, 3.960e9, 4.488e9)
+    s21_db = 0.2 * ((grid - 3.168e9) % 528e6) / 528e6
+    inside = np.abs(grid - centres[band_index]) < 100e6
+    s21_db[inside] += 0.5
+    band = sweep(grid)
+    band[:, 1, 0] = 3 * 10 ** (s21_db / 20)
+    figures = sparam.measure(write_pair(tmp_path, band=band))
+    assert figures["flatness_db"] == pytest.approx(0.5 + 0.2 * 364 / 528, abs=0.02)
+
+
+def test_flatness_of_a_flat_band(tmp_path):
+    assert sparam.measure(write_pair(tmp_path))["flatness_db"] == pytest.approx(0, abs=1e-9)
+
+
 @pytest.mark.parametrize("row", [0, -1, 80])
 def test_swapped_port_order_is_caught(tmp_path, row):
     band = sweep(band_grid())

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from chroma_span import MeasurementError
-from chroma_span.tone import dbm, fundamental
+from chroma_span.tone import dbm, fundamental, phasor
 from chroma_span.waves import read_waves
 from writers import printed_times, wrdata_text, write_wrdata
 
@@ -85,6 +85,38 @@ def test_non_uniform_grid(tmp_path):
     path = write_wrdata(tmp_path / "tone.txt", {"time": time, "out": np.cos(2 * np.pi * FREQUENCY * time)})
     with pytest.raises(MeasurementError, match="not uniform"):
         fundamental(read_waves(path), "out", FREQUENCY)
+
+
+# Complex fundamental. The time axis starts at zero, so the phase is that of
+# cos(2 pi f t + phase) with ngspice's own t. The record is off the cycle grid.
+
+@pytest.mark.parametrize("phase", [0.7, -0.7, 2.9, -2.9])
+def test_phasor_of_cosine(tmp_path, phase):
+    time = printed_times(6.1e-9, 5e-12)
+    out = 0.4 + 0.1 * np.cos(2 * np.pi * FREQUENCY * time + phase)
+    table = read_waves(write_wrdata(tmp_path / "tone.txt", {"time": time, "out": out}))
+    tone = phasor(table, "out", FREQUENCY)
+    assert tone.value == pytest.approx(0.1 * np.exp(1j * phase), abs=1e-6)
+    assert tone.phase == pytest.approx(phase, abs=1e-5)
+
+
+@pytest.mark.parametrize("sign, phase", [(1, -np.pi / 2), (-1, np.pi / 2)])
+def test_phasor_of_sine(tmp_path, sign, phase):
+    time = printed_times(6.1e-9, 5e-12)
+    out = sign * 0.1 * np.sin(2 * np.pi * FREQUENCY * time) + 0.03 * np.cos(6 * np.pi * FREQUENCY * time)
+    table = read_waves(write_wrdata(tmp_path / "tone.txt", {"time": time, "out": out}))
+    tone = phasor(table, "out", FREQUENCY)
+    assert abs(tone.value) == pytest.approx(0.1, abs=1e-6)
+    assert tone.phase == pytest.approx(phase, abs=1e-5)
+
+
+def test_phasor_and_fundamental_share_the_window(tmp_path):
+    table = read_waves(tone_file(tmp_path / "tone.txt", stop=7.77e-9))
+    tone = phasor(table, "out", FREQUENCY)
+    amplitude = fundamental(table, "out", FREQUENCY)
+    assert (tone.start, tone.stop) == (amplitude.start, amplitude.stop)
+    assert abs(tone.value) == amplitude.amplitude
+    assert tone.phase == pytest.approx(0.7, abs=1e-5)
 
 
 # wrdata reader

@@ -1,0 +1,40 @@
+* chroma-span model bench: small-signal gain from a -25 dBm tone at 3.96 GHz
+
+.include header.spice
+.include cells.spice
+.include netlist/inductor.spice
+.include netlist/driver.spice
+
+* -25 dBm available from 50 ohm: sqrt(8 x 50 x 3.162 uW) = 35.57 mV open circuit
+.param amp=35.566e-3
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+
+* 50 ohm source and load
+vsrc src 0 dc 0 sin(0 {amp} 3.96e9)
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout iref vdd 0 0 driver
+
+.save v(rfout)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* 60 cycles at 40 points a cycle; the last 70 % are read
+let period = 1/3.96e9
+let tstep = period/40
+let tstop = 60*period
+tran $&tstep $&tstop 0 $&tstep
+linearize v(rfout)
+let out = v(rfout)
+wrdata gain.txt out
+echo "index pin_dbm freq_hz" > gain_steps.txt
+echo "0 -25 3.96e9" >> gain_steps.txt
+.endc
+
+.end

@@ -1,0 +1,256 @@
+"""EVM and spectrum of the hopping band-group-1 OFDM signal through the behavioural model."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
+from . import ofdm
+from . import model as behavioural
+from .records import markdown_table
+
+# the error budget's operating point: the mask's -41.25 dBm/MHz over 528 MHz
+OPERATING_DBM = -14.0
+EVM_LIMIT_DB = -27.0
+SYMBOLS = 200
+# The spectrum's 1 MHz bins are noisy, so it takes a longer record than the EVM
+SPECTRUM_SYMBOLS = 2000
+SIGNAL_SEED = 1
+NOISE_SEED = 2
+LEVEL_TOLERANCE_DB = 0.005
+LEVEL_ITERATIONS = 12
+
+SWEEP_DBM = np.arange(-20.0, -3.5, 1.0)
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+
+
+@dataclass
+class Operating:
+    input_dbm: float
+    output_dbm: float
+    evm: ofdm.Evm
+    sent: ofdm.Hopping
+    output: np.ndarray
+
+
+def evm_at_output(model, output_dbm, symbols=SYMBOLS, seed=SIGNAL_SEED):
+    """EVM with the input set so that the model's average output is output_dbm."""
+    signal = ofdm.hopping_signal(symbols, seed, output_dbm)
+    input_dbm = output_dbm - 20 * math.log10(abs(model.s21(model.tone_hz)))
+
+    # The compression makes the gain depend on the level, so the input is
+    # corrected until the output lands. The noise is drawn afresh from the same
+    # seed each time, so the result does not depend on the number of steps.
+    for _ in range(LEVEL_ITERATIONS):
+        sent = ofdm.scaled(signal, input_dbm)
+        output = model.forward(sent.envelope, sent.sample_rate, sent.carrier, rng=np.random.default_rng(NOISE_SEED))
+        level = ofdm.watt_to_dbm(ofdm.average_power(output))
+        if abs(level - output_dbm) < LEVEL_TOLERANCE_DB:
+            return Operating(input_dbm, level, ofdm.evm(sent, output), sent, output)
+        input_dbm += output_dbm - level
+    raise MeasurementError(f"average output did not settle at {output_dbm:g} dBm (last {level:.3f} dBm)")
+
+
+# make evm
+
+@dataclass
+class CornerResult:
+    corner: str
+    header: list
+    sweep: list
+    operating: Operating
+    margins: ofdm.Margins
+
+
+def model_header(path):
+    lines = Path(path).read_text().splitlines()
+    return [line[2:] for line in lines if line.startswith("# ")]
+
+
+def sweep_corner(model):
+    points = []
+    for level in SWEEP_DBM:
+        try:
+            points.append((level, evm_at_output(model, float(level)).evm.evm_db, ""))
+        except behavioural.RangeError as error:
+            points.append((level, math.nan, str(error)))
+    return points
+
+
+def run_corner(path):
+    model = behavioural.load(path)
+    operating = evm_at_output(model, OPERATING_DBM)
+    long_record = evm_at_output(model, OPERATING_DBM, symbols=SPECTRUM_SYMBOLS)
+    margins = ofdm.spectrum_margins(long_record.sent, long_record.output)
+    return CornerResult(model.corner, model_header(path), sweep_corner(model), operating, margins)
+
+
+def evm_plot(results, output):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(8, 4.5), dpi=100)
+    for result in results:
+        levels = [level for level, value, _ in result.sweep if math.isfinite(value)]
+        values = [value for _, value, _ in result.sweep if math.isfinite(value)]
+        axis.plot(levels, values, "o-", markersize=3, label=result.corner)
+    axis.axhline(EVM_LIMIT_DB, color="k", linestyle="--", linewidth=1, label="driver share, -27 dB")
+    axis.axvline(OPERATING_DBM, color="0.5", linestyle=":", linewidth=1)
+    axis.set_xlabel("average output power (dBm)")
+    axis.set_ylabel("EVM (dB)")
+    axis.set_title("128-tone TFC-1 OFDM through the model of the extracted core")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="upper left")
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def spectrum_plot(result, output):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    spectrum = result.margins.output
+    frequency = spectrum.frequency_hz
+    shown = (frequency >= 2.4e9) & (frequency <= 5.6e9)
+    figure, axis = plt.subplots(figsize=(8, 4.5), dpi=100)
+    axis.plot(frequency[shown] / 1e9, result.margins.input.in_slot_dbm_per_mhz[shown], color="0.6", linewidth=0.8, label="signal at the input, scaled")
+    axis.plot(frequency[shown] / 1e9, spectrum.in_slot_dbm_per_mhz[shown], linewidth=0.8, label="output")
+    axis.plot(frequency[shown] / 1e9, ofdm.fcc_indoor_mask_dbm_per_mhz(frequency[shown]), "k", linewidth=1.2, label="indoor mask")
+    axis.set_ylim(-110, -30)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("in-slot PSD (dBm/MHz)")
+    axis.set_title(f"Output spectrum at {OPERATING_DBM:g} dBm, {result.corner} (1 MHz resolution)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="lower center")
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def signed(value, digits=1):
+    return f"{value:+.{digits}f}"
+
+
+def document(results, model_dir):
+    lines = [
+        "# EVM and spectrum of the hopping OFDM signal",
+        "",
+        "Generated by chroma_span.evm through `make evm`. Edit the generator, not this file.",
+        f"Every figure comes from the behavioural model in {model_dir}/, one file a corner, which `make model` fitted to the",
+        "model bench's runs on the extracted core. The runs are named in each file's header:",
+        "",
+    ]
+    for result in results:
+        fitted = next((line for line in result.header if line.startswith("Fitted by")), "")
+        state = next((line for line in result.header if line.startswith("with ")), "")
+        lines.append(f"- {result.corner}: {fitted} {state}".rstrip())
+    lines += [
+        "",
+        f"The signal is MB-OFDM with QPSK on all 128 tones, hopping over bands 1, 2 and 3 in the order of",
+        f"time-frequency code 1, {SYMBOLS} symbols from seed {SIGNAL_SEED}, with the model's noise drawn from seed {NOISE_SEED}.",
+        "The receiver overlap-adds each symbol's zero suffix, removes one delay for the whole record and fits",
+        "one complex gain per band, so the gain ripple and its phase within a band count as error.",
+        "",
+        "## EVM against average output power",
+        "",
+    ]
+    header = ["Output (dBm)"] + [result.corner for result in results]
+    rows = []
+    notes = []
+    for index, level in enumerate(SWEEP_DBM):
+        cells = [f"{level:+.0f}"]
+        for result in results:
+            _, value, reason = result.sweep[index]
+            if math.isfinite(value):
+                cells.append(f"{value:.1f}")
+            else:
+                cells.append("not modelled")
+                notes.append(f"{result.corner} at {level:+.0f} dBm: {reason}")
+        rows.append(cells)
+    lines.append(markdown_table(header, rows))
+    lines.append("")
+    if notes:
+        lines.append("Where a cell reads not modelled, the signal's peaks drive the model past the largest tone step")
+        lines.append("that was fitted, and the model refuses to extrapolate:")
+        lines.append("")
+        lines += [f"- {note}" for note in notes]
+        lines.append("")
+
+    lines += [
+        f"## At the operating point, {OPERATING_DBM:g} dBm",
+        "",
+        f"The EVM row of the model bench holds each corner to {EVM_LIMIT_DB:g} dB. The spectrum is the Welch PSD",
+        f"of a record of {SPECTRUM_SYMBOLS} symbols from the same seeds, with a 1 MHz resolution, raised by 10 log10 3 to refer it to one band's own slot,",
+        "because no credit is taken for hopping. The mask is the indoor mask of 47 CFR 15.517(c), with",
+        "-41.25 dBm/MHz from 3.1 to 10.6 GHz and -51.3 dBm/MHz from 1.99 to 3.1 GHz. The neighbouring bands",
+        "are 2.640 to 3.168 GHz and 4.752 to 5.280 GHz, and a margin is the mask less the PSD where that is",
+        "least. The input column gives the same figure for the clean signal at the output's power, so the",
+        "difference is regrowth in the driver.",
+        "",
+    ]
+    header = [
+        "Corner", "Input (dBm)", "EVM (dB)", "Band 1 / 2 / 3 (dB)", "Peak PSD in group (dBm/MHz)",
+        "Margin in group, output / input (dB)", "Lower neighbour margin, output / input (dB)",
+        "Upper neighbour margin, output / input (dB)",
+    ]
+    rows = []
+    for result in results:
+        operating, output, clean = result.operating, result.margins.output, result.margins.input
+        rows.append([
+            result.corner,
+            f"{operating.input_dbm:.2f}",
+            f"{operating.evm.evm_db:.1f}",
+            " / ".join(f"{value:.1f}" for value in operating.evm.band_evm_db),
+            f"{output.group.peak_dbm_per_mhz:.2f}",
+            f"{signed(output.group.margin_db, 2)} / {signed(clean.group.margin_db, 2)}",
+            f"{signed(output.lower.margin_db)} / {signed(clean.lower.margin_db)}",
+            f"{signed(output.upper.margin_db)} / {signed(clean.upper.margin_db)}",
+        ])
+    lines.append(markdown_table(header, rows))
+    lines += [
+        "",
+        f"{OPERATING_DBM:g} dBm is the mask's own level spread evenly over one band, so the margin in the group",
+        "can only be near zero. A negative margin means that some 1 MHz bins rise above the mask. The input",
+        "column shows the part that is the estimate's own scatter, and the rest is the driver's gain ripple and",
+        "tilt, which lift some bands and tones above the average. In the lower neighbouring band the margin is",
+        "set by the signal's own sidelobes against the 1.99 to 3.1 GHz limit, with or without the driver.",
+        "",
+        "The plots are doc/plots/evm_corners.png and doc/plots/spectrum_worst.png, the latter at the corner with",
+        "the least neighbouring-band margin.",
+    ]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="chroma_span.evm")
+    parser.add_argument("model_dir", help="folder of the model parameter files, one CORNER.txt a corner")
+    parser.add_argument("document")
+    parser.add_argument("plot_dir")
+    options = parser.parse_args(argv)
+    try:
+        results = []
+        for corner in CORNERS:
+            path = Path(options.model_dir) / f"{corner}.txt"
+            results.append(run_corner(path))
+        plot_dir = Path(options.plot_dir)
+        evm_plot(results, plot_dir / "evm_corners.png")
+        worst = min(results, key=lambda result: result.margins.output.neighbour.margin_db)
+        spectrum_plot(worst, plot_dir / "spectrum_worst.png")
+        Path(options.document).write_text("\n".join(document(results, options.model_dir)) + "\n")
+    except MeasurementError as error:
+        print(f"chroma_span.evm: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
