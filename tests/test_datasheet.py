@@ -241,12 +241,12 @@ def test_row_missing_from_configuration_fails(tmp_path):
 
 def test_sentence_names_run_and_verdict(tmp_path):
     _, lines = table(tmp_path, write_run(tmp_path))
-    assert lines[-2] == f"These figures come from the run in `{tmp_path}` (driver, signoff 1.6c, verdict SIGNOFF OPEN)."
+    assert lines[-2].startswith(f"These figures come from the run in `{tmp_path}` (driver, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit ")
 
 
 def test_sentence_without_report(tmp_path):
     rows, lines = table(tmp_path, write_run(tmp_path, report=False))
-    assert lines[-2] == f"These figures come from the run in `{tmp_path}`."
+    assert lines[-2].startswith(f"These figures come from the run in `{tmp_path}`, with netlist/ and layout/ at commit ")
     assert rows["DC power"][-1] == "extracted, signoff sim"
 
 

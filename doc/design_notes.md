@@ -156,3 +156,47 @@ netlist and layout/core.tcl alike and rebuilds the layout in its copy. On the ex
 gives S11 of -3.03 dB at ff_hot and psource2_copied S21 of 2.45 dB at ss_hot, and both are
 caught. cf1_tenth (S11 -7.81 dB at ss_hot) and replica2_double (P1dB +0.10 dBm at ss_hot) stay
 listed misses (signoff run, faults check).
+
+## Gain flatness in band 3
+
+The model's EVM at -14.0 dBm is set by the gain ripple, not by compression or noise. It moves by
+less than 0.1 dB from -20 to -12 dBm at every corner, and band 3 is always the worst band
+(doc/evm.md, `make evm` on the models that `make model` fitted at commit c4ffcfc). S21 peaks
+between 3.45 and 3.78 GHz and falls towards the top of the group, by 1.17 dB across band 3
+(4.224 to 4.752 GHz) at tt and 1.65 dB at ss_cold, against the 0.78 dB peak to peak that the
+error budget gives the ripple. Only ff_hot meets it, with 0.75 dB (band.s2p of each corner,
+`signoff run signoff/driver.toml` at commit d249e8e). The EVM row of
+-27 dB still holds at every corner, with -29.5 dB at ss_cold the worst, because bands 1 and 2 are
+flatter than their share and the three bands add as a root sum of squares. The sizes were not
+changed. Flattening the top of the group means moving L2 and Lm on the extracted core, and
+the record above gives the margin that a change would have to keep.
+
+## The spectrum needs a long record
+
+With the 200 symbols of the EVM run, the in-group margin to the mask read -1.3 to -1.5 dB, and
+the clean input signal alone read about -1 dB, so most of it was the scatter of the 1 MHz Welch
+bins over a 62.5 us record. doc/evm.md now takes the spectrum from 2000 symbols, where the clean
+signal reads -0.37 dB and the output -0.57 to -0.92 dB. The remainder is the driver's gain tilt
+and ripple, since -14.0 dBm spread evenly over a band is the mask's own level.
+
+## The AM-PM fit and its reference phase
+
+The first AM-PM polynomial had no constant term and took its phase against the smallest tone
+step. Its own small-signal phase then sat a fraction of a degree off that step, and a test
+with a known quadratic phase failed by 0.016 degrees at the small end. The fit now carries a
+constant, which is the small-signal phase that S21 already holds, and drops it from the model.
+
+## The mirror fault in the model
+
+replica2_double (the stage-2 replica at twice its width) is not caught by the op1db row, but it
+does move the model. On a copy with tests/faults/replica2_double.patch applied and the layout
+redrawn, the model bench (`signoff sim signoff/driver.toml model --corner tt,ss_hot`, extracted)
+gave these figures against the design's own (`make model` at commit c4ffcfc):
+
+| Corner | Model op1db_dbm, design | With the fault | Model S21 at 3.96 GHz, design | With the fault |
+|---|---|---|---|---|
+| tt | +4.27 dBm | +1.60 dBm | 15.17 dB | 14.22 dB |
+| ss_hot | +2.51 dBm | +0.02 dBm | 12.44 dB | 11.37 dB |
+
+The model's EVM at -14.0 dBm barely moves (-32.4 to -31.8 dB at tt), because the ripple sets it
+and the operating point is still 11 dB below P1dB.

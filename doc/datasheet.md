@@ -1,0 +1,237 @@
+# chroma-span datasheet
+
+chroma-span is a wideband transmit driver for MB-OFDM band group 1 (bands 1 to 3, 3.168 to
+4.752 GHz) in SKY130 at 1.8 V. It takes a 50 ohm mixer output and drives a 50 ohm antenna
+filter with at least 9 dB of gain over the whole group, at every corner, with no trim. It is
+built for linear margin at the emission mask's level rather than for power: at the mask's
+-14.0 dBm per band its EVM is -29.5 dB or better at every corner, and its output P1dB is
++2.5 dBm or more.
+
+Two class-A stages with series R-C shunt feedback match both ports across the group. Stage 1
+is a common source at 5.0 mA and stage 2 a cascode at 9.4 mA, each with source degeneration,
+so the gain is set mostly by resistor ratios. A 50 uA reference current, supplied by the user,
+sets both stages through two current mirrors. The core is drawn (372 by 189 um) and the three
+inductors sit outside it.
+
+Each figure below says where it comes from: extracted (the drawn core extracted with
+capacitance, with the lumped inductors around it), schematic (the hand-written netlists with
+estimated wire loads) or model (the Python behavioural model fitted to the extracted core's
+runs). Each also names its run.
+
+## Block diagram
+
+```
+              vdd --R1s-- vdd1 (Cdec1)              vdd     Cdec, 30 pF from vdd to vss2
+                           |                         |      Rg3 and Cg3 at M3's gate
+                           L1                        L2
+                           |                         |
+ rfin --Cin--+-- G1  M1  D1 --+--Cc--+-- G2  M2/M3  D2 --+--Lm-- lm --+--Cout-- rfout
+             |       |        |      |       |           |            |
+             |      Rs1       |      |      Rs2          Cm           Rsnub
+             |       |        |      |       |           Rcm          Csnub
+             |     vss1       |      |     vss2          vss2         vss2
+             +--Rf1--Cf1------+      +--Rf2--Cf2---------+
+             |                       |
+            vb1 <--- bias (iref) ---> vb2
+```
+
+L1, L2 and Lm are not part of the core. Everything else is.
+
+## Pins
+
+| Pin | Direction | Connect to |
+|---|---|---|
+| rfin | input | 50 ohm source. AC coupled on chip (6 pF), no DC path |
+| rfout | output | 50 ohm load. AC coupled on chip (6 pF), no DC path |
+| iref | input | 50 uA reference current flowing into the pin, referred to vdd |
+| vdd | supply | 1.8 V supply, also L2's supply end |
+| vss1 | ground | ground of stage 1, the bias, the substrate and every tap |
+| vss2 | ground | ground of stage 2's sources, the output match and the decoupling; metal only |
+| vdd1 | inductor | supply end of L1 (stage 1's supply after R1s and Cdec1) |
+| ld1 | inductor | drain end of L1 (M1's drain) |
+| ld2 | inductor | drain end of L2 and one end of Lm (M3's drain) |
+| lm | inductor | the other end of Lm (the output side) |
+
+| Inductor | Between | Value | Loss |
+|---|---|---|---|
+| L1 | vdd1 and ld1 | 5.5 nH | Q of 10 at 4 GHz, 13.8 ohm series |
+| L2 | vdd and ld2 | 7 nH | Q of 10 at 4 GHz, 17.6 ohm series |
+| Lm | ld2 and lm | 2.7 nH | Q of 10 at 4 GHz, 6.8 ohm series |
+
+Every figure here was simulated with these lumped models (an ideal inductor with a series
+resistor of 2.51 ohm per nH). A real inductor with a different Q or self-resonance moves the
+match, so the user's own inductors should be checked in the package bench.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Reference current into iref | | 50 | | uA |
+| Supply ramp from 0 V to vdd | 10 | | | ns |
+| Available input power at 3.96 GHz, simulated | | | +2 | dBm |
+
+The five corners are each paired with the supply and passive corner that make them worst:
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.62 V | 105 C | low |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_cold | ff | 1.98 V | -40 C | high |
+| ff_hot | ff | 1.62 V | 105 C | low |
+
+The supply ramp of 10 ns is the fastest one simulated (the power bench's power-up row), and
+the device voltages stay within the 1.95 V rating during it. Slower ramps, such as the power
+bench's own 1 us, are covered too.
+
+## Connecting the driver
+
+The supported connection is the integration model of grounds and supply that the package bench
+simulates at every corner:
+
+| Element | Value | Where |
+|---|---|---|
+| on-chip strap, vss1 to the die ground | 20 pH + 0.05 ohm | the input source is referred to the die ground |
+| on-chip strap, vss2 to the die ground | 20 pH + 0.05 ohm | |
+| down-bonds, die ground to board ground | 0.3 nH + 0.1 ohm | the output load is referred to board ground |
+| supply, board to vdd | 1 nH + 0.2 ohm | iref is fed from the board supply |
+
+With it, K stays above 1 and abs(delta) below 1 from 0.1 to 20 GHz, and S21, S11 and S22 meet
+their limits in band, at every corner (the package rows of the table below). We recommend
+separate down-bonds for vss1 and vss2, which leave only the board common to both stages.
+
+A connection in which both ports are referred to board ground and the two grounds share one
+inductance to it is harder, because the output current then flows in the input's ground. The
+ground tolerance in the table is the largest such inductance at which K stays above 1 and
+abs(delta) below 1, with the 1 nH supply branch kept. The sweep stops at 300 pH, so 300 pH
+means that no step failed. Keep the shared inductance below the least figure, 220 pH at
+ff_cold.
+
+## Electrical characteristics
+
+At the conditions above, with the integration model where a row says so. Min and Max are over
+the five corners, and Typ is tt. A row judged at tt alone has only Typ. The mismatch rows give
+the least and greatest of 16 fixed-seed samples at tt.
+
+<!-- electrical table: generated by chroma_span.datasheet, edit the generator -->
+
+| Figure | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| S21, lowest from 3.168 to 4.752 GHz | at least 9 | 11.4 | 13.7 | 15.4 | dB | extracted, signoff run |
+| S21, lowest in band, over mismatch at tt | at least 9 | 13.5 |  | 13.9 | dB | extracted, signoff run, 16 samples |
+| S21 peak to peak within any one band |  | 0.75 | 1.17 | 1.65 | dB | extracted, signoff run |
+| S11, highest in band | at most -6 | -9.7 | -9.3 | -8.8 | dB | extracted, signoff run |
+| S22, highest in band | at most -4 | -9.7 | -8.2 | -7.0 | dB | extracted, signoff run |
+| S12, highest in band | at most -25 (stretch) | -35.9 | -34.0 | -32.1 | dB | extracted, signoff run |
+| Rollett K, lowest from 0.1 to 20 GHz | at least 1 | 3.25 | 3.39 | 3.65 |  | extracted, signoff run |
+| abs(delta), highest from 0.1 to 20 GHz | at most 1 | 0.84 | 0.87 | 0.90 |  | extracted, signoff run |
+| Transducer gain at the three band centres, lowest | at least 9 | 11.9 | 14.3 | 16.2 | dB | extracted, signoff run |
+| Output P1dB at 3.96 GHz | at least -3 | 2.6 | 4.3 | 5.0 | dBm | extracted, signoff run |
+| Output P1dB at 3.96 GHz, over mismatch at tt | at least -3 | 4.0 |  | 4.6 | dBm | extracted, signoff run, 16 samples |
+| Largest VDS or VDG of M1 to M3 at the output P1dB | at most 1.95 | 1.45 | 1.65 | 1.74 | V | extracted, signoff run |
+| DC power at 1.8 V, reference branch included | at most 45 |  | 27.4 |  | mW | extracted, signoff run |
+| Drain current of M1 |  | 4.38 | 5.00 | 5.39 | mA | extracted, signoff run |
+| Drain current of M2 |  | 8.19 | 9.43 | 10.35 | mA | extracted, signoff run |
+| Largest VDS or VDG of M1 to M3 in a 10 ns power-up | at most 1.95 | 1.49 | 1.65 | 1.73 | V | extracted, signoff run |
+| Peak supply current in a 10 ns power-up |  | 18.8 | 27.1 | 36.0 | mA | extracted, signoff run |
+| Output excursion 80 to 100 ns after a 100 ps input kick | at most 1 | 1.1e-05 | 1.4e-05 | 1.8e-05 | mV | extracted, signoff run |
+| S21 with the integration model, lowest in band | at least 9 | 11.3 | 13.5 | 15.2 | dB | extracted, signoff run |
+| S11 with the integration model, highest in band | at most -6 | -9.8 | -9.4 | -8.9 | dB | extracted, signoff run |
+| S22 with the integration model, highest in band | at most -4 | -9.5 | -8.9 | -7.5 | dB | extracted, signoff run |
+| Rollett K with the integration model, lowest from 0.1 to 20 GHz | at least 1 | 3.42 | 3.55 | 3.81 |  | extracted, signoff run |
+| abs(delta) with the integration model, highest from 0.1 to 20 GHz | at most 1 | 0.84 | 0.87 | 0.90 |  | extracted, signoff run |
+| Output excursion after a kick, integration model | at most 1 | 1.1e-05 | 1.4e-05 | 1.8e-05 | mV | extracted, signoff run |
+| Common ground inductance that keeps K above 1 and abs(delta) below 1 | at least 50 | 220 | 300 | 300 | pH | extracted, signoff run |
+| Model S21 at 3.96 GHz, difference from the transistors | at most 0.7 | 0.04 | 0.05 | 0.07 | dB | model, signoff run |
+| Output P1dB at 3.96 GHz, model |  | 2.5 | 4.3 | 4.8 | dBm | model, signoff run |
+| Output P1dB, model less transistors |  | -0.21 | -0.04 | -0.00 | dB | model, signoff run |
+| Noise figure at 290 K, highest in band (.noise) |  | 4.8 | 6.5 | 8.6 | dB | extracted, signoff run |
+| Output noise density added, highest in band (.noise) |  | -154.2 | -153.4 | -153.0 | dBm/Hz | extracted, signoff run |
+| EVM of a hopping 128-subcarrier OFDM signal | at most -27 | -35.5 | -32.4 | -29.5 | dB | model, signoff run |
+
+These figures come from the run in `build/signoff/driver` (driver, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit c4ffcfc.
+
+<!-- end of electrical table -->
+
+The figures that need a word more:
+
+- The gain is flattest in bands 1 and 2. Within band 3 it falls towards the top edge, so the
+  peak-to-peak figure above comes from band 3 at every corner. The error budget gives the
+  ripple 0.78 dB within any one band, which band 3 meets only at ff_hot. The EVM row holds all
+  the same, because the three bands add as a root sum of squares (see below).
+- The output P1dB above is read 30 cycles after a tone starts, before the stage-2 gate has
+  recovered from the tone's own pull through Cc. That is the fast-envelope figure that an OFDM
+  signal sees, and it is the conservative one. The steady CW figure is higher: +5.17 dBm at tt
+  and +3.16 dBm at ss_hot, against +4.85 and +2.95 dBm for the fast figure on the same netlist
+  (schematic, `make cw` with netlist/ at commit 04e9e72, doc/cw.md).
+- The noise figure is taken at 290 K from .noise of the extracted core at each corner's own
+  temperature, with both terminations noiseless. The output noise density is what the driver
+  adds into the 50 ohm load. The error budget allows -136.2 dBm/Hz for its noise share, so
+  noise is about 17 dB below that at the worst point.
+- The model's P1dB comes from its fitted AM-AM curve alone, and the line below it gives its
+  difference from the transistors' own tone steps in the same run.
+
+## EVM and spectrum
+
+`make evm` drives an MB-OFDM signal with QPSK on all 128 tones, hopping over bands 1 to 3 in
+the order of time-frequency code 1 (200 symbols, fixed seeds), through the model of each
+corner. The receiver removes one delay for the whole record and one complex gain per band, as
+the error budget assumes, with no tone-by-tone equalisation. Every figure in this section is
+model, from doc/evm.md (`make evm` on the parameter files that `make model` fitted to the model
+bench's runs on the extracted core, netlist/ and layout/ at commit c4ffcfc).
+
+| Corner | EVM at -14.0 dBm (dB) | Band 1 / 2 / 3 (dB) | EVM at -8 dBm (dB) | EVM at -4 dBm (dB) |
+|---|---|---|---|---|
+| tt | -32.4 | -39.7 / -36.2 / -28.0 | -32.0 | -29.6 |
+| ss_hot | -34.6 | -36.6 / -42.1 / -30.9 | -33.1 | -27.7 |
+| ss_cold | -29.5 | -40.5 / -31.4 / -25.0 | -28.9 | -26.3 |
+| ff_cold | -30.4 | -41.3 / -32.2 / -26.0 | -30.1 | -28.7 |
+| ff_hot | -35.5 | -37.2 / -43.0 / -32.0 | -34.3 | -29.5 |
+
+The driver's share of the EVM budget is -27 dB at -14.0 dBm, and every corner meets it. Up to
+about -12 dBm the EVM hardly moves with level, because the gain ripple sets it. Compression
+takes over above about -8 dBm, and ss_cold reaches -27 dB near -5 dBm.
+
+At -14.0 dBm, with the spectrum referred to one band's slot (no credit for hopping), the output
+sits 0.6 to 0.9 dB over the -41.25 dBm/MHz mask in its highest 1 MHz bins, of which about
+0.4 dB is the scatter of the estimate, which the clean input signal shows too. The rest is the
+gain tilt across the group. A system that transmits at the mask's full level must therefore
+back off by about 1 dB or equalise the tilt. Regrowth into the neighbouring bands is small. The
+upper neighbour (4.752 to 5.280 GHz) keeps 11.8 dB or more of margin, and the lower one keeps
+0.3 dB or more against the 1.99 to 3.1 GHz limit, which the clean signal's own sidelobes already
+come within 0.8 dB of.
+
+## Behavioural model
+
+The model holds, at each corner, a rational fit of S21 from 1.584 to 9.504 GHz (4 complex pole
+pairs and 2 real poles, from scikit-rf's vector fitting), AM-AM and AM-PM polynomials in the
+input amplitude from single-tone steps at 3.96 GHz (-30 to +2 dBm available), and the output
+noise density from .noise. Its forward path applies S21 to the signal's spectrum, then the
+AM-AM and AM-PM curves to the envelope, then adds noise at the fitted density. It refuses an
+input past the largest tone step that was fitted, and a frequency outside the S21 fit.
+
+The parameter files are model/CORNER.txt, which chroma_span.model.load reads. For example:
+
+```python
+import numpy as np
+from chroma_span import model
+
+driver = model.load("model/ss_cold.txt")
+output = driver.forward(envelope, 4.224e9, 3.96e9, rng=np.random.default_rng(2))
+```
+
+Here envelope is a complex baseband signal in sqrt(W) (its mean of abs squared is the average
+available power) sampled at 4.224 GHz around 3.96 GHz. The model's S21 at 3.96 GHz agrees with
+a -25 dBm transient tone on the extracted core within the model agreement row above.
+
+## Curves
+
+| Plot | Shows | Run |
+|---|---|---|
+| doc/plots/sparam_corners.png | S21, S11 and S22 against frequency at every corner | extracted, signoff run, drawn by `make plots` |
+| doc/plots/compression_corners.png | gain and phase of a 3.96 GHz tone against input power at every corner | extracted, signoff run, drawn by `make plots` |
+| doc/plots/evm_corners.png | EVM against average output power at every corner | model, `make evm` |
+| doc/plots/spectrum_worst.png | output spectrum and the mask at -14.0 dBm, at the corner with the least neighbouring-band margin | model, `make evm` |
+| doc/plots/core_layout.png | the drawn core | `make layout-plot` |
