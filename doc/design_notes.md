@@ -145,7 +145,9 @@ schematic, and the power bench 198 s, most of it in the 1 us power-up at a 10 ps
 sim, tt, one thread each). The whole `signoff run signoff/driver.toml` took 859 s on 8 cores,
 551 s of it in the rows. The final `.ci/run`, on a clean clone with an empty HOME and 8 cores,
 took 990 s: pytest 23 s, signoff/core.toml about 40 s, and signoff/driver.toml with 560 s in the
-rows and 348 s in the faults.
+rows and 348 s in the faults. With the model bench added at every corner (about 150 s a corner, most of it
+in the 33 tone steps on the extraction), `signoff run signoff/driver.toml` took 1084 s on 8
+cores at commit d249e8e, and `.ci/run` on a clean clone at commit 0ae0de5 took 1010 s.
 
 ## Circuit faults on the drawn core
 
