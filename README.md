@@ -122,10 +122,16 @@ each MIM device, so each MIM reads about 4 % high.
 | `make layout-plot` | draws doc/plots/core_layout.png from the GDS with KLayout's Python module |
 
 `make tables` writes the gm/ID and fT tables of nfet_01v8 and pfet_01v8 into build/tables and
-draws doc/plots/gmid_ft.png. `make budget` recomputes the figures of doc/error_budget.md.
+draws doc/plots/gmid_ft.png. For the band-group-3 version it also sweeps the IHP SG13G2 devices
+sg13_lv_nmos and sg13_lv_pmos through the kit's own PSP models into build/tables/sg13 and draws
+doc/plots/gmid_ft_sg13.png (about 6 s in all). Their tables give ID, gm, gds, Cgg, VDsat and Vth
+per um of width against VGS at 27 C, with the L = 0.13 um devices also at ss and ff. Cgg comes
+from the gate current of an AC run at 100 MHz, because the instance cgg of the PSP model leaves
+out the overlap capacitance. `make budget` recomputes the figures of doc/error_budget.md.
 
-The project needs ngspice 45, Magic, the SKY130 kit under $PDK_ROOT, Python 3 with venv, and `signoff`,
-the sign-off command installed on the machine. The last line of `signoff run` is its verdict, and
+The project needs ngspice 45, Magic, the SKY130 kit under $PDK_ROOT (and IHP SG13G2 beside it
+for `make tables`), Python 3 with venv, and `signoff`, the sign-off command installed on the
+machine. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
