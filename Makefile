@@ -92,7 +92,7 @@ model: setup layout
 	$(PY) -m chroma_span.model_files build/model signoff/driver.toml model --corners $(MODEL_CORNERS)
 
 evm: setup
-	OPENBLAS_NUM_THREADS=1 $(PY) -m chroma_span.evm model doc/evm.md doc/plots
+	OPENBLAS_NUM_THREADS=1 $(PY) -m chroma_span.evm model doc/evm.md doc/plots --group 1
 
 # electrical table of doc/datasheet.md, from the folder of a sign-off run
 datasheet: setup

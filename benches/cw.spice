@@ -1,20 +1,18 @@
-* chroma-span steady CW compression at 3.96 GHz
+* chroma-span steady CW compression at the centre of the band group
 
-.include ../netlist/inductor.spice
-.include ../netlist/stage1.spice
-.include ../netlist/stage2.spice
-.include ../netlist/bias.spice
-.include ../netlist/core.spice
+* The band group, the driver and its inductors come from the configuration's [spice] include.
+* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
+* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
-.param amp=0.01 ftone=3.96e9
+.param amp=0.01
 
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 
 * 50 ohm source and load
-vsrc src 0 dc 0 sin(0 {amp} {ftone})
+vsrc src 0 dc 0 sin(0 {amp} {tone})
 rsrc src rfin 50
 rload rfout 0 50
 
@@ -30,7 +28,7 @@ set wr_vecnames
 * Each step holds the tone for 1 us, so the gate shift that the tone causes through Cc (100 to
 * 250 ns) has settled. Only the last 120 ns are kept, which hold the two windows that the post
 * script compares, 100 ns apart.
-let period = 1/3.96e9
+let period = 1/tone
 let tstep = period/40
 let tstop = 1u
 let tstart = tstop - 120n
@@ -47,7 +45,7 @@ while pin < -1.5
   linearize v(rfout)
   let out = v(rfout)
   wrdata cw_{$&index}.txt out
-  echo "$&index $&pin 3.96e9 $&tstop" >> steps.txt
+  echo "$&index $&pin $&tone $&tstop" >> steps.txt
   let index = index + 1
   if pin < -14.5
     let pin = pin + 4

@@ -1,14 +1,12 @@
 * chroma-span whole driver, one tone at each band centre
 
-.include ../netlist/inductor.spice
-.include ../netlist/stage1.spice
-.include ../netlist/stage2.spice
-.include ../netlist/bias.spice
-.include ../netlist/core.spice
+* The band group, the driver and its inductors come from the configuration's [spice] include.
+* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
+* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 * -25 dBm available from 50 ohm: 35.6 mV open-circuit amplitude
-.param amp=35.566e-3 ftone=3.432e9
+.param amp=35.566e-3 ftone=centre1
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -29,8 +27,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Each tone runs alone, because three tones together put third-order products on the
-* measured bins (3.432 + 4.488 - 3.960 = 3.960 GHz).
-compose tones values 3.432e9 3.960e9 4.488e9
+* measured bins (in band group 1, 3.432 + 4.488 - 3.960 = 3.960 GHz).
+compose tones values $&centre1 $&centre2 $&centre3
 echo "index freq_hz pin_dbm" > tones.txt
 let index = 0
 while index < 3

@@ -1,10 +1,8 @@
 * chroma-span ground tolerance: one common inductance from the joined grounds to board ground
 
-.include ../netlist/inductor.spice
-.include ../netlist/stage1.spice
-.include ../netlist/stage2.spice
-.include ../netlist/bias.spice
-.include ../netlist/core.spice
+* The band group, the driver and its inductors come from the configuration's [spice] include.
+* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
+* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 * The supply branch of the integration model stays. With an ideal supply the decoupling and the
@@ -32,7 +30,7 @@ let index = 0
 let inductance = 5e-12
 while inductance < 300.5e-12
   alter lground = $&inductance
-  sp dec 50 0.1e9 20e9
+  sp dec 50 $&wide_low $&wide_high
   let Rbase = 50
   wrs2p ground_{$&index}.s2p
   echo "$&index $&inductance" >> ground.txt

@@ -1,10 +1,8 @@
 * chroma-span with its integration model of grounds and supply
 
-.include ../netlist/inductor.spice
-.include ../netlist/stage1.spice
-.include ../netlist/stage2.spice
-.include ../netlist/bias.spice
-.include ../netlist/core.spice
+* The band group, the driver and its inductors come from the configuration's [spice] include.
+* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
+* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 .param kick=0
@@ -34,11 +32,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* band group 1 in 10 MHz steps, and the stability sweep
-sp lin 159 3.168e9 4.752e9
+* the band in 10 MHz steps, and the stability sweep
+sp lin $&band_points $&band_low $&band_high
 let Rbase = 50
 wrs2p band.s2p
-sp dec 50 0.1e9 20e9
+sp dec 50 $&wide_low $&wide_high
 let Rbase = 50
 wrs2p wide.s2p
 

@@ -1,10 +1,8 @@
 * chroma-span supply current after power-up, ring-down after a kick, fast power-up stress
 
-.include ../netlist/inductor.spice
-.include ../netlist/stage1.spice
-.include ../netlist/stage2.spice
-.include ../netlist/bias.spice
-.include ../netlist/core.spice
+* The band group, the driver and its inductors come from the configuration's [spice] include.
+* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
+* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 .param start=0 kick=0 rise=1u

@@ -1,10 +1,8 @@
 * chroma-span S-parameters, 50 ohm ports
 
-.include ../netlist/inductor.spice
-.include ../netlist/stage1.spice
-.include ../netlist/stage2.spice
-.include ../netlist/bias.spice
-.include ../netlist/core.spice
+* The band group, the driver and its inductors come from the configuration's [spice] include.
+* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
+* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 * supply and reference
@@ -20,13 +18,13 @@ xdut rfin rfout iref vdd 0 0 driver
 .control
 set num_threads=1
 
-* band group 1 in 10 MHz steps, both edges on the grid
-sp lin 159 3.168e9 4.752e9
+* the band in 10 MHz steps, both edges on the grid
+sp lin $&band_points $&band_low $&band_high
 let Rbase = 50
 wrs2p band.s2p
 
 * stability sweep
-sp dec 50 0.1e9 20e9
+sp dec 50 $&wide_low $&wide_high
 let Rbase = 50
 wrs2p wide.s2p
 .endc

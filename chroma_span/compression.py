@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import Figures, MeasurementError, run, signoff_dir
-from .tone import dbm, fundamental, read_runs
+from . import Figures, MeasurementError, options, run, signoff_dir
+from .tone import check_tone, dbm, fundamental, read_runs
 from .waves import read_waves
 
 SMALL_SIGNAL_SPREAD_DB = 0.1
@@ -58,13 +58,14 @@ def compression_point(steps):
     return pin_1db + target, small_signal, crossing
 
 
-def measure(directory):
+def measure(directory, tone_hz):
     runs = read_runs(directory / "steps.txt", ("index", "pin_dbm", "freq_hz"))
     if len(runs) < 3:
         raise MeasurementError(f"{directory / 'steps.txt'}: {len(runs)} steps, need at least 3")
     pins = [row["pin_dbm"] for row in runs]
     if np.any(np.diff(pins) <= 0):
         raise MeasurementError(f"{directory / 'steps.txt'}: pin_dbm must rise with index")
+    check_tone(directory / "steps.txt", runs, tone_hz)
 
     steps = []
     columns = None
@@ -92,7 +93,11 @@ def measure(directory):
 
 
 def main(argv=None):
-    return run("chroma_span.compression", lambda: measure(signoff_dir()))
+    def measure_from_options():
+        given = options.parse("chroma_span.compression", argv, options.add_tone)
+        return measure(signoff_dir(), given.tone)
+
+    return run("chroma_span.compression", measure_from_options)
 
 
 if __name__ == "__main__":

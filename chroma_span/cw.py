@@ -1,10 +1,10 @@
-"""Steady CW output 1-dB compression at 3.96 GHz, once the gate bias has settled at each step."""
+"""Steady CW output 1-dB compression at the centre of the band group, once the gate bias has settled at each step."""
 
 import numpy as np
 
-from . import Figures, MeasurementError, run, signoff_dir
+from . import Figures, MeasurementError, options, run, signoff_dir
 from .compression import Step, compression_point
-from .tone import dbm, fundamental, read_runs
+from .tone import check_tone, dbm, fundamental, read_runs
 from .waves import Table, read_waves
 
 WINDOW_CYCLES = 40
@@ -34,13 +34,14 @@ def measure_step(path, frequency, stop):
     return dbm(late.amplitude), dbm(late.amplitude) - dbm(early.amplitude)
 
 
-def measure(directory):
+def measure(directory, tone_hz):
     steps_path = directory / "steps.txt"
     runs = read_runs(steps_path, ("index", "pin_dbm", "freq_hz", "stop_s"))
     if len(runs) < 3:
         raise MeasurementError(f"{steps_path}: {len(runs)} steps, need at least 3")
     if np.any(np.diff([row["pin_dbm"] for row in runs]) <= 0):
         raise MeasurementError(f"{steps_path}: pin_dbm must rise with index")
+    check_tone(steps_path, runs, tone_hz)
 
     steps = []
     drifts = []
@@ -70,7 +71,11 @@ def measure(directory):
 
 
 def main(argv=None):
-    return run("chroma_span.cw", lambda: measure(signoff_dir()))
+    def measure_from_options():
+        given = options.parse("chroma_span.cw", argv, options.add_tone)
+        return measure(signoff_dir(), given.tone)
+
+    return run("chroma_span.cw", measure_from_options)
 
 
 if __name__ == "__main__":

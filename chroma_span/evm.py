@@ -1,4 +1,4 @@
-"""EVM and spectrum of the hopping band-group-1 OFDM signal through the behavioural model."""
+"""EVM and spectrum of the hopping OFDM signal through the behavioural model."""
 
 import argparse
 import math
@@ -23,6 +23,10 @@ SIGNAL_SEED = 1
 NOISE_SEED = 2
 LEVEL_TOLERANCE_DB = 0.005
 LEVEL_ITERATIONS = 12
+CARRIER_TOLERANCE_HZ = 1.0
+
+# the spectrum plot shows the neighbouring bands, rounded out to 0.4 GHz
+PLOT_GRID_HZ = 0.4e9
 
 SWEEP_DBM = np.arange(-20.0, -3.5, 1.0)
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
@@ -37,9 +41,16 @@ class Operating:
     output: np.ndarray
 
 
-def evm_at_output(model, output_dbm, symbols=SYMBOLS, seed=SIGNAL_SEED):
-    """EVM with the input set so that the model's average output is output_dbm."""
-    signal = ofdm.hopping_signal(symbols, seed, output_dbm)
+def evm_at_output(model, output_dbm, group, symbols=SYMBOLS, seed=SIGNAL_SEED):
+    """EVM of the group's signal, with the input set so that the model's average output is output_dbm."""
+    if not isinstance(group, ofdm.BandGroup):
+        raise MeasurementError(f"group must be a BandGroup, not {type(group).__name__}")
+    if abs(model.tone_hz - group.carrier_hz) > CARRIER_TOLERANCE_HZ:
+        raise MeasurementError(
+            f"model of {model.corner} was fitted at {model.tone_hz / 1e9:g} GHz, "
+            f"not at band group {group.number}'s carrier of {group.carrier_hz / 1e9:g} GHz"
+        )
+    signal = ofdm.hopping_signal(symbols, seed, output_dbm, group)
     input_dbm = output_dbm - 20 * math.log10(abs(model.s21(model.tone_hz)))
 
     # The compression makes the gain depend on the level, so the input is
@@ -71,22 +82,22 @@ def model_header(path):
     return [line[2:] for line in lines if line.startswith("# ")]
 
 
-def sweep_corner(model):
+def sweep_corner(model, group):
     points = []
     for level in SWEEP_DBM:
         try:
-            points.append((level, evm_at_output(model, float(level)).evm.evm_db, ""))
+            points.append((level, evm_at_output(model, float(level), group).evm.evm_db, ""))
         except behavioural.RangeError as error:
             points.append((level, math.nan, str(error)))
     return points
 
 
-def run_corner(path):
+def run_corner(path, group):
     model = behavioural.load(path)
-    operating = evm_at_output(model, OPERATING_DBM)
-    long_record = evm_at_output(model, OPERATING_DBM, symbols=SPECTRUM_SYMBOLS)
+    operating = evm_at_output(model, OPERATING_DBM, group)
+    long_record = evm_at_output(model, OPERATING_DBM, group, symbols=SPECTRUM_SYMBOLS)
     margins = ofdm.spectrum_margins(long_record.sent, long_record.output)
-    return CornerResult(model.corner, model_header(path), sweep_corner(model), operating, margins)
+    return CornerResult(model.corner, model_header(path), sweep_corner(model, group), operating, margins)
 
 
 def evm_plot(results, output):
@@ -112,7 +123,7 @@ def evm_plot(results, output):
     plt.close(figure)
 
 
-def spectrum_plot(result, output):
+def spectrum_plot(result, output, group):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -120,7 +131,9 @@ def spectrum_plot(result, output):
 
     spectrum = result.margins.output
     frequency = spectrum.frequency_hz
-    shown = (frequency >= 2.4e9) & (frequency <= 5.6e9)
+    low = math.floor(group.lower_neighbour_hz[0] / PLOT_GRID_HZ) * PLOT_GRID_HZ
+    high = math.ceil(group.upper_neighbour_hz[1] / PLOT_GRID_HZ) * PLOT_GRID_HZ
+    shown = (frequency >= low) & (frequency <= high)
     figure, axis = plt.subplots(figsize=(8, 4.5), dpi=100)
     axis.plot(frequency[shown] / 1e9, result.margins.input.in_slot_dbm_per_mhz[shown], color="0.6", linewidth=0.8, label="signal at the input, scaled")
     axis.plot(frequency[shown] / 1e9, spectrum.in_slot_dbm_per_mhz[shown], linewidth=0.8, label="output")
@@ -140,7 +153,25 @@ def signed(value, digits=1):
     return f"{value:+.{digits}f}"
 
 
-def document(results, model_dir):
+def mask_steps(low_hz, high_hz):
+    """(limit in dBm/MHz, from, to) of each step of the indoor mask that reaches into low to high, highest first."""
+    edges = [*ofdm.MASK_EDGES_HZ, math.inf]
+    steps = [
+        (float(limit), float(start), stop)
+        for limit, start, stop in zip(ofdm.MASK_DBM_PER_MHZ, edges, edges[1:])
+        if start < high_hz and stop > low_hz
+    ]
+    return steps[::-1]
+
+
+def step_words(step):
+    limit, start, stop = step
+    where = f"above {start / 1e9:g} GHz" if math.isinf(stop) else f"from {start / 1e9:g} to {stop / 1e9:g} GHz"
+    return f"{limit:g} dBm/MHz {where}"
+
+
+def document(results, model_dir, group):
+    first, second, third = group.bands
     lines = [
         "# EVM and spectrum of the hopping OFDM signal",
         "",
@@ -155,7 +186,7 @@ def document(results, model_dir):
         lines.append(f"- {result.corner}: {fitted} {state}".rstrip())
     lines += [
         "",
-        f"The signal is MB-OFDM with QPSK on all 128 tones, hopping over bands 1, 2 and 3 in the order of",
+        f"The signal is MB-OFDM with QPSK on all 128 tones, hopping over bands {first}, {second} and {third} in the order of",
         f"time-frequency code 1, {SYMBOLS} symbols from seed {SIGNAL_SEED}, with the model's noise drawn from seed {NOISE_SEED}.",
         "The receiver overlap-adds each symbol's zero suffix, removes one delay for the whole record and fits",
         "one complex gain per band, so the gain ripple and its phase within a band count as error.",
@@ -185,14 +216,17 @@ def document(results, model_dir):
         lines += [f"- {note}" for note in notes]
         lines.append("")
 
+    lower, upper = group.lower_neighbour_hz, group.upper_neighbour_hz
+    steps = mask_steps(lower[0], upper[1])
     lines += [
         f"## At the operating point, {OPERATING_DBM:g} dBm",
         "",
         f"The EVM row of the model bench holds each corner to {EVM_LIMIT_DB:g} dB. The spectrum is the Welch PSD",
         f"of a record of {SPECTRUM_SYMBOLS} symbols from the same seeds, with a 1 MHz resolution, raised by 10 log10 3 to refer it to one band's own slot,",
         "because no credit is taken for hopping. The mask is the indoor mask of 47 CFR 15.517(c), with",
-        "-41.25 dBm/MHz from 3.1 to 10.6 GHz and -51.3 dBm/MHz from 1.99 to 3.1 GHz. The neighbouring bands",
-        "are 2.640 to 3.168 GHz and 4.752 to 5.280 GHz, and a margin is the mask less the PSD where that is",
+        f"{' and '.join(step_words(step) for step in steps)}. The neighbouring bands",
+        f"are {lower[0] / 1e9:.3f} to {lower[1] / 1e9:.3f} GHz and {upper[0] / 1e9:.3f} to {upper[1] / 1e9:.3f} GHz, "
+        "and a margin is the mask less the PSD where that is",
         "least. The input column gives the same figure for the clean signal at the output's power, so the",
         "difference is regrowth in the driver.",
         "",
@@ -221,8 +255,18 @@ def document(results, model_dir):
         f"{OPERATING_DBM:g} dBm is the mask's own level spread evenly over one band, so the margin in the group",
         "can only be near zero. A negative margin means that some 1 MHz bins rise above the mask. The input",
         "column shows the part that is the estimate's own scatter, and the rest is the driver's gain ripple and",
-        "tilt, which lift some bands and tones above the average. In the lower neighbouring band the margin is",
-        "set by the signal's own sidelobes against the 1.99 to 3.1 GHz limit, with or without the driver.",
+        "tilt, which lift some bands and tones above the average.",
+    ]
+
+    # a lower neighbour that reaches a tighter step of the mask than the group's
+    tightest = min(mask_steps(*lower))
+    if tightest[0] < min(mask_steps(*group.edges_hz))[0]:
+        lines[-1] += " In the lower neighbouring band the margin is"
+        lines.append(
+            f"set by the signal's own sidelobes against the {tightest[1] / 1e9:g} to {tightest[2] / 1e9:g} GHz limit, "
+            "with or without the driver."
+        )
+    lines += [
         "",
         "The plots are doc/plots/evm_corners.png and doc/plots/spectrum_worst.png, the latter at the corner with",
         "the least neighbouring-band margin.",
@@ -235,17 +279,19 @@ def main(argv=None):
     parser.add_argument("model_dir", help="folder of the model parameter files, one CORNER.txt a corner")
     parser.add_argument("document")
     parser.add_argument("plot_dir")
+    parser.add_argument("--group", type=int, required=True, help="band group of the models (1 or 3)")
     options = parser.parse_args(argv)
     try:
+        group = ofdm.band_group(options.group)
         results = []
         for corner in CORNERS:
             path = Path(options.model_dir) / f"{corner}.txt"
-            results.append(run_corner(path))
+            results.append(run_corner(path, group))
         plot_dir = Path(options.plot_dir)
         evm_plot(results, plot_dir / "evm_corners.png")
         worst = min(results, key=lambda result: result.margins.output.neighbour.margin_db)
-        spectrum_plot(worst, plot_dir / "spectrum_worst.png")
-        Path(options.document).write_text("\n".join(document(results, options.model_dir)) + "\n")
+        spectrum_plot(worst, plot_dir / "spectrum_worst.png", group)
+        Path(options.document).write_text("\n".join(document(results, options.model_dir, group)) + "\n")
     except MeasurementError as error:
         print(f"chroma_span.evm: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -1,21 +1,25 @@
-"""Transducer gain at the three band-group-1 centre frequencies."""
+"""Transducer gain at the band group's three centre frequencies."""
 
 import numpy as np
 
-from . import Figures, MeasurementError, run, signoff_dir
+from . import Figures, MeasurementError, options, run, signoff_dir
 from .tone import dbm, fundamental, read_runs
 from .waves import read_waves
 
-CENTRES_HZ = (3.432e9, 3.960e9, 4.488e9)
 CENTRE_TOLERANCE_HZ = 1e6
 
 
-def measure(directory):
+def gigahertz(values):
+    listed = [f"{value / 1e9:g}" for value in values]
+    return listed[0] if len(listed) == 1 else ", ".join(listed[:-1]) + f" and {listed[-1]}"
+
+
+def measure(directory, centres_hz):
     runs = read_runs(directory / "tones.txt", ("index", "freq_hz", "pin_dbm"))
     frequencies = sorted(row["freq_hz"] for row in runs)
-    if len(frequencies) != len(CENTRES_HZ) or not np.allclose(frequencies, CENTRES_HZ, rtol=0, atol=CENTRE_TOLERANCE_HZ):
+    if len(frequencies) != len(centres_hz) or not np.allclose(frequencies, centres_hz, rtol=0, atol=CENTRE_TOLERANCE_HZ):
         listed = ", ".join(f"{value / 1e9:g}" for value in frequencies)
-        raise MeasurementError(f"{directory / 'tones.txt'}: tones at {listed} GHz, expected 3.432, 3.96 and 4.488 GHz")
+        raise MeasurementError(f"{directory / 'tones.txt'}: tones at {listed} GHz, expected {gigahertz(centres_hz)} GHz")
 
     figures = Figures()
     gains = []
@@ -29,7 +33,11 @@ def measure(directory):
 
 
 def main(argv=None):
-    return run("chroma_span.function", lambda: measure(signoff_dir()))
+    def measure_from_options():
+        given = options.parse("chroma_span.function", argv, options.add_centres)
+        return measure(signoff_dir(), given.centres)
+
+    return run("chroma_span.function", measure_from_options)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import Figures, MeasurementError, run, signoff_dir
+from . import Figures, MeasurementError, options, run, signoff_dir
 from .sparam import check_wide_grid, rollett
 from .tone import read_runs
 from .touchstone import load
@@ -46,9 +46,9 @@ def read_inductances(path):
     return inductance
 
 
-def stability(path, grid):
+def stability(path, grid, wide_hz):
     network = load(path)
-    check_wide_grid(path, network.f)
+    check_wide_grid(path, network.f, wide_hz)
     check_density(path, network.f)
     if grid is not None and (network.f.shape != grid.shape or not np.allclose(network.f, grid, rtol=1e-9, atol=0)):
         raise MeasurementError(f"{path}: frequency grid differs from the first step's")
@@ -56,14 +56,14 @@ def stability(path, grid):
     return network.f, k, delta
 
 
-def measure(directory):
+def measure(directory, wide_hz):
     inductance = read_inductances(directory / "ground.txt")
 
     grid = None
     first_failure = None
     unstable = 0
     for index in range(len(inductance)):
-        frequency, k, delta = stability(directory / f"ground_{index}.s2p", grid)
+        frequency, k, delta = stability(directory / f"ground_{index}.s2p", grid, wide_hz)
         grid = frequency
         if np.all(k > 1) and np.all(delta < 1):
             continue
@@ -94,7 +94,11 @@ def measure(directory):
 
 
 def main(argv=None):
-    return run("chroma_span.ground", lambda: measure(signoff_dir()))
+    def measure_from_options():
+        given = options.parse("chroma_span.ground", argv, options.add_wide)
+        return measure(signoff_dir(), given.wide)
+
+    return run("chroma_span.ground", measure_from_options)
 
 
 if __name__ == "__main__":

@@ -28,7 +28,7 @@ class RangeError(MeasurementError):
 
 @dataclass
 class Model:
-    """S21 as a rational function, the 3.96 GHz tone curves as polynomials, and noise as a table.
+    """S21 as a rational function, the tone curves at tone_hz as polynomials, and noise as a table.
 
     Amplitudes are envelope magnitudes in sqrt(W): a tone of available power P has a = sqrt(P),
     and the output envelope b delivers abs(b)^2 into the 50 ohm load.

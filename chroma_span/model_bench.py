@@ -7,19 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import Figures, MeasurementError, run, signoff_dir
+from . import Figures, MeasurementError, ofdm, options, run, signoff_dir
 from . import model as behavioural
 from .compression import Step, compression_point
 from .evm import OPERATING_DBM, evm_at_output
-from .tone import phasor, read_runs
+from .tone import check_tone, phasor, read_runs
 from .touchstone import load
 from .waves import read_table, read_waves
 
 DECK_DIR = Path("benches/model")
 DECKS = ("sparam", "gain", "noise", "tones")
-TONE_HZ = 3.96e9
-BAND_HZ = (3.168e9, 4.752e9)
-FIT_HZ = (1.584e9, 9.504e9)
 GRID_TOLERANCE_HZ = 1e6
 SOURCE_OHM = 50.0
 BOLTZMANN = 1.380649e-23
@@ -74,16 +71,21 @@ def simulate(directory, name):
         raise MeasurementError(f"{log}: ngspice failed ({first})")
 
 
+def fit_range(band_hz):
+    """Half the low band edge to twice the high one, where S21 is fitted and the noise is simulated."""
+    return band_hz[0] / 2, band_hz[1] * 2
+
+
 # readers
 
-def read_sparam(directory):
+def read_sparam(directory, fit_hz):
     path = directory / "fit.s2p"
     network = load(path)
     frequency = network.f
-    if abs(frequency[0] - FIT_HZ[0]) > GRID_TOLERANCE_HZ or abs(frequency[-1] - FIT_HZ[1]) > GRID_TOLERANCE_HZ:
+    if abs(frequency[0] - fit_hz[0]) > GRID_TOLERANCE_HZ or abs(frequency[-1] - fit_hz[1]) > GRID_TOLERANCE_HZ:
         raise MeasurementError(
             f"{path}: runs from {frequency[0] / 1e9:.6g} to {frequency[-1] / 1e9:.6g} GHz, "
-            f"not {FIT_HZ[0] / 1e9:g} to {FIT_HZ[1] / 1e9:g} GHz"
+            f"not {fit_hz[0] / 1e9:g} to {fit_hz[1] / 1e9:g} GHz"
         )
     return frequency, network.s[:, 1, 0]
 
@@ -92,13 +94,12 @@ def source_amplitude(pin_dbm):
     return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def read_tones(directory, steps_name, wave_name):
+def read_tones(directory, steps_name, wave_name, tone_hz):
     """Input amplitude (sqrt W) and output phasor (sqrt W, phase against the source) of each step."""
     rows = read_runs(directory / steps_name, ("index", "pin_dbm", "freq_hz"))
+    check_tone(directory / steps_name, rows, tone_hz)
     amplitudes, outputs = [], []
     for row in rows:
-        if abs(row["freq_hz"] - TONE_HZ) > 1:
-            raise MeasurementError(f"{directory / steps_name}: tone at {row['freq_hz']:g} Hz, not {TONE_HZ:g} Hz")
         path = directory / wave_name.format(index=int(row["index"]))
         output = phasor(read_waves(path, required=("out",)), "out", row["freq_hz"]).value
 
@@ -110,12 +111,15 @@ def read_tones(directory, steps_name, wave_name):
     return pins, np.array(amplitudes), np.array(outputs)
 
 
-def read_noise(directory):
+def read_noise(directory, fit_hz, band_hz):
     path = directory / "noise.txt"
     table = read_table(path, required=("frequency", "onoise", "inoise"), min_rows=2)
     frequency = table.column("frequency")
-    if abs(frequency[0] - FIT_HZ[0]) > GRID_TOLERANCE_HZ or abs(frequency[-1] - FIT_HZ[1]) > GRID_TOLERANCE_HZ:
-        raise MeasurementError(f"{path}: does not span {FIT_HZ[0] / 1e9:g} to {FIT_HZ[1] / 1e9:g} GHz")
+    if abs(frequency[0] - fit_hz[0]) > GRID_TOLERANCE_HZ or abs(frequency[-1] - fit_hz[1]) > GRID_TOLERANCE_HZ:
+        raise MeasurementError(f"{path}: does not span {fit_hz[0] / 1e9:g} to {fit_hz[1] / 1e9:g} GHz")
+    for edge in band_hz:
+        if np.min(np.abs(frequency - edge)) > GRID_TOLERANCE_HZ:
+            raise MeasurementError(f"{path}: no point at the {edge / 1e9:g} GHz band edge")
     if np.any(table.column("onoise") <= 0) or np.any(table.column("inoise") <= 0):
         raise MeasurementError(f"{path}: noise density not positive")
     return frequency, table.column("onoise"), table.column("inoise")
@@ -132,40 +136,43 @@ def transistor_op1db(pins, amplitudes, outputs):
     return op1db
 
 
-def noise_figures(frequency, onoise, inoise):
-    inside = (frequency >= BAND_HZ[0] - GRID_TOLERANCE_HZ) & (frequency <= BAND_HZ[1] + GRID_TOLERANCE_HZ)
+def noise_figures(frequency, onoise, inoise, band_hz):
+    inside = (frequency >= band_hz[0] - GRID_TOLERANCE_HZ) & (frequency <= band_hz[1] + GRID_TOLERANCE_HZ)
     if np.count_nonzero(inside) < 2:
-        raise MeasurementError("fewer than 2 noise points in band group 1")
+        raise MeasurementError(f"fewer than 2 noise points from {band_hz[0] / 1e9:g} to {band_hz[1] / 1e9:g} GHz")
     density_dbm_hz = 10 * np.log10(onoise[inside] ** 2 / SOURCE_OHM / 1e-3)
     factor = 1 + inoise[inside] ** 2 / (4 * BOLTZMANN * T0_KELVIN * SOURCE_OHM)
     return float(np.max(density_dbm_hz)), float(np.max(10 * np.log10(factor)))
 
 
-def measure(directory):
+def measure(directory, band_hz, tone_hz):
+    options.check_inside("--tone", [tone_hz], band_hz)
+    group = ofdm.group_spanning(band_hz)
+    fit_hz = fit_range(band_hz)
     header, netlist, corner = environment()
     write_decks(directory, header, netlist)
     for name in DECKS:
         simulate(directory, name)
 
-    sparam = read_sparam(directory)
-    pins, amplitudes, outputs = read_tones(directory, "steps.txt", "tone_{index}.txt")
-    _, gain_amplitude, gain_output = read_tones(directory, "gain_steps.txt", "gain.txt")
-    noise_hz, onoise, inoise = read_noise(directory)
+    sparam = read_sparam(directory, fit_hz)
+    pins, amplitudes, outputs = read_tones(directory, "steps.txt", "tone_{index}.txt", tone_hz)
+    _, gain_amplitude, gain_output = read_tones(directory, "gain_steps.txt", "gain.txt", tone_hz)
+    noise_hz, onoise, inoise = read_noise(directory, fit_hz, band_hz)
 
     model = behavioural.fit(
-        corner, TONE_HZ, sparam, (amplitudes, outputs), (noise_hz, onoise**2 / SOURCE_OHM)
+        corner, tone_hz, sparam, (amplitudes, outputs), (noise_hz, onoise**2 / SOURCE_OHM)
     )
     behavioural.save(model, directory / "model.txt", (
         f"chroma-span behavioural model at corner {corner}",
         f"generated by chroma_span.model_bench from the decks of benches/model run in {directory}",
     ))
 
-    model_s21_db = float(20 * np.log10(abs(model.s21(TONE_HZ))))
+    model_s21_db = float(20 * np.log10(abs(model.s21(tone_hz))))
     tone_gain_db = float(20 * np.log10(abs(gain_output[0]) / gain_amplitude[0]))
     model_op1db = model.op1db_dbm()
-    s21_error, am_am_error, am_pm_error = behavioural.fit_errors(model, sparam, (amplitudes, outputs), BAND_HZ)
-    noise_dbm_hz, nf_db = noise_figures(noise_hz, onoise, inoise)
-    evm = evm_at_output(model, OPERATING_DBM)
+    s21_error, am_am_error, am_pm_error = behavioural.fit_errors(model, sparam, (amplitudes, outputs), band_hz)
+    noise_dbm_hz, nf_db = noise_figures(noise_hz, onoise, inoise, band_hz)
+    evm = evm_at_output(model, OPERATING_DBM, group)
 
     figures = Figures()
     figures["s21_error_db"] = abs(model_s21_db - tone_gain_db)
@@ -183,7 +190,11 @@ def measure(directory):
 
 
 def main(argv=None):
-    return run("chroma_span.model_bench", lambda: measure(signoff_dir()))
+    def measure_from_options():
+        given = options.parse("chroma_span.model_bench", argv, options.add_band, options.add_tone)
+        return measure(signoff_dir(), given.band, given.tone)
+
+    return run("chroma_span.model_bench", measure_from_options)
 
 
 if __name__ == "__main__":

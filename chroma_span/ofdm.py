@@ -1,4 +1,4 @@
-"""MB-OFDM test signal hopping over band group 1, its demodulation, EVM and output spectrum."""
+"""MB-OFDM test signal hopping over one band group, its demodulation, EVM and output spectrum."""
 
 import math
 from dataclasses import dataclass, replace
@@ -12,11 +12,13 @@ from . import MeasurementError
 
 # envelope in sqrt(W), so mean(abs(x)**2) is the average power into the load
 SAMPLE_RATE_HZ = 4.224e9
-CARRIER_HZ = 3.96e9
-BAND_CENTRES_HZ = (3.432e9, 3.960e9, 4.488e9)
 BAND_WIDTH_HZ = 528e6
 TONES = 128
 TONE_SPACING_HZ = 4.125e6
+
+# band n is centred at 2904 + 528 n MHz, three bands to a group
+FIRST_CENTRE_HZ = 3.432e9
+BANDS = 3
 
 # one symbol at 4.224 GHz
 ACTIVE_SAMPLES = 1024
@@ -24,9 +26,10 @@ SUFFIX_SAMPLES = 296
 SYMBOL_SAMPLES = ACTIVE_SAMPLES + SUFFIX_SAMPLES
 MIN_SYMBOLS = 3
 
-# tone k = -64 .. 63 sits in column k + 64 of the tone arrays
+# Tone k = -64 .. 63 sits in column k + 64 of the tone arrays. The carrier is the middle
+# band's centre, so in every group the bands sit 128 tones below it, on it and above it.
 TONE_INDEX = np.arange(TONES) - TONES // 2
-BAND_BINS = np.array([round((centre - CARRIER_HZ) / TONE_SPACING_HZ) for centre in BAND_CENTRES_HZ])
+BAND_BINS = (np.arange(BANDS) - BANDS // 2) * round(BAND_WIDTH_HZ / TONE_SPACING_HZ)
 
 # delay search
 DELAY_POINTS = 32 * TONES
@@ -35,10 +38,7 @@ DELAY_TOLERANCE_S = 1e-24
 # spectrum
 SEGMENT_S = 1e-6
 MIN_SEGMENTS = 2
-GROUP_HZ = (3.168e9, 4.752e9)
-LOWER_NEIGHBOUR_HZ = (2.640e9, 3.168e9)
-UPPER_NEIGHBOUR_HZ = (4.752e9, 5.280e9)
-SLOT_DB = 10 * math.log10(len(BAND_CENTRES_HZ))
+SLOT_DB = 10 * math.log10(BANDS)
 
 # 47 CFR 15.517(c), indoor average emission in dBm/MHz. The rule prints -41.3
 # for 3.1 to 10.6 GHz, and we keep the unrounded -41.25 (500 uV/m at 3 m).
@@ -47,13 +47,64 @@ MASK_EDGES_HZ = np.array([0.96e9, 1.61e9, 1.99e9, 3.1e9, 10.6e9])
 MASK_DBM_PER_MHZ = np.array([-75.3, -53.3, -51.3, -41.25, -51.3])
 
 
+@dataclass(frozen=True)
+class BandGroup:
+    number: int
+    bands: tuple
+
+    @property
+    def centres_hz(self):
+        return tuple(FIRST_CENTRE_HZ + (band - 1) * BAND_WIDTH_HZ for band in self.bands)
+
+    @property
+    def carrier_hz(self):
+        return self.centres_hz[BANDS // 2]
+
+    @property
+    def edges_hz(self):
+        return (self.centres_hz[0] - BAND_WIDTH_HZ / 2, self.centres_hz[-1] + BAND_WIDTH_HZ / 2)
+
+    # the bands just outside the group, one each side
+    @property
+    def lower_neighbour_hz(self):
+        return (self.edges_hz[0] - BAND_WIDTH_HZ, self.edges_hz[0])
+
+    @property
+    def upper_neighbour_hz(self):
+        return (self.edges_hz[1], self.edges_hz[1] + BAND_WIDTH_HZ)
+
+
+GROUPS = {1: BandGroup(1, (1, 2, 3)), 3: BandGroup(3, (7, 8, 9))}
+EDGE_TOLERANCE_HZ = 1e6
+
+
+def band_group(number):
+    if isinstance(number, bool) or not isinstance(number, Integral) or number not in GROUPS:
+        known = " and ".join(str(key) for key in GROUPS)
+        raise MeasurementError(f"band group {number!r} is not modelled, only {known}")
+    return GROUPS[number]
+
+
+def group_spanning(edges_hz):
+    """The band group whose edges these are."""
+    low, high = edges_hz
+    for group in GROUPS.values():
+        if abs(group.edges_hz[0] - low) <= EDGE_TOLERANCE_HZ and abs(group.edges_hz[1] - high) <= EDGE_TOLERANCE_HZ:
+            return group
+    raise MeasurementError(f"no band group spans {low / 1e9:g} to {high / 1e9:g} GHz")
+
+
 @dataclass
 class Hopping:
     envelope: np.ndarray
     tones: np.ndarray
     bands: np.ndarray
+    group: BandGroup
     sample_rate: float = SAMPLE_RATE_HZ
-    carrier: float = CARRIER_HZ
+
+    @property
+    def carrier(self):
+        return self.group.carrier_hz
 
     @property
     def symbols(self):
@@ -171,10 +222,11 @@ def check_envelope(envelope, hopping):
 def check_hopping(hopping):
     if not isinstance(hopping, Hopping):
         raise MeasurementError(f"expected a Hopping signal, not {type(hopping).__name__}")
-    if hopping.sample_rate != SAMPLE_RATE_HZ or hopping.carrier != CARRIER_HZ:
+    if not isinstance(hopping.group, BandGroup):
+        raise MeasurementError(f"signal group must be a BandGroup, not {type(hopping.group).__name__}")
+    if hopping.sample_rate != SAMPLE_RATE_HZ:
         raise MeasurementError(
-            f"signal sampled at {hopping.sample_rate / 1e9:g} GHz around {hopping.carrier / 1e9:g} GHz, "
-            f"the tone grid needs {SAMPLE_RATE_HZ / 1e9:g} GHz around {CARRIER_HZ / 1e9:g} GHz"
+            f"signal sampled at {hopping.sample_rate / 1e9:g} GHz, the tone grid needs {SAMPLE_RATE_HZ / 1e9:g} GHz"
         )
     for name in ("envelope", "tones", "bands"):
         if not isinstance(getattr(hopping, name), np.ndarray):
@@ -182,9 +234,9 @@ def check_hopping(hopping):
     bands = hopping.bands
     if bands.ndim != 1 or bands.size < MIN_SYMBOLS:
         raise MeasurementError(f"signal has {bands.size} symbols, need at least {MIN_SYMBOLS}")
-    if not np.issubdtype(bands.dtype, np.integer) or np.any((bands < 0) | (bands >= len(BAND_CENTRES_HZ))):
+    if not np.issubdtype(bands.dtype, np.integer) or np.any((bands < 0) | (bands >= BANDS)):
         raise MeasurementError("band numbers must be integers 0, 1 or 2")
-    if set(bands.tolist()) != set(range(len(BAND_CENTRES_HZ))):
+    if set(bands.tolist()) != set(range(BANDS)):
         raise MeasurementError("signal does not visit all three bands")
     if np.shape(hopping.tones) != (bands.size, TONES) or not np.all(np.isfinite(hopping.tones)):
         raise MeasurementError(f"tones must be {bands.size} x {TONES} finite values")
@@ -198,16 +250,19 @@ def check_hopping(hopping):
 
 # signal
 
-def hopping_signal(symbols, seed, power_dbm):
-    """Random QPSK on every tone, hopping over bands 1, 2, 3 (TFC-1), at power_dbm averaged over the record."""
+def hopping_signal(symbols, seed, power_dbm, group):
+    """Random QPSK on every tone, hopping over the group's three bands in turn (TFC-1), at power_dbm
+    averaged over the record."""
     symbols = check_whole(symbols, "symbols", MIN_SYMBOLS)
     seed = check_whole(seed, "seed", 0)
     power_dbm = check_level(power_dbm)
+    if not isinstance(group, BandGroup):
+        raise MeasurementError(f"group must be a BandGroup, not {type(group).__name__}")
 
     rng = np.random.default_rng(seed)
     bits = rng.integers(0, 2, size=(symbols, TONES, 2))
     tones = ((2 * bits[..., 0] - 1) + 1j * (2 * bits[..., 1] - 1)) / math.sqrt(2)
-    bands = np.arange(symbols) % len(BAND_CENTRES_HZ)
+    bands = np.arange(symbols) % BANDS
 
     spectrum = np.zeros((symbols, ACTIVE_SAMPLES), complex)
     spectrum[np.arange(symbols)[:, None], tone_bins(bands)] = tones
@@ -215,7 +270,7 @@ def hopping_signal(symbols, seed, power_dbm):
     record = np.concatenate([active, np.zeros((symbols, SUFFIX_SAMPLES))], axis=1).ravel()
 
     envelope = record * math.sqrt(dbm_to_watt(power_dbm) / average_power(record))
-    return Hopping(envelope, tones, bands)
+    return Hopping(envelope, tones, bands, group)
 
 
 def scaled(hopping, power_dbm):
@@ -247,7 +302,7 @@ def demodulate(hopping, envelope):
 
 def band_correlations(received, sent, bands):
     correlations, energies = [], []
-    for band in range(len(BAND_CENTRES_HZ)):
+    for band in range(BANDS):
         inside = bands == band
         correlations.append(np.sum(np.conj(sent[inside]) * received[inside], axis=0))
         energies.append(np.sum(np.abs(sent[inside]) ** 2))
@@ -293,7 +348,7 @@ def evm(hopping, envelope):
     aligned = received * np.exp(2j * np.pi * tone_frequencies(hopping.bands) * delay)
 
     gains, errors, references = [], [], []
-    for band in range(len(BAND_CENTRES_HZ)):
+    for band in range(BANDS):
         inside = hopping.bands == band
         gain = np.vdot(sent[inside], aligned[inside]) / np.vdot(sent[inside], sent[inside])
         if gain == 0:
@@ -377,9 +432,11 @@ def slot_spectrum(envelope, hopping):
     # We take no credit for hopping, so the PSD is referred to one band's own slot
     in_slot = psd + SLOT_DB
 
-    in_group = (frequency >= GROUP_HZ[0]) & (frequency <= GROUP_HZ[1])
-    in_lower = (frequency >= LOWER_NEIGHBOUR_HZ[0]) & (frequency <= LOWER_NEIGHBOUR_HZ[1]) & ~in_group
-    in_upper = (frequency >= UPPER_NEIGHBOUR_HZ[0]) & (frequency <= UPPER_NEIGHBOUR_HZ[1]) & ~in_group
+    low, high = hopping.group.edges_hz
+    lower, upper = hopping.group.lower_neighbour_hz, hopping.group.upper_neighbour_hz
+    in_group = (frequency >= low) & (frequency <= high)
+    in_lower = (frequency >= lower[0]) & (frequency <= lower[1]) & ~in_group
+    in_upper = (frequency >= upper[0]) & (frequency <= upper[1]) & ~in_group
     return Spectrum(
         frequency_hz=frequency,
         in_slot_dbm_per_mhz=in_slot,

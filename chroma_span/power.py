@@ -1,11 +1,10 @@
 """Supply power after the bias settles, the decay check after an input kick, and the device
 voltages of a fast power-up."""
 
-import argparse
-
 import numpy as np
 
 from . import Figures, MeasurementError, run, signoff_dir
+from .options import Parser
 from .waves import read_waves, uniform_step, window_mean
 
 DRIFT_LIMIT = 0.01
@@ -25,11 +24,6 @@ POWERUP_START_FRACTION = 0.01
 GATE_SETTLE_WINDOW_S = 100e-9
 GATE_SETTLE_V = 2e-3
 DEVICE_VOLTAGES = ("vds1", "vdg1", "vds2", "vdg2", "vds3", "vdg3")
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise MeasurementError(message)
 
 
 def parse_options(argv):

@@ -2,15 +2,11 @@
 
 import numpy as np
 
-from . import Figures, MeasurementError, run, signoff_dir
+from . import Figures, MeasurementError, options, run, signoff_dir
 from .touchstone import load
 
-BAND_HZ = (3.168e9, 4.752e9)
 BAND_EDGE_TOLERANCE_HZ = 1e6
-WIDE_HZ = (0.1e9, 20e9)
 WIDE_EDGE_TOLERANCE = 0.005
-CENTRE_HZ = 3.96e9
-BAND_CENTRES_HZ = (3.432e9, 3.960e9, 4.488e9)
 BAND_HALF_WIDTH_HZ = 264e6
 
 # `sp lin 159` across the band gives 10.025 MHz steps, so the limit sits just
@@ -23,8 +19,8 @@ def db(values):
         return 20 * np.log10(np.abs(values))
 
 
-def check_band_grid(path, frequency):
-    low, high = BAND_HZ
+def check_band_grid(path, frequency, band):
+    low, high = band
     if abs(frequency[0] - low) > BAND_EDGE_TOLERANCE_HZ:
         raise MeasurementError(f"{path}: starts at {frequency[0] / 1e9:.6g} GHz, not at the {low / 1e9:g} GHz band edge")
     if abs(frequency[-1] - high) > BAND_EDGE_TOLERANCE_HZ:
@@ -34,8 +30,8 @@ def check_band_grid(path, frequency):
         raise MeasurementError(f"{path}: frequency step of {widest / 1e6:.6g} MHz, limit 10 MHz")
 
 
-def check_wide_grid(path, frequency):
-    low, high = WIDE_HZ
+def check_wide_grid(path, frequency, wide):
+    low, high = wide
     if frequency[0] > low * (1 + WIDE_EDGE_TOLERANCE):
         raise MeasurementError(f"{path}: starts at {frequency[0] / 1e9:.6g} GHz, above {low / 1e9:g} GHz")
     if frequency[-1] < high * (1 - WIDE_EDGE_TOLERANCE):
@@ -64,10 +60,10 @@ def rollett(network, path):
     return k, np.abs(delta)
 
 
-def flatness(frequency, s21_db):
+def flatness(frequency, s21_db, centres):
     """Largest peak-to-peak S21 within any one 528 MHz band."""
     spreads = []
-    for centre in BAND_CENTRES_HZ:
+    for centre in centres:
         inside = np.abs(frequency - centre) <= BAND_HALF_WIDTH_HZ + BAND_EDGE_TOLERANCE_HZ
         if np.count_nonzero(inside) < 2:
             raise MeasurementError(f"fewer than 2 points in the band at {centre / 1e9:g} GHz")
@@ -75,14 +71,17 @@ def flatness(frequency, s21_db):
     return float(max(spreads))
 
 
-def measure(directory):
+def measure(directory, band_hz, wide_hz, centres_hz):
+    options.check_inside("--centres", centres_hz, band_hz)
+    centre_hz = (band_hz[0] + band_hz[1]) / 2
+
     band_path = directory / "band.s2p"
     wide_path = directory / "wide.s2p"
     band = load(band_path)
     wide = load(wide_path)
 
-    check_band_grid(band_path, band.f)
-    check_wide_grid(wide_path, wide.f)
+    check_band_grid(band_path, band.f, band_hz)
+    check_wide_grid(wide_path, wide.f, wide_hz)
     check_port_order(band_path, band.f, band.s)
 
     band_k, band_delta = rollett(band, band_path)
@@ -96,13 +95,21 @@ def measure(directory):
     figures["s12_max_db"] = float(np.max(db(band.s[:, 0, 1])))
     figures["k_min"] = float(min(np.min(band_k), np.min(wide_k)))
     figures["delta_max"] = float(max(np.max(band_delta), np.max(wide_delta)))
-    figures["s21_3960_db"] = float(np.interp(CENTRE_HZ, band.f, s21_db))
-    figures["flatness_db"] = flatness(band.f, s21_db)
+    figures[f"s21_{round(centre_hz / 1e6)}_db"] = float(np.interp(centre_hz, band.f, s21_db))
+    figures["flatness_db"] = flatness(band.f, s21_db, centres_hz)
     return figures
 
 
+def parse_options(program, argv):
+    return options.parse(program, argv, options.add_band, options.add_wide, options.add_centres)
+
+
 def main(argv=None):
-    return run("chroma_span.sparam", lambda: measure(signoff_dir()))
+    def measure_from_options():
+        given = parse_options("chroma_span.sparam", argv)
+        return measure(signoff_dir(), given.band, given.wide, given.centres)
+
+    return run("chroma_span.sparam", measure_from_options)
 
 
 if __name__ == "__main__":

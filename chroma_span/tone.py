@@ -12,6 +12,7 @@ from .waves import read_table, uniform_step
 LOAD_OHM = 50.0
 WINDOW_FRACTION = 0.7
 MIN_CYCLES = 10
+TONE_TOLERANCE_HZ = 1.0
 
 
 @dataclass
@@ -78,3 +79,9 @@ def read_runs(path, names):
     if "freq_hz" in names and np.any(table.column("freq_hz") <= 0):
         raise MeasurementError(f"{path}: freq_hz not positive")
     return [dict(zip(names, (table.column(name)[row] for name in names))) for row in range(len(index))]
+
+
+def check_tone(path, runs, tone_hz):
+    for row in runs:
+        if abs(row["freq_hz"] - tone_hz) > TONE_TOLERANCE_HZ:
+            raise MeasurementError(f"{path}: tone at {row['freq_hz']:g} Hz, not {tone_hz:g} Hz")

@@ -54,13 +54,13 @@ def test_compression_point_is_one_db_down(tmp_path):
     # -17 dBm step, so OP1dB = -17 + 9 = -8 dBm. A 0.5 dB or 2 dB point would
     # land on -8.5 or -7 dBm.
     gains = [10.0, 10.0, 9.5, 9.0, 8.5, 8.0, 7.5]
-    figures = compression.measure(sweep_from_gains(tmp_path, gains))
+    figures = compression.measure(sweep_from_gains(tmp_path, gains), FREQUENCY)
     assert figures["gain_db"] == pytest.approx(10.0, abs=1e-3)
     assert figures["op1db_dbm"] == pytest.approx(-8.0, abs=1e-3)
 
 
 def test_cubic_compressor(tmp_path):
-    figures = compression.measure(write_sweep(tmp_path))
+    figures = compression.measure(write_sweep(tmp_path), FREQUENCY)
 
     # Exactly what linear interpolation between the steps must give
     gains = [cubic_gain_db(pin) for pin in PINS]
@@ -81,12 +81,12 @@ def test_cubic_compressor_with_output_offset(tmp_path):
         x = input_amplitude(pin) * np.cos(phase)
         return 0.9 + A1 * x - A3 * x**3
 
-    figures = compression.measure(write_sweep(tmp_path, out=out))
+    figures = compression.measure(write_sweep(tmp_path, out=out), FREQUENCY)
     assert figures["op1db_dbm"] == pytest.approx(OP1DB, abs=0.01)
 
 
 def test_device_peaks_from_step_past_the_one_db_point(tmp_path):
-    figures = compression.measure(write_sweep(tmp_path))
+    figures = compression.measure(write_sweep(tmp_path), FREQUENCY)
     step = int(np.argmax(PINS > PIN_1DB))
     assert figures["peak_vds1_v"] == pytest.approx(1.0 + 0.01 * step + 0.2, abs=1e-3)
     assert figures["peak_vdg1_v"] == pytest.approx(0.5 + 0.02 * step + 0.1, abs=1e-3)
@@ -97,19 +97,19 @@ def test_device_peaks_from_step_past_the_one_db_point(tmp_path):
 def test_expanding_cubic_never_compresses(tmp_path):
     write_sweep(tmp_path, a3=-A3)
     with pytest.raises(MeasurementError, match="stops short of compression"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 def test_sweep_that_stops_short(tmp_path):
     write_sweep(tmp_path, pins=np.arange(-30.0, -6.0, 1.0))
     with pytest.raises(MeasurementError, match="stops short of compression"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 def test_sweep_that_starts_compressed(tmp_path):
     write_sweep(tmp_path, pins=np.arange(-8.0, 1.0, 1.0))
     with pytest.raises(MeasurementError, match="does not start small enough"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 def sweep_from_gains(directory, gains, pins=None):
@@ -125,7 +125,7 @@ def sweep_from_gains(directory, gains, pins=None):
 
 def test_expansion_before_compression(tmp_path):
     gains = [10.0, 10.02, 10.3, 10.5, 10.2, 9.5, 8.8, 8.0]
-    figures = compression.measure(sweep_from_gains(tmp_path, gains))
+    figures = compression.measure(sweep_from_gains(tmp_path, gains), FREQUENCY)
     pin_1db = -15 + (9.5 - 9.0) / (9.5 - 8.8)
     assert figures["gain_db"] == pytest.approx(10.0, abs=1e-3)
     assert figures["op1db_dbm"] == pytest.approx(pin_1db + 9.0, abs=1e-3)
@@ -133,7 +133,7 @@ def test_expansion_before_compression(tmp_path):
 
 def test_first_crossing_is_taken(tmp_path):
     gains = [10.0, 10.0, 9.5, 8.9, 9.2, 8.0]
-    figures = compression.measure(sweep_from_gains(tmp_path, gains))
+    figures = compression.measure(sweep_from_gains(tmp_path, gains), FREQUENCY)
     pin_1db = -18 + (9.5 - 9.0) / (9.5 - 8.9)
     assert figures["op1db_dbm"] == pytest.approx(pin_1db + 9.0, abs=1e-3)
     assert figures["peak_vds1_v"] == pytest.approx(1.0 + 0.03 + 0.2, abs=1e-3)
@@ -143,14 +143,14 @@ def test_missing_step_file(tmp_path):
     write_sweep(tmp_path)
     (tmp_path / "comp_12.txt").unlink()
     with pytest.raises(MeasurementError, match="comp_12.txt: missing"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 def test_missing_steps_table(tmp_path):
     write_sweep(tmp_path)
     (tmp_path / "steps.txt").unlink()
     with pytest.raises(MeasurementError, match="steps.txt: missing"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 def test_step_file_cut_short(tmp_path):
@@ -158,7 +158,7 @@ def test_step_file_cut_short(tmp_path):
     path = tmp_path / "comp_20.txt"
     path.write_text(path.read_text()[:-30])
     with pytest.raises(MeasurementError, match="cut short"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 def test_step_file_cut_at_row_boundary(tmp_path):
@@ -168,7 +168,7 @@ def test_step_file_cut_at_row_boundary(tmp_path):
     lines = path.read_text().splitlines(keepends=True)
     path.write_text("".join(lines[:442]))
     with pytest.raises(MeasurementError, match="need 10"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 def test_columns_must_match_between_steps(tmp_path):
@@ -176,7 +176,7 @@ def test_columns_must_match_between_steps(tmp_path):
     path = tmp_path / "comp_3.txt"
     path.write_text(path.read_text().replace("vdg1", "vdg2", 1))
     with pytest.raises(MeasurementError, match="differ from the first step"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 def test_device_columns_required(tmp_path):
@@ -188,7 +188,7 @@ def test_device_columns_required(tmp_path):
         rows.append((index, pin, FREQUENCY))
     write_runs(tmp_path / "steps.txt", ("index", "pin_dbm", "freq_hz"), rows)
     with pytest.raises(MeasurementError, match="no device voltage columns"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 @pytest.mark.parametrize(
@@ -205,7 +205,7 @@ def test_bad_steps_table(tmp_path, text, match):
     write_sweep(tmp_path, pins=PINS[:3])
     (tmp_path / "steps.txt").write_text(text)
     with pytest.raises(MeasurementError, match=match):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)
 
 
 def write_device_sweep(directory, levels):
@@ -235,7 +235,7 @@ DEVICE_ORDERS = {
 
 @pytest.mark.parametrize("order", sorted(DEVICE_ORDERS))
 def test_device_voltage_is_largest_column(tmp_path, order):
-    figures = compression.measure(write_device_sweep(tmp_path, DEVICE_ORDERS[order]))
+    figures = compression.measure(write_device_sweep(tmp_path, DEVICE_ORDERS[order]), FREQUENCY)
     assert int(np.argmax(PINS > PIN_1DB)) == 26
     assert figures["peak_vds2_v"] == pytest.approx(1.96, abs=1e-3)
     assert figures["peak_vds1_v"] == pytest.approx(1.36, abs=1e-3)
@@ -249,4 +249,4 @@ def test_repeated_input_power(tmp_path, repeat):
     pins[repeat] = pins[repeat - 1]
     write_sweep(tmp_path, pins=pins)
     with pytest.raises(MeasurementError, match="steps.txt: pin_dbm must rise with index"):
-        compression.measure(tmp_path)
+        compression.measure(tmp_path, FREQUENCY)

@@ -49,7 +49,7 @@ def write_sweep(directory, pins=PINS, drift=None, stop=STOP, kept=KEPT, rows=Non
 
 
 def test_cubic_compressor(tmp_path):
-    figures = cw.measure(write_sweep(tmp_path))
+    figures = cw.measure(write_sweep(tmp_path), FREQUENCY)
     assert list(figures) == ["op1db_dbm", "gain_db", "settle_max_db", "settle_at_p1db_db", "step_ns"]
     assert figures["gain_db"] == pytest.approx(20 * math.log10(A1), abs=0.01)
     assert figures["op1db_dbm"] == pytest.approx(OP1DB, abs=0.01)
@@ -61,7 +61,7 @@ def test_settling_figures(tmp_path):
     # +0.015 dB at the first step past the 1 dB point, -0.018 dB at -26 dBm
     crossing = next(index for index, pin in enumerate(PINS) if pin > PIN_1DB)
     drifts = {1: -0.018, crossing: 0.015}
-    figures = cw.measure(write_sweep(tmp_path, drift=lambda index: drifts.get(index, 0.0)))
+    figures = cw.measure(write_sweep(tmp_path, drift=lambda index: drifts.get(index, 0.0)), FREQUENCY)
     assert figures["settle_max_db"] == pytest.approx(0.018, abs=1e-6)
     assert figures["settle_at_p1db_db"] == pytest.approx(0.015, abs=1e-6)
 
@@ -70,52 +70,52 @@ def test_settling_figures(tmp_path):
 def test_unsettled_step_fails(tmp_path, index):
     write_sweep(tmp_path, drift=lambda step: 0.03 if step == index else 0.0)
     with pytest.raises(MeasurementError, match=rf"cw_{index}.txt: output moves \+0.0300 dB over the last 100 ns"):
-        cw.measure(tmp_path)
+        cw.measure(tmp_path, FREQUENCY)
 
 
 def test_falling_output_fails_too(tmp_path):
     write_sweep(tmp_path, drift=lambda step: -0.025 if step == 5 else 0.0)
     with pytest.raises(MeasurementError, match=r"cw_5.txt: output moves -0.0250 dB"):
-        cw.measure(tmp_path)
+        cw.measure(tmp_path, FREQUENCY)
 
 
 def test_record_too_short_for_the_early_window(tmp_path):
     write_sweep(tmp_path, kept=120e-9)
     with pytest.raises(MeasurementError, match="after the window"):
-        cw.measure(tmp_path)
+        cw.measure(tmp_path, FREQUENCY)
 
 
 def test_record_not_at_the_end_of_the_step(tmp_path):
     rows = [(index, pin, FREQUENCY, 2e-6) for index, pin in enumerate(PINS)]
     write_sweep(tmp_path, rows=rows)
     with pytest.raises(MeasurementError, match="record ends at 1000 ns, the step runs to 2000 ns"):
-        cw.measure(tmp_path)
+        cw.measure(tmp_path, FREQUENCY)
 
 
 def test_sweep_short_of_compression(tmp_path):
     write_sweep(tmp_path, pins=PINS[:8])
     with pytest.raises(MeasurementError, match="stops short of compression"):
-        cw.measure(tmp_path)
+        cw.measure(tmp_path, FREQUENCY)
 
 
 def test_pins_must_rise(tmp_path):
     write_sweep(tmp_path, pins=PINS[:5] + [PINS[3]] + PINS[6:])
     with pytest.raises(MeasurementError, match="pin_dbm must rise"):
-        cw.measure(tmp_path)
+        cw.measure(tmp_path, FREQUENCY)
 
 
 def test_missing_step_file(tmp_path):
     write_sweep(tmp_path)
     (tmp_path / "cw_9.txt").unlink()
     with pytest.raises(MeasurementError, match="cw_9.txt: missing"):
-        cw.measure(tmp_path)
+        cw.measure(tmp_path, FREQUENCY)
 
 
 def test_missing_stop_column(tmp_path):
     write_sweep(tmp_path)
     write_runs(tmp_path / "steps.txt", ("index", "pin_dbm", "freq_hz"), [(index, pin, FREQUENCY) for index, pin in enumerate(PINS)])
     with pytest.raises(MeasurementError, match="no column 'stop_s'"):
-        cw.measure(tmp_path)
+        cw.measure(tmp_path, FREQUENCY)
 
 
 def test_garbled_step_file(tmp_path):
@@ -125,4 +125,4 @@ def test_garbled_step_file(tmp_path):
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("".join(lines))
     with pytest.raises(MeasurementError, match="cw_3.txt:501: .* is not a number"):
-        cw.measure(tmp_path)
+        cw.measure(tmp_path, FREQUENCY)

@@ -16,6 +16,21 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 FIGURE_LINE = re.compile(r"[a-z][a-z0-9_]* = [-+]?[0-9.]+(e[-+][0-9]+)?")
 
+# band group 1, as signoff/driver.toml passes it
+BAND = ("--band", "3.168e9,4.752e9")
+WIDE = ("--wide", "0.1e9,20e9")
+CENTRES = ("--centres", "3.432e9,3.96e9,4.488e9")
+TONE = ("--tone", "3.96e9")
+OPTIONS = {
+    "sparam": BAND + WIDE + CENTRES,
+    "package": BAND + WIDE + CENTRES,
+    "ground": WIDE,
+    "function": CENTRES,
+    "compression": TONE,
+    "cw": TONE,
+    "power": (),
+}
+
 
 def run(module, directory, *options):
     environment = dict(os.environ)
@@ -40,7 +55,7 @@ def figures(result):
 
 @pytest.mark.parametrize("module", ["sparam", "compression", "function", "power", "package", "ground", "cw"])
 def test_missing_input_fails(tmp_path, module):
-    result = run(module, tmp_path)
+    result = run(module, tmp_path, *OPTIONS[module])
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
@@ -48,7 +63,7 @@ def test_missing_input_fails(tmp_path, module):
 
 
 def test_signoff_dir_unset():
-    result = run("sparam", None)
+    result = run("sparam", None, *OPTIONS["sparam"])
     assert result.returncode != 0
     assert result.stderr.strip() == "chroma_span.sparam: SIGNOFF_DIR is not set"
 
@@ -56,20 +71,20 @@ def test_signoff_dir_unset():
 def test_sparam_prints(tmp_path):
     for name in ("band.s2p", "wide.s2p"):
         shutil.copy(CASES / name, tmp_path)
-    printed = figures(run("sparam", tmp_path))
+    printed = figures(run("sparam", tmp_path, *OPTIONS["sparam"]))
     assert list(printed) == ["s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db", "flatness_db"]
 
 
 def test_function_prints(tmp_path):
     for path in CASES.glob("tone*.txt"):
         shutil.copy(path, tmp_path)
-    printed = figures(run("function", tmp_path))
+    printed = figures(run("function", tmp_path, *OPTIONS["function"]))
     assert list(printed) == ["gain_3432_db", "gain_3960_db", "gain_4488_db", "gain_min_db"]
 
 
 def test_compression_prints(tmp_path):
     test_compression.write_sweep(tmp_path)
-    printed = figures(run("compression", tmp_path))
+    printed = figures(run("compression", tmp_path, *OPTIONS["compression"]))
     assert list(printed) == ["op1db_dbm", "gain_db", "peak_vds1_v", "peak_vdg1_v", "vdev_max_v"]
     assert printed["op1db_dbm"] == pytest.approx(test_compression.OP1DB, abs=0.01)
 

@@ -5,6 +5,9 @@ import pytest
 
 from chroma_span import model as behavioural
 from chroma_span.evm import evm_at_output
+from chroma_span.ofdm import band_group
+
+GROUP1 = band_group(1)
 
 NOISE_HZ = np.array([1.584e9, 9.504e9])
 
@@ -23,7 +26,7 @@ def flat_model(gain=3.0, phase=0.0, noise_w_hz=1e-40, amplitude_max=1.0, cubic=0
 
 @pytest.mark.parametrize("phase", [1.1, -2.3])
 def test_pure_gain_and_phase_rotation_give_no_evm(phase):
-    operating = evm_at_output(flat_model(gain=3.0, phase=phase), -14.0, symbols=30)
+    operating = evm_at_output(flat_model(gain=3.0, phase=phase), -14.0, GROUP1, symbols=30)
     assert operating.evm.evm_db < -150
     assert operating.output_dbm == pytest.approx(-14.0, abs=0.005)
     assert operating.input_dbm == pytest.approx(-14.0 - 20 * math.log10(3), abs=0.005)
@@ -33,18 +36,18 @@ def test_pure_gain_and_phase_rotation_give_no_evm(phase):
 def test_noise_at_known_density_gives_its_evm(density):
     # EVM^2 = N0 B / P with B = 528 MHz and P the average output power
     expected = 10 * math.log10(density * 528e6 / 1e-3 / 10 ** (-14.0 / 10))
-    operating = evm_at_output(flat_model(noise_w_hz=density), -14.0, symbols=200)
+    operating = evm_at_output(flat_model(noise_w_hz=density), -14.0, GROUP1, symbols=200)
     assert operating.evm.evm_db == pytest.approx(expected, abs=0.1)
 
 
 def test_third_order_error_rises_two_db_per_db():
     model = flat_model(cubic=2000.0, amplitude_max=0.012)
-    low = evm_at_output(model, -24.0, symbols=30).evm.evm_db
-    high = evm_at_output(model, -14.0, symbols=30).evm.evm_db
+    low = evm_at_output(model, -24.0, GROUP1, symbols=30).evm.evm_db
+    high = evm_at_output(model, -14.0, GROUP1, symbols=30).evm.evm_db
     assert high - low == pytest.approx(20, abs=1.5)
 
 
 def test_level_past_the_fitted_steps_is_refused():
     model = flat_model(cubic=2000.0, amplitude_max=0.012)
     with pytest.raises(behavioural.RangeError, match="does not extrapolate"):
-        evm_at_output(model, 0.0, symbols=30)
+        evm_at_output(model, 0.0, GROUP1, symbols=30)

@@ -3,7 +3,7 @@ import pytest
 
 from chroma_span import MeasurementError
 from chroma_span import ground
-from writers import wide_grid, write_runs, write_touchstone
+from writers import WIDE1_HZ, wide_grid, write_runs, write_touchstone
 
 # S11 = S22 = 0.5, S21 = 4, S12 = r, all real:
 #   delta = 0.25 - 4 r and K = (0.5 + delta^2) / 8 r,
@@ -54,7 +54,7 @@ STEPS = np.arange(1, 25) * 5e-12
 
 def test_first_failure_sets_the_tolerance(tmp_path):
     # the border at 77.5 pH: 75 pH holds, 80 pH fails
-    figures = ground.measure(write_sweep(tmp_path, STEPS, border_at(77.5e-12)))
+    figures = ground.measure(write_sweep(tmp_path, STEPS, border_at(77.5e-12)), WIDE1_HZ)
     assert figures["ground_tolerance_ph"] == pytest.approx(75, abs=1e-6)
     assert figures["ground_sweep_top_ph"] == pytest.approx(120, abs=1e-6)
     assert figures["ground_unstable_steps"] == 24 - 15
@@ -70,14 +70,14 @@ def test_first_failure_sets_the_tolerance(tmp_path):
 
 @pytest.mark.parametrize("centre", [0.2e9, 15e9])
 def test_failure_anywhere_in_the_wide_sweep(tmp_path, centre):
-    figures = ground.measure(write_sweep(tmp_path, STEPS, border_at(52.5e-12, centre)))
+    figures = ground.measure(write_sweep(tmp_path, STEPS, border_at(52.5e-12, centre)), WIDE1_HZ)
     assert figures["ground_tolerance_ph"] == pytest.approx(50, abs=1e-6)
     frequency = wide_grid()
     assert figures["ground_fail_ghz"] == pytest.approx(frequency[nearest(frequency, centre)] / 1e9, rel=1e-6)
 
 
 def test_no_failure_is_the_top_of_the_sweep(tmp_path):
-    figures = ground.measure(write_sweep(tmp_path, STEPS, border_at(500e-12)))
+    figures = ground.measure(write_sweep(tmp_path, STEPS, border_at(500e-12)), WIDE1_HZ)
     assert list(figures) == ["ground_tolerance_ph", "ground_sweep_top_ph", "ground_unstable_steps"]
     assert figures["ground_tolerance_ph"] == pytest.approx(120, abs=1e-6)
     assert figures["ground_sweep_top_ph"] == pytest.approx(120, abs=1e-6)
@@ -85,7 +85,7 @@ def test_no_failure_is_the_top_of_the_sweep(tmp_path):
 
 
 def test_failure_at_the_first_step(tmp_path):
-    figures = ground.measure(write_sweep(tmp_path, STEPS, border_at(4e-12)))
+    figures = ground.measure(write_sweep(tmp_path, STEPS, border_at(4e-12)), WIDE1_HZ)
     assert figures["ground_tolerance_ph"] == 0
     assert figures["ground_fail_ph"] == pytest.approx(5, abs=1e-6)
 
@@ -96,7 +96,7 @@ def test_recovery_above_the_first_failure_does_not_count(tmp_path):
         scale = 1.2 if 57.5e-12 < inductance < 67.5e-12 else 0.5
         return BORDER_S12 * scale * dip(frequency)
 
-    figures = ground.measure(write_sweep(tmp_path, STEPS, s12))
+    figures = ground.measure(write_sweep(tmp_path, STEPS, s12), WIDE1_HZ)
     assert figures["ground_tolerance_ph"] == pytest.approx(55, abs=1e-6)
     assert figures["ground_unstable_steps"] == 2
 
@@ -110,7 +110,7 @@ def test_delta_alone_fails_a_step(tmp_path):
     s[40, 0, 1] = 0.3
     for index in range(6, len(STEPS)):
         write_touchstone(tmp_path / f"ground_{index}.s2p", wide_grid(), s)
-    figures = ground.measure(tmp_path)
+    figures = ground.measure(tmp_path, WIDE1_HZ)
     assert figures["ground_tolerance_ph"] == pytest.approx(30, abs=1e-6)
     assert figures["ground_fail_k_min"] == pytest.approx((1 + 1.2**2) / 2.4, rel=1e-6)
     assert figures["ground_fail_delta_max"] == pytest.approx(1.2, rel=1e-6)
@@ -129,7 +129,7 @@ def test_fail_k_is_the_lowest_of_two_dips(tmp_path, deeper_first):
         scale[nearest(frequency, 8e9)] = high
         return BORDER_S12 * scale
 
-    figures = ground.measure(write_sweep(tmp_path, STEPS, s12))
+    figures = ground.measure(write_sweep(tmp_path, STEPS, s12), WIDE1_HZ)
     assert figures["ground_tolerance_ph"] == pytest.approx(45, abs=1e-6)
     assert figures["ground_fail_k_min"] == pytest.approx(k_and_delta(BORDER_S12 * 1.5)[0], rel=1e-6)
     frequency = wide_grid()
@@ -141,14 +141,14 @@ def test_missing_step_file(tmp_path):
     write_sweep(tmp_path, STEPS, border_at(77.5e-12))
     (tmp_path / "ground_7.s2p").unlink()
     with pytest.raises(MeasurementError, match="ground_7.s2p: missing"):
-        ground.measure(tmp_path)
+        ground.measure(tmp_path, WIDE1_HZ)
 
 
 def test_missing_inductance_table(tmp_path):
     write_sweep(tmp_path, STEPS, border_at(77.5e-12))
     (tmp_path / "ground.txt").unlink()
     with pytest.raises(MeasurementError, match="ground.txt: missing"):
-        ground.measure(tmp_path)
+        ground.measure(tmp_path, WIDE1_HZ)
 
 
 @pytest.mark.parametrize(
@@ -165,12 +165,12 @@ def test_missing_inductance_table(tmp_path):
 def test_bad_inductance_list(tmp_path, inductances, message):
     write_sweep(tmp_path, inductances, lambda inductance, frequency: BORDER_S12 * 0.5 + 0 * frequency)
     with pytest.raises(MeasurementError, match=message):
-        ground.measure(tmp_path)
+        ground.measure(tmp_path, WIDE1_HZ)
 
 
 def test_finer_steps_from_below_5_ph(tmp_path):
     inductances = np.arange(1, 40) * 2.5e-12
-    figures = ground.measure(write_sweep(tmp_path, inductances, border_at(63.75e-12)))
+    figures = ground.measure(write_sweep(tmp_path, inductances, border_at(63.75e-12)), WIDE1_HZ)
     assert figures["ground_tolerance_ph"] == pytest.approx(62.5, abs=1e-6)
 
 
@@ -186,7 +186,7 @@ def test_finer_steps_from_below_5_ph(tmp_path):
 def test_bad_wide_grid(tmp_path, grid, message):
     write_sweep(tmp_path, STEPS, border_at(77.5e-12), grid=grid)
     with pytest.raises(MeasurementError, match=message):
-        ground.measure(tmp_path)
+        ground.measure(tmp_path, WIDE1_HZ)
 
 
 def test_grid_changing_between_steps(tmp_path):
@@ -194,11 +194,11 @@ def test_grid_changing_between_steps(tmp_path):
     grid = np.geomspace(0.1e9, 20e9, 130)
     write_touchstone(tmp_path / "ground_3.s2p", grid, two_port(np.full(len(grid), 0.01)))
     with pytest.raises(MeasurementError, match="ground_3.s2p: frequency grid differs"):
-        ground.measure(tmp_path)
+        ground.measure(tmp_path, WIDE1_HZ)
 
 
 def test_index_column_must_count(tmp_path):
     write_sweep(tmp_path, STEPS, border_at(77.5e-12))
     write_runs(tmp_path / "ground.txt", ("index", "inductance_h"), [(0, 5e-12), (2, 10e-12)])
     with pytest.raises(MeasurementError, match="index column"):
-        ground.measure(tmp_path)
+        ground.measure(tmp_path, WIDE1_HZ)

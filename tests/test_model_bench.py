@@ -7,9 +7,10 @@ import pytest
 
 from chroma_span import MeasurementError
 from chroma_span import model_bench
-from writers import printed_times, write_runs, write_touchstone, write_wrdata
+from writers import BAND1_HZ, TONE1_HZ, printed_times, write_runs, write_touchstone, write_wrdata
 
-FREQUENCY = 3.96e9
+FREQUENCY = TONE1_HZ
+FIT1_HZ = (1.584e9, 9.504e9)
 
 
 def tone_steps(directory, pins, gain_db=12.0, phase_deg=-110.0, name="tone_{index}.txt", steps="steps.txt"):
@@ -25,7 +26,7 @@ def tone_steps(directory, pins, gain_db=12.0, phase_deg=-110.0, name="tone_{inde
 
 def test_tone_reader_gives_gain_and_phase(tmp_path):
     tone_steps(tmp_path, [-30, -20, -10])
-    pins, amplitudes, outputs = model_bench.read_tones(tmp_path, "steps.txt", "tone_{index}.txt")
+    pins, amplitudes, outputs = model_bench.read_tones(tmp_path, "steps.txt", "tone_{index}.txt", TONE1_HZ)
     assert list(pins) == [-30, -20, -10]
     assert amplitudes[1] == pytest.approx(math.sqrt(1e-5), rel=1e-9)
     gain = outputs / amplitudes
@@ -37,14 +38,14 @@ def test_tone_reader_fails_on_a_missing_step(tmp_path):
     tone_steps(tmp_path, [-30, -20, -10])
     (tmp_path / "tone_1.txt").unlink()
     with pytest.raises(MeasurementError, match="tone_1.txt: missing"):
-        model_bench.read_tones(tmp_path, "steps.txt", "tone_{index}.txt")
+        model_bench.read_tones(tmp_path, "steps.txt", "tone_{index}.txt", TONE1_HZ)
 
 
 def test_tone_reader_fails_on_another_frequency(tmp_path):
     tone_steps(tmp_path, [-30, -20])
     write_runs(tmp_path / "steps.txt", ("index", "pin_dbm", "freq_hz"), [(0, -30, 3.432e9), (1, -20, 3.432e9)])
     with pytest.raises(MeasurementError, match="not 3.96e"):
-        model_bench.read_tones(tmp_path, "steps.txt", "tone_{index}.txt")
+        model_bench.read_tones(tmp_path, "steps.txt", "tone_{index}.txt", TONE1_HZ)
 
 
 def test_transistor_compression_from_steps():
@@ -61,7 +62,7 @@ def test_noise_figure_of_a_known_density():
     frequency = np.linspace(1.584e9, 9.504e9, 101)
     inoise = np.full(101, math.sqrt(4 * 1.380649e-23 * 290 * 50))
     onoise = np.full(101, 1e-9)
-    density, nf = model_bench.noise_figures(frequency, onoise, inoise)
+    density, nf = model_bench.noise_figures(frequency, onoise, inoise, BAND1_HZ)
     assert nf == pytest.approx(10 * math.log10(2), abs=1e-9)
     assert density == pytest.approx(10 * math.log10(1e-18 / 50 / 1e-3), abs=1e-9)
 
@@ -71,7 +72,7 @@ def test_noise_picks_the_worst_point_in_band():
     onoise = np.full(101, 1e-9)
     onoise[30] = 2e-9
     onoise[80] = 5e-9
-    density, _ = model_bench.noise_figures(frequency, onoise, np.full(101, 1e-9))
+    density, _ = model_bench.noise_figures(frequency, onoise, np.full(101, 1e-9), BAND1_HZ)
     assert density == pytest.approx(10 * math.log10(4e-18 / 50 / 1e-3), abs=1e-9)
 
 
@@ -84,21 +85,21 @@ def test_noise_picks_the_worst_point_in_band():
 def test_garbled_noise_run_fails(tmp_path, text, message):
     (tmp_path / "noise.txt").write_text(text)
     with pytest.raises(MeasurementError, match=message):
-        model_bench.read_noise(tmp_path)
+        model_bench.read_noise(tmp_path, FIT1_HZ, BAND1_HZ)
 
 
 def test_missing_runs_fail(tmp_path):
     with pytest.raises(MeasurementError, match="noise.txt: missing"):
-        model_bench.read_noise(tmp_path)
+        model_bench.read_noise(tmp_path, FIT1_HZ, BAND1_HZ)
     with pytest.raises(MeasurementError, match="fit.s2p: missing"):
-        model_bench.read_sparam(tmp_path)
+        model_bench.read_sparam(tmp_path, FIT1_HZ)
 
 
 def test_sparam_run_must_span_the_fit_range(tmp_path):
     frequency = np.linspace(3.168e9, 4.752e9, 159)
     write_touchstone(tmp_path / "fit.s2p", frequency, np.array([[0.1, 0.01], [3.0, 0.2]]))
     with pytest.raises(MeasurementError, match="not 1.584 to 9.504 GHz"):
-        model_bench.read_sparam(tmp_path)
+        model_bench.read_sparam(tmp_path, FIT1_HZ)
 
 
 def test_decks_without_their_include_line_fail(tmp_path, monkeypatch):

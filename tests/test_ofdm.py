@@ -7,14 +7,13 @@ import pytest
 from chroma_span import MeasurementError
 from chroma_span.ofdm import (
     ACTIVE_SAMPLES,
-    BAND_CENTRES_HZ,
     BAND_WIDTH_HZ,
-    CARRIER_HZ,
     SAMPLE_RATE_HZ,
     SUFFIX_SAMPLES,
     SYMBOL_SAMPLES,
     TONE_SPACING_HZ,
     TONES,
+    band_group,
     demodulate,
     evm,
     fcc_indoor_mask_dbm_per_mhz,
@@ -26,6 +25,9 @@ from chroma_span.ofdm import (
     tone_frequencies,
 )
 
+GROUP1 = band_group(1)
+BAND_CENTRES_HZ = GROUP1.centres_hz
+CARRIER_HZ = GROUP1.carrier_hz
 SEED = 368
 LEVEL_DBM = -14.0
 CLEAN_DB = -200.0
@@ -38,7 +40,7 @@ SLOT_DB = 10 * math.log10(3)
 
 @pytest.fixture(scope="module")
 def signal():
-    return hopping_signal(48, SEED, LEVEL_DBM)
+    return hopping_signal(48, SEED, LEVEL_DBM, GROUP1)
 
 
 def dbm(envelope):
@@ -78,8 +80,8 @@ def test_qpsk_of_unit_power(signal):
 
 
 def test_same_seed_same_signal(signal):
-    again = hopping_signal(48, SEED, LEVEL_DBM)
-    other = hopping_signal(48, SEED + 1, LEVEL_DBM)
+    again = hopping_signal(48, SEED, LEVEL_DBM, GROUP1)
+    other = hopping_signal(48, SEED + 1, LEVEL_DBM, GROUP1)
     assert np.array_equal(again.envelope, signal.envelope)
     assert not np.array_equal(other.tones, signal.tones)
 
@@ -175,7 +177,7 @@ def test_white_noise(signal):
     # EVM^2 = N0 x 4.224 GHz / 8 / P = N0 x 528 MHz / P. Over 300 x 128 tones
     # the estimate scatters by 0.5 % (0.02 dB). The gain checks that P is the
     # output power.
-    long = hopping_signal(300, SEED, LEVEL_DBM)
+    long = hopping_signal(300, SEED, LEVEL_DBM, GROUP1)
     gain = 2.5 * np.exp(0.7j)
     density = abs(gain) ** 2 * watt(LEVEL_DBM) * 1e-3 / BAND_WIDTH_HZ
     rng = np.random.default_rng(SEED)
@@ -281,7 +283,7 @@ QUIET_DBM = -40.0
 
 @pytest.fixture(scope="module")
 def quiet():
-    return hopping_signal(48, SEED, QUIET_DBM)
+    return hopping_signal(48, SEED, QUIET_DBM, GROUP1)
 
 
 @pytest.mark.parametrize(
@@ -354,7 +356,7 @@ def test_clean_reference_at_the_output_power(quiet):
 )
 def test_bad_signal_request(symbols, seed, level, match):
     with pytest.raises(MeasurementError, match=match):
-        hopping_signal(symbols, seed, level)
+        hopping_signal(symbols, seed, level, GROUP1)
 
 
 def with_sample(envelope, index, value):
@@ -402,7 +404,7 @@ def test_bad_signal(signal, change, match):
 
 
 def test_short_signal():
-    signal = hopping_signal(3, SEED, LEVEL_DBM)
+    signal = hopping_signal(3, SEED, LEVEL_DBM, GROUP1)
     short = replace(signal, bands=signal.bands[:2], tones=signal.tones[:2], envelope=signal.envelope[:2 * SYMBOL_SAMPLES])
     with pytest.raises(MeasurementError, match="need at least 3"):
         demodulate(short, short.envelope)

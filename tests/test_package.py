@@ -5,7 +5,7 @@ import pytest
 
 from chroma_span import MeasurementError
 from chroma_span import package
-from writers import band_grid, printed_times, wide_grid, write_touchstone, write_wrdata
+from writers import GROUP1, band_grid, printed_times, wide_grid, write_touchstone, write_wrdata
 
 # Constant two-port: S11 0.3, S21 4, S12 0.01, S22 0.4.
 #   delta = 0.3 * 0.4 - 0.01 * 4 = 0.08
@@ -45,7 +45,7 @@ def package_case(directory, band=S, wide=S):
 
 
 def test_constant_two_port(tmp_path):
-    figures = package.measure(package_case(tmp_path))
+    figures = package.measure(package_case(tmp_path), *GROUP1)
     assert list(figures) == [
         "s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db", "flatness_db",
         "ring_out_mv", "kick_peak_mv",
@@ -58,7 +58,7 @@ def test_constant_two_port(tmp_path):
 
 
 def test_kick_figures(tmp_path):
-    figures = package.measure(package_case(tmp_path))
+    figures = package.measure(package_case(tmp_path), *GROUP1)
 
     # the 10 ps grid lands within 2.5 ps of the sine peaks, as in the power bench
     near_peak = math.sin(2 * math.pi * 0.24)
@@ -76,7 +76,7 @@ def test_worst_in_band_either_way(tmp_path, rising):
     band[:, 1, 0] = 3 + 2 * ramp
     band[:, 0, 1] = 0.01
     band[:, 1, 1] = 0.5 - 0.3 * ramp
-    figures = package.measure(package_case(tmp_path, band=band))
+    figures = package.measure(package_case(tmp_path, band=band), *GROUP1)
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(3), abs=1e-6)
     assert figures["s22_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-6)
 
@@ -88,7 +88,7 @@ def test_stability_dip_at_either_end_of_the_wide_sweep(tmp_path, low_end):
     wide = np.broadcast_to(S, (len(wide_grid()), 2, 2)).copy()
     row = 0 if low_end else -1
     wide[row] = [[0, 0.3], [4.0, 0]]
-    figures = package.measure(package_case(tmp_path, wide=wide))
+    figures = package.measure(package_case(tmp_path, wide=wide), *GROUP1)
     assert figures["k_min"] == pytest.approx((1 + 1.2**2) / 2.4, rel=1e-6)
     assert figures["delta_max"] == pytest.approx(1.2, rel=1e-6)
 
@@ -97,14 +97,14 @@ def test_growing_ring_fails(tmp_path):
     package_case(tmp_path)
     write_kick(tmp_path, {**QUIET, "supply": ring(1.797, 1e-4, -50e-9)})
     with pytest.raises(MeasurementError, match="supply does not decay"):
-        package.measure(tmp_path)
+        package.measure(tmp_path, *GROUP1)
 
 
 def test_kick_step_too_coarse(tmp_path):
     package_case(tmp_path)
     write_kick(tmp_path, step=20e-12)
     with pytest.raises(MeasurementError, match="over 10 ps"):
-        package.measure(tmp_path)
+        package.measure(tmp_path, *GROUP1)
 
 
 @pytest.mark.parametrize("file", ["band.s2p", "wide.s2p", "kick.txt"])
@@ -112,7 +112,7 @@ def test_missing_file(tmp_path, file):
     package_case(tmp_path)
     (tmp_path / file).unlink()
     with pytest.raises(MeasurementError, match=f"{file}: missing"):
-        package.measure(tmp_path)
+        package.measure(tmp_path, *GROUP1)
 
 
 def test_cut_kick_file(tmp_path):
@@ -120,4 +120,4 @@ def test_cut_kick_file(tmp_path):
     text = (tmp_path / "kick.txt").read_text()
     (tmp_path / "kick.txt").write_text(text[: len(text) // 2])
     with pytest.raises(MeasurementError, match="kick.txt"):
-        package.measure(tmp_path)
+        package.measure(tmp_path, *GROUP1)

@@ -8,7 +8,7 @@ import pytest
 from chroma_span import MeasurementError
 from chroma_span import sparam
 from chroma_span.touchstone import load, parse
-from writers import band_grid, touchstone_text, wide_grid, write_touchstone
+from writers import GROUP1, band_grid, touchstone_text, wide_grid, write_touchstone
 
 CASES = Path(__file__).parent / "cases"
 
@@ -42,7 +42,7 @@ def nodal_s21(frequency):
 
 
 def test_hand_worked_two_port(tmp_path):
-    figures = sparam.measure(write_pair(tmp_path))
+    figures = sparam.measure(write_pair(tmp_path), *GROUP1)
     assert figures["k_min"] == pytest.approx(HAND_K, abs=1e-6)
     assert figures["delta_max"] == pytest.approx(HAND_DELTA, abs=1e-6)
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(3), abs=1e-6)
@@ -67,13 +67,13 @@ def test_rollett_matches_formula_on_ngspice_case():
         k_worst.append(k.min())
         delta_worst.append(abs(delta).max())
 
-    figures = sparam.measure(CASES)
+    figures = sparam.measure(CASES, *GROUP1)
     assert figures["k_min"] == pytest.approx(min(k_worst), rel=1e-9)
     assert figures["delta_max"] == pytest.approx(max(delta_worst), rel=1e-9)
 
 
 def test_ngspice_case_matches_nodal_analysis():
-    figures = sparam.measure(CASES)
+    figures = sparam.measure(CASES, *GROUP1)
     expected = 20 * math.log10(abs(nodal_s21(3.96e9)))
     assert figures["s21_3960_db"] == pytest.approx(expected, abs=1e-4)
     band = 20 * np.log10([abs(nodal_s21(f)) for f in band_grid()])
@@ -88,7 +88,7 @@ def test_centre_gain_is_interpolated(tmp_path):
     band[:, 1, 0] = 10 ** ((grid - 3.168e9) / 1e9 / 20) * 3
     write_touchstone(tmp_path / "band.s2p", grid, band)
     write_touchstone(tmp_path / "wide.s2p", wide_grid(), sweep(wide_grid()))
-    figures = sparam.measure(tmp_path)
+    figures = sparam.measure(tmp_path, *GROUP1)
     assert figures["s21_3960_db"] == pytest.approx(20 * math.log10(3) + 0.792, abs=1e-5)
 
 
@@ -102,12 +102,12 @@ def test_flatness_is_the_worst_band(tmp_path, band_index):
     s21_db[inside] += 0.5
     band = sweep(grid)
     band[:, 1, 0] = 3 * 10 ** (s21_db / 20)
-    figures = sparam.measure(write_pair(tmp_path, band=band))
+    figures = sparam.measure(write_pair(tmp_path, band=band), *GROUP1)
     assert figures["flatness_db"] == pytest.approx(0.5 + 0.2 * 364 / 528, abs=0.02)
 
 
 def test_flatness_of_a_flat_band(tmp_path):
-    assert sparam.measure(write_pair(tmp_path))["flatness_db"] == pytest.approx(0, abs=1e-9)
+    assert sparam.measure(write_pair(tmp_path), *GROUP1)["flatness_db"] == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("row", [0, -1, 80])
@@ -117,13 +117,13 @@ def test_swapped_port_order_is_caught(tmp_path, row):
     band[row, 1, 0], band[row, 0, 1] = swapped[0, 1], swapped[1, 0]
     write_pair(tmp_path, band=band)
     with pytest.raises(MeasurementError, match="swapped port order"):
-        sparam.measure(tmp_path)
+        sparam.measure(tmp_path, *GROUP1)
 
 
 def test_fully_swapped_file_is_caught(tmp_path):
     write_pair(tmp_path, band=sweep(band_grid(), HAND.T))
     with pytest.raises(MeasurementError, match="swapped port order"):
-        sparam.measure(tmp_path)
+        sparam.measure(tmp_path, *GROUP1)
 
 
 WORST = {
@@ -152,14 +152,14 @@ def test_worst_point_found_anywhere(tmp_path, name, where):
     band, wide = sweep(band_grid()), sweep(wide_grid())
     target = band if file == "band" else wide
     target[0 if position == "first" else -1, row, column] = value
-    figures = sparam.measure(write_pair(tmp_path, band=band, wide=wide))
+    figures = sparam.measure(write_pair(tmp_path, band=band, wide=wide), *GROUP1)
     assert figures[name] == pytest.approx(expected, abs=1e-6)
 
 
 def test_wide_points_do_not_reach_band_figures(tmp_path):
     wide = sweep(wide_grid())
     wide[:, 1, 0] = 1.5
-    figures = sparam.measure(write_pair(tmp_path, wide=wide))
+    figures = sparam.measure(write_pair(tmp_path, wide=wide), *GROUP1)
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(3), abs=1e-6)
 
 
@@ -177,7 +177,7 @@ def expect_failure(directory, match, band=None, wide=None):
     (directory / "band.s2p").write_text(band_text() if band is None else band)
     (directory / "wide.s2p").write_text(wide_text() if wide is None else wide)
     with pytest.raises(MeasurementError, match=match):
-        sparam.measure(directory)
+        sparam.measure(directory, *GROUP1)
 
 
 @pytest.mark.parametrize("file", ["band", "wide"])
@@ -232,7 +232,7 @@ def test_wrong_option_line(tmp_path, option):
 def test_option_line_case_insensitive(tmp_path):
     (tmp_path / "band.s2p").write_text(touchstone_text(band_grid(), sweep(band_grid()), option="# hz s ri r 50"))
     (tmp_path / "wide.s2p").write_text(wide_text())
-    assert sparam.measure(tmp_path)["k_min"] == pytest.approx(HAND_K, abs=1e-6)
+    assert sparam.measure(tmp_path, *GROUP1)["k_min"] == pytest.approx(HAND_K, abs=1e-6)
 
 
 def test_frequencies_not_increasing(tmp_path):
@@ -245,7 +245,7 @@ def test_binary_file(tmp_path):
     write_pair(tmp_path)
     (tmp_path / "band.s2p").write_bytes(bytes(range(256)) + b"\n")
     with pytest.raises(MeasurementError, match="not a text file"):
-        sparam.measure(tmp_path)
+        sparam.measure(tmp_path, *GROUP1)
 
 
 @pytest.mark.parametrize("file", ["band.s2p", "wide.s2p"])
@@ -253,7 +253,7 @@ def test_missing_file(tmp_path, file):
     write_pair(tmp_path)
     (tmp_path / file).unlink()
     with pytest.raises(MeasurementError, match="missing"):
-        sparam.measure(tmp_path)
+        sparam.measure(tmp_path, *GROUP1)
 
 
 def test_empty_file(tmp_path):
@@ -276,7 +276,7 @@ def test_worst_over_band_in_either_order(tmp_path, name, order):
     values = np.linspace(best, worst, len(band_grid()))
     band = sweep(band_grid())
     band[:, row, column] = values[::-1] if order == "worst first" else values
-    figures = sparam.measure(write_pair(tmp_path, band=band))
+    figures = sparam.measure(write_pair(tmp_path, band=band), *GROUP1)
     assert figures[name] == pytest.approx(expected, abs=1e-4)
 
 
@@ -299,7 +299,7 @@ def test_k_undefined_is_an_error(tmp_path, file, row, entry, ghz):
     write_pair(tmp_path, band=band, wide=wide)
     match = rf"{file}.s2p: K undefined at {re.escape(ghz)} GHz"
     with pytest.raises(MeasurementError, match=match):
-        sparam.measure(tmp_path)
+        sparam.measure(tmp_path, *GROUP1)
 
     path = tmp_path / f"{file}.s2p"
     with pytest.raises(MeasurementError, match=match):
@@ -313,10 +313,10 @@ def test_wide_sweep_low_edge(tmp_path, start, accepted):
     write_touchstone(tmp_path / "band.s2p", band_grid(), sweep(band_grid()))
     write_touchstone(tmp_path / "wide.s2p", grid, sweep(grid))
     if accepted:
-        assert sparam.measure(tmp_path)["k_min"] == pytest.approx(HAND_K, abs=1e-6)
+        assert sparam.measure(tmp_path, *GROUP1)["k_min"] == pytest.approx(HAND_K, abs=1e-6)
     else:
         with pytest.raises(MeasurementError, match=rf"wide.s2p: starts at {start / 1e9:g} GHz, above 0.1 GHz"):
-            sparam.measure(tmp_path)
+            sparam.measure(tmp_path, *GROUP1)
 
 
 # Band low edge, 3.168 GHz with 1 MHz tolerance. Moving the first point down
@@ -328,11 +328,11 @@ def test_band_sweep_low_edge(tmp_path, offset, accepted):
     write_touchstone(tmp_path / "band.s2p", grid, sweep(grid))
     write_touchstone(tmp_path / "wide.s2p", wide_grid(), sweep(wide_grid()))
     if accepted:
-        assert sparam.measure(tmp_path)["k_min"] == pytest.approx(HAND_K, abs=1e-6)
+        assert sparam.measure(tmp_path, *GROUP1)["k_min"] == pytest.approx(HAND_K, abs=1e-6)
     else:
         match = rf"band.s2p: starts at {grid[0] / 1e9:.6g} GHz, not at the 3.168 GHz band edge"
         with pytest.raises(MeasurementError, match=match):
-            sparam.measure(tmp_path)
+            sparam.measure(tmp_path, *GROUP1)
 
 
 def test_band_sweep_missing_first_row(tmp_path):

@@ -29,12 +29,22 @@ def write_touchstone(path, frequency, s, **options):
     return path
 
 
-def band_grid():
-    return np.linspace(3.168e9, 4.752e9, 159)
+# band group 1, as signoff/driver.toml passes it to the scripts
+BAND1_HZ = (3.168e9, 4.752e9)
+WIDE1_HZ = (0.1e9, 20e9)
+CENTRES1_HZ = (3.432e9, 3.96e9, 4.488e9)
+TONE1_HZ = 3.96e9
+GROUP1 = (BAND1_HZ, WIDE1_HZ, CENTRES1_HZ)
 
 
-def wide_grid():
-    return 0.1e9 * 10 ** (np.arange(116) / 50)
+def band_grid(band=BAND1_HZ):
+    return np.linspace(*band, 159)
+
+
+def wide_grid(wide=WIDE1_HZ):
+    # sp dec 50 stops at its last point below the high edge (19.95 GHz for 20 GHz)
+    points = int(np.floor(np.log10(wide[1] / wide[0]) * 50 + 1e-9)) + 1
+    return wide[0] * 10 ** (np.arange(points) / 50)
 
 
 def wrdata_text(columns):

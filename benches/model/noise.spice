@@ -1,9 +1,8 @@
-* chroma-span model bench: output noise from 1.584 to 9.504 GHz
+* chroma-span model bench: output noise over the band and an octave either side
 
+* the corner's models, the band group and the driver around the core, from the configuration
 .include header.spice
 .include cells.spice
-.include netlist/inductor.spice
-.include netlist/driver.spice
 
 * KLU gives wrong .noise results, so this deck runs on the sparse solver
 .option sparse
@@ -23,8 +22,14 @@ xdut rfin rfout iref vdd 0 0 driver
 .control
 set wr_singlescale
 set wr_vecnames
-* 79.2 MHz steps put both band-group edges on the grid
-noise v(rfout) vsrc lin 101 1.584e9 9.504e9
+* The sweep spans the S21 fit's range in steps of a twentieth of the band (79.2 MHz). Half the
+* low edge is a whole number of band widths (one in band group 1, two in band group 3), so both
+* band edges land on the grid.
+let fit_low = band_low/2
+let fit_high = 2*band_high
+let noise_step = (band_high - band_low)/20
+let noise_points = nint((fit_high - fit_low)/noise_step) + 1
+noise v(rfout) vsrc lin $&noise_points $&fit_low $&fit_high
 setplot noise1
 let onoise = onoise_spectrum
 let inoise = inoise_spectrum

@@ -1,9 +1,8 @@
-* chroma-span model bench: S21 over band group 1 and an octave either side
+* chroma-span model bench: S21 over the band and an octave either side
 
+* the corner's models, the band group and the driver around the core, from the configuration
 .include header.spice
 .include cells.spice
-.include netlist/inductor.spice
-.include netlist/driver.spice
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -16,8 +15,11 @@ v2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 xdut rfin rfout iref vdd 0 0 driver
 
 .control
-* 1.584 to 9.504 GHz in 10 MHz steps
-sp lin 793 1.584e9 9.504e9
+* half the low edge to twice the high edge in 10 MHz steps (793 points in band group 1)
+let fit_low = band_low/2
+let fit_high = 2*band_high
+let fit_points = nint((fit_high - fit_low)/10e6) + 1
+sp lin $&fit_points $&fit_low $&fit_high
 let Rbase = 50
 wrs2p fit.s2p
 .endc

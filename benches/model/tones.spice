@@ -1,9 +1,8 @@
-* chroma-span model bench: single-tone steps at 3.96 GHz
+* chroma-span model bench: single-tone steps at the centre of the band group
 
+* the corner's models, the band group and the driver around the core, from the configuration
 .include header.spice
 .include cells.spice
-.include netlist/inductor.spice
-.include netlist/driver.spice
 
 .param amp=0.01
 
@@ -12,7 +11,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 50u
 
 * 50 ohm source and load
-vsrc src 0 dc 0 sin(0 {amp} 3.96e9)
+vsrc src 0 dc 0 sin(0 {amp} {tone})
 rsrc src rfin 50
 rload rfout 0 50
 
@@ -27,7 +26,7 @@ set wr_vecnames
 * 33 steps from -30 to +2 dBm available, 30 cycles each at 40 points a cycle. The bias nodes
 * stay at their idle value through each run, as in the compression bench, so the curves are
 * the fast-envelope ones that an OFDM signal sees.
-let period = 1/3.96e9
+let period = 1/tone
 let tstep = period/40
 let tstop = 30*period
 echo "index pin_dbm freq_hz" > steps.txt
@@ -41,7 +40,7 @@ while pin < 2.5
   linearize v(rfout)
   let out = v(rfout)
   wrdata tone_{$&index}.txt out
-  echo "$&index $&pin 3.96e9" >> steps.txt
+  echo "$&index $&pin $&tone" >> steps.txt
   let index = index + 1
   let pin = pin + 1
 end
