@@ -12,6 +12,8 @@ OUTSIDE := signoff/outside/driver_outside.toml
 CW_CORNERS := tt,ss_hot
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSINGS := ss_hot_high,ss_cold_low,ff_cold_low,ff_hot_high,ss_cold_1v98_low,ss_cold_1v98_high,ff_hot_1v98_low,ff_hot_1v98_high
+OUTSIDE_BG3 := signoff/outside/driver_bg3_outside.toml
+CROSSINGS_BG3 := ss_hot_wcs,ss_cold_bcs,ff_cold_bcs,ff_hot_wcs,ss_cold_1v32_bcs,ss_cold_1v32_wcs,ff_hot_1v32_bcs,ff_hot_1v32_wcs
 
 .PHONY: all setup test pytest signoff layout layout-plot tables budget plots cw crossings model evm datasheet clean
 
@@ -82,7 +84,11 @@ cw: setup layout
 crossings: setup layout
 	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) sparam power --corner $(CROSSINGS) \
 	  --samples 0 --seed 1 -j 3 --out build/outside/crossings > build/crossings.log 2>&1
-	$(PY) -m chroma_span.crossings build/outside/crossings $(OUTSIDE) doc/crossings.md --corners $(CROSSINGS)
+	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE_BG3) sparam power --corner $(CROSSINGS_BG3) \
+	  --samples 0 --seed 1 -j 3 --out build/outside/crossings_bg3 > build/crossings_bg3.log 2>&1
+	$(PY) -m chroma_span.crossings doc/crossings.md \
+	  --group "Band group 1, SKY130" build/outside/crossings $(OUTSIDE) $(CROSSINGS) \
+	  --group "Band group 3, SG13G2" build/outside/crossings_bg3 $(OUTSIDE_BG3) $(CROSSINGS_BG3)
 
 # Behavioural model: the model bench at the five corners on the extraction, its fitted
 # parameters copied into model/, then the hopping OFDM signal through each corner's model
@@ -94,9 +100,12 @@ model: setup layout
 evm: setup
 	OPENBLAS_NUM_THREADS=1 $(PY) -m chroma_span.evm model doc/evm.md doc/plots --group 1
 
-# electrical table of doc/datasheet.md, from the folder of a sign-off run
+# electrical tables of doc/datasheet.md, from the folders of the sign-off runs
+SIGNOFF_RUN_BG3 ?= build/signoff/driver_bg3
 datasheet: setup
 	$(PY) -m chroma_span.datasheet $(SIGNOFF_RUN) doc/datasheet.md --config signoff/driver.toml
+	$(PY) -m chroma_span.datasheet $(SIGNOFF_RUN_BG3) doc/datasheet.md --config signoff/driver_bg3.toml \
+	  --table "band-group-3 electrical table"
 
 clean:
 	rm -rf build spec

@@ -22,13 +22,6 @@ SOURCE_OHM = 50.0
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
 
-# ngspice settings for our own runs, as signoff sets them for its decks
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
 
 
 def environment():
@@ -43,6 +36,12 @@ def environment():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise MeasurementError("SIGNOFF_CORNER is not set")
+
+    # Our own ngspice runs read signoff's start-up file from here: one thread, the kit's OSDI
+    # models and the project's root on the source path.
+    startup = os.environ.get("SPICE_USERINIT_DIR")
+    if not startup or not (Path(startup) / ".spiceinit").is_file():
+        raise MeasurementError("SPICE_USERINIT_DIR does not hold signoff's .spiceinit")
     return paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], corner
 
 
@@ -57,7 +56,6 @@ def write_decks(directory, header, netlist):
         if wanted:
             raise MeasurementError(f"{source}: no line '{next(iter(wanted))}'")
         (directory / f"{name}.spice").write_text("\n".join(lines) + "\n")
-    (directory / ".spiceinit").write_text(SPICEINIT.format(root=Path.cwd().resolve()))
 
 
 def simulate(directory, name):

@@ -9,7 +9,7 @@ from chroma_span.datasheet import BEGIN, END, Entry
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
-CONFIG = "".join(f'[[corner]]\nname = "{name}"\nprocess = "{name[:2]}"\nvdd = 1.8\ntemp = 27\n\n' for name in CORNERS) + """
+CONFIG = '[vars]\nband = "6.336e9,7.92e9"\nwide = "0.1e9,40e9"\ntone = "7.128e9"\n\n' + "".join(f'[[corner]]\nname = "{name}"\nprocess = "{name[:2]}"\nvdd = 1.8\ntemp = 27\n\n' for name in CORNERS) + """
 [[spec]]
 name = "gain_min"
 figure = "sparam.gain_db"
@@ -335,3 +335,27 @@ def test_missing_document_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(datasheet, "ENTRIES", ENTRIES)
     assert datasheet.main([str(tmp_path), str(tmp_path / "datasheet.md"), "--config", str(config)]) == 1
     assert "datasheet.md: missing" in capsys.readouterr().err
+
+
+def test_words_take_the_configuration_band(tmp_path):
+    config = write_run(tmp_path)
+    entries = (Entry("gain_min", "Gain, lowest from {band} GHz", "dB", "{:.2f}"),)
+    lines = datasheet.electrical_table(tmp_path, config, entries=entries)
+    assert "| Gain, lowest from 6.336 to 7.92 GHz |" in "\n".join(lines)
+
+
+def test_missing_band_fails(tmp_path):
+    config = write_run(tmp_path)
+    config.write_text(CONFIG.replace('band = "6.336e9,7.92e9"\n', ""))
+    with pytest.raises(MeasurementError, match="no band in"):
+        table(tmp_path, config)
+
+
+def test_second_table_has_its_own_markers(tmp_path):
+    second_begin, second_end = datasheet.markers("band-group-3 table")
+    document = tmp_path / "datasheet.md"
+    document.write_text(DOCUMENT + f"{second_begin}\nold\n{second_end}\n")
+    datasheet.splice(document, ["new"], "band-group-3 table")
+    text = document.read_text()
+    assert "stale table" in text
+    assert text.split(second_begin)[1] == f"\nnew\n{second_end}\n"

@@ -123,7 +123,20 @@ def test_decks_take_the_signoff_netlist(tmp_path, monkeypatch):
         lines = (tmp_path / f"{name}.spice").read_text().splitlines()
         assert ".include /run/header.spice" in lines
         assert ".include /run/cells.spice" in lines
-    assert "sourcepath" in (tmp_path / ".spiceinit").read_text()
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_bench_needs_signoff_startup_file(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError, match="SPICE_USERINIT_DIR"):
+        model_bench.environment()
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    assert model_bench.environment()[2] == "tt"
 
 
 def test_failed_simulation_fails(tmp_path):
