@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it (fin
 R12). A second reading of the plan and the specification raised case S1. The first cut was then
 run through stress cases by a designer who had no part in it (V1 to V7), and the changed plan
 for grounds, supply and band group 3 was read again (W1 to W4). The table keeps the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it. W4
-binds the band-group-3 version and is covered with it.
+case, its severity, the fix or the reason for none, and the test or run that covers it. W2 and
+W4 also bind the band-group-3 version, whose rows are W2-bg3 and W4.
 
 Unless a row says otherwise, a figure in the last column is from ``signoff run
 signoff/driver.toml`` on the extracted core at the five corners.
@@ -180,3 +180,22 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - medium
      - The tolerance is a row of at least 50 pH at every corner, with 100 pH as a stretch row.
      - ``ground_tolerance`` and ``ground_tolerance_stretch`` (220 pH at worst).
+   * - W2-bg3
+     - The band-group-3 core cannot keep two substrate grounds apart on SG13G2, and its rows on
+       the extracted core would stay pending for good if the core were never drawn.
+     - medium
+     - netlist/bg3 keeps vss2 metal only, with every body and the substrate on vss1 and a body
+       port on stage 2, as band group 1 does. The core is listed as not drawn in the pending
+       list, and its rows are judged on the schematic with estimated loads until it is.
+     - ``signoff run signoff/driver_bg3.toml`` on the schematic, and the pending row
+       band-group-3-core.
+   * - W4
+     - At 1.08 V M2 keeps only 0.27 to 0.32 V at ss_cold, and M3's room at ff_hot ignored L2's DC
+       drop. Widening M3 was offered for ff_hot, where it does not help.
+     - low
+     - M2 is budgeted at ss_cold and M3 at ff_hot. M3 is twice M2's width (400 um), which lowers
+       VGS3, so M2 idles at 0.312 V against a VDsat of 0.245 V at ss_cold. L2 is 1.2 nH, 80 mV of
+       DC drop at tt, so M3 keeps 0.63 V of VDS at tt. The tracking replica was not needed.
+     - ``op1db`` and ``device_voltage`` of ``signoff run signoff/driver_bg3.toml`` on the
+       schematic: +1.3 dBm at ss_hot, +1.7 dBm at ss_cold and +1.9 dBm at ff_hot, and at most
+       1.38 V against 1.6 V.

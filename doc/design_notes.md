@@ -202,3 +202,40 @@ gave these figures against the design's own (`make model` at commit c4ffcfc):
 
 The model's EVM at -14.0 dBm barely moves (-32.4 to -31.8 dB at tt), because the ripple sets it
 and the operating point is still 11 dB below P1dB.
+
+## Band group 3: M2's headroom at ss_cold
+
+M3's gate sits at vdd, so M2 gets vdd less VGS3 less its own degeneration. With M3 at M2's
+width plus half (300 um), M2 idled at 0.286 V against a VDsat of 0.245 V at ss_cold, 41 mV from
+triode (scratch op run on the schematic, 1.08 V, -40 C). At 400 um, twice M2's width, VGS3
+fell from 0.78 to 0.75 V and M2 kept 0.312 V, 67 mV above VDsat. The extra width at D2 also
+moved S22 from -5.3 to -6.5 dB at ss_hot. The tracking replica for M3's gate was not needed,
+since op1db holds at +1.3 dBm at ss_hot and +1.7 dBm at ss_cold (`signoff run
+signoff/driver_bg3.toml`, schematic).
+
+## Band group 3: the benches found no cells
+
+With stage1, stage2 and bias listed as the band-group-3 cells, `signoff sim` gave the sparam
+deck an empty cells.spice and ngspice stopped with "unknown subckt stage1". signoff finds the
+cells a deck uses through the deck's own subcircuits, and the shared decks reach only the
+driver, whose band-group-3 copy comes from the configuration's include. The band-group-3
+configuration now lists core as its cell, with the core's schematic and the three leaf blocks
+as its netlist, as band group 1 does with its drawn core. The model bench then gets the whole
+core in $SIGNOFF_NETLIST too.
+
+## Band group 3: the model bench's own start-up file
+
+The model bench wrote its own .spiceinit for its ngspice runs, copied from SKY130's settings, so
+it carried none of SG13G2's OSDI models and the PSP transistors could not load. signoff sets
+SPICE_USERINIT_DIR for a command to the folder of its own start-up file, which holds the kit's
+models, so the bench now writes none and fails if that file is missing.
+
+## Band group 3: the mirror fault
+
+bg3_replica2_double (the stage-2 replica at twice its width) takes M2 near half its current. S21
+falls by 1.7 dB to 10.26 dB at ss_hot and the output P1dB stays near +0.8 dBm, so no row catches
+it and it stays a listed miss. bg3_rf2_tenth (Rf2 at a tenth of its length) is caught by
+s21_min at every corner and moves the model: its S21 at 7.128 GHz falls from 16.19 to 5.71 dB at
+tt and its op1db from +3.59 to -0.43 dBm (`signoff sim signoff/driver_bg3.toml model --corner
+tt,ss_hot` on a copy with the patch applied). bg3_cin_tenth is caught by s11_max (-2.6 dB at
+ss_hot).
