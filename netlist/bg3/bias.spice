@@ -13,9 +13,9 @@ xreference iref iref vss vss sg13_lv_nmos w=20u l=1u ng=4  $ 50 uA at 2.5 uA/um
 * mirror to the M1 replica
 xsink1 pmirror1 iref vss vss sg13_lv_nmos w=20u l=1u ng=4  $ 1:1 copy of the reference
 xpdiode1 pmirror1 pmirror1 vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3  $ 50 uA
-xpsource1 replica1 pmirror1 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20  $ 1:6.67, 333 uA
-* M1 sits at 0.94 V against its replica's 0.79 V, and DIBL lifts it above the finger ratio, so
-* 333 uA sets M1 near 11.4 mA at tt.
+* 1:6.67 of the diode by width. The operating point at tt reads 374 uA, 12 % over the ratio, and
+* M1 follows its replica at 11.4 mA.
+xpsource1 replica1 pmirror1 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
 xreplica1 replica1 replica1 rsource1 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ 1:30 slice of M1
 xrdegen1 rsource1 vss vss rppd w=2u l=0.6u  $ 110 ohm, 30 times Rs1
 xrb1 replica1 vb1 vss rhigh w=1u l=3.2u  $ 5 kohm, isolates the replica from G1
@@ -24,7 +24,9 @@ xfilter1 replica1 vss cap_cmim w=20u l=20u  $ 0.6 pF
 * mirror to the M2 replica
 xsink2 pmirror2 iref vss vss sg13_lv_nmos w=20u l=1u ng=4  $ 1:1 copy of the reference
 xpdiode2 pmirror2 pmirror2 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2  $ 50 uA
-xpsource2 replica2 pmirror2 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12  $ 1:6, 300 uA
+* 1:6 by width, 333 uA at tt. M2 sits at 0.47 V against its replica's 0.77 V, so it carries 44
+* times the replica's current (14.7 mA) rather than the width ratio of 50.
+xpsource2 replica2 pmirror2 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12
 xreplica2 replica2 replica2 rsource2 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ 1:50 slice of M2
 xrdegen2 rsource2 vss vss rppd w=3u l=0.6u  $ 73 ohm, 50 times Rs2
 xrb2 replica2 vb2 vss rhigh w=1u l=3.2u  $ 5 kohm, isolates the replica from G2

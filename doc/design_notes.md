@@ -147,7 +147,9 @@ sim, tt, one thread each). The whole `signoff run signoff/driver.toml` took 859 
 took 990 s: pytest 23 s, signoff/core.toml about 40 s, and signoff/driver.toml with 560 s in the
 rows and 348 s in the faults. With the model bench added at every corner (about 150 s a corner, most of it
 in the 33 tone steps on the extraction), `signoff run signoff/driver.toml` took 1084 s on 8
-cores at commit d249e8e, and `.ci/run` on a clean clone at commit 0ae0de5 took 1010 s.
+cores at commit d249e8e, and `.ci/run` on a clean clone at commit 0ae0de5 took 1010 s. With the
+band-group-3 configuration added (its whole `signoff run` takes 84 s on the schematic), `.ci/run`
+on a clean clone at commit 47dbb1c took 1360 s on 8 cores.
 
 ## Circuit faults on the drawn core
 
