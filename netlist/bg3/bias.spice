@@ -2,8 +2,10 @@
 
 * Each replica is a 2-finger slice of its RF device, with a degeneration resistor scaled from
 * the RF device's, so the mirror ratio holds with the RF sources lifted by Rs1 and Rs2. The
-* PMOS mirrors run at L = 0.5 um, long enough to match and short enough to keep the source
-* devices out of triode with 1.08 V and a replica VGS near 0.85 V at ss_cold.
+* PMOS mirrors run at L = 0.5 um. At ss_cold the 1.08 V supply less a replica VGS near 0.85 V
+* leaves the PMOS sources only 0.21 and 0.24 V against a VDsat of 0.17 and 0.20 V (scratch op
+* run on the schematic). They sit near the edge of saturation, and M1 and M2 run at 9.3 and
+* 11.6 mA there (power bench). The rows still hold at ss_cold.
 
 .subckt bias iref vb1 vb2 vdd vss
 

@@ -1,7 +1,8 @@
 * chroma-span band-group-3 core: both gain stages, bias, coupling, match and decoupling capacitors
 * The inductors L1, L2 and Lm stay outside the core and land on ld1, ld2 and lm. vss1 carries
 * stage 1, the bias, Cdec1 and the substrate, vss2 stage 2's sources, Cm, the decoupling and
-* M3's gate return. The capacitors keep band group 1's reactances at twice the frequency.
+* M3's gate return. The coupling, feedback and decoupling capacitors keep band group 1's
+* reactances at twice the frequency.
 .subckt core rfin rfout ld1 vdd1 ld2 lm iref vdd vss1 vss2
 
 * input coupling, 3 pF: 8.4 ohm at 6.336 GHz
