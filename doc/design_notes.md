@@ -213,7 +213,10 @@ triode (scratch op run on the schematic, 1.08 V, -40 C). At 400 um, twice M2's w
 fell from 0.78 to 0.75 V and M2 kept 0.312 V, 67 mV above VDsat. The extra width at D2 also
 moved S22 from -5.3 to -6.5 dB at ss_hot. The tracking replica for M3's gate was not needed,
 since op1db holds at +1.3 dBm at ss_hot and +1.7 dBm at ss_cold (`signoff run
-signoff/driver_bg3.toml`, schematic).
+signoff/driver_bg3.toml`, schematic). The bias mirrors are thin at the same corner. Their PMOS sources keep
+only 0.21 and 0.24 V against a VDsat of 0.17 and 0.20 V at ss_cold (scratch op run), and M1 and
+M2 run at 9.3 and 11.6 mA there against 11.4 and 14.7 mA at tt (power bench). A stage-2 or
+mirror change for band group 3 must recheck them.
 
 ## Band group 3: the benches found no cells
 
