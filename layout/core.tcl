@@ -635,7 +635,7 @@ rect metal1 366.9 58.7 368.5 61.5
 
 # ---------------------------------------------------------------------------
 # probe labels
-# Benches probe the gates and M2's drain. A label in the top cell keeps each net's name in the
+# Benches probe the gates, the sources and M2's drain. A label in the top cell keeps each net's name in the
 # extraction, also in a copy that a planted fault has changed.
 
 proc probe {name layer x1 y1 x2 y2} {
@@ -646,6 +646,8 @@ probe g1 metal4 50 129.4 50.4 129.8
 probe g2 metal4 175 129.4 175.4 129.8
 probe g3 metal4 255 123.2 255.4 123.6
 probe casc metal2 200 118.25 200.4 118.65
+probe s1 metal2 80 115.2 80.4 115.6
+probe s2 metal2 195 112.2 195.4 112.6
 
 # ---------------------------------------------------------------------------
 # output snubber, Rsnub from lm to Csnub on Cg3's plate

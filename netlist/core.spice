@@ -8,7 +8,7 @@
 xcin g1 rfin sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * stage 1 and its supply drop
-xstage1 g1 ld1 vss1 stage1
+xstage1 g1 ld1 vss1 s1 stage1
 * Four 305 ohm legs in parallel give 76 ohm. At 5 mA they drop 0.38 V, and with L1's DC drop
 * M1's drain idles at 1.35 V at tt and 1.46 V at ff_cold, under the 1.95 V rating.
 xr1s_a vdd vdd1 vss1 sky130_fd_pr__res_high_po w=5.73 l=4.1
@@ -22,7 +22,7 @@ xcdec1 vdd1 vss1 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xcc g2 ld1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * stage 2
-xstage2 g2 ld2 g3 vss2 vss1 casc stage2
+xstage2 g2 ld2 g3 vss2 vss1 casc s2 stage2
 
 * cascode gate
 * M3's gate returns to vss2 through its own 6 pF, so its RF current never flows through the

@@ -1,5 +1,5 @@
 * Stage 1: common source with series R-C shunt feedback and source degeneration
-.subckt stage1 g d vss
+.subckt stage1 g d vss source
 
 * input device
 * 60 fingers of 2 um at 5.0 mA: 42 uA/um, gm about 40 mS (gm/ID 8.0 S/A), fT near 38 GHz.

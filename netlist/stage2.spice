@@ -1,9 +1,9 @@
 * Stage 2: cascode with series R-C shunt feedback and source degeneration
-.subckt stage2 g d vdd vss sub casc
+.subckt stage2 g d vdd vss sub casc source
 
 * Sources return on vss (the metal-only vss2 pin), bodies sit on sub (vss1, the substrate).
-* casc is a port only so that benches can probe M2's drain by the same name on the schematic
-* and on the extraction.
+* casc and source are ports only so that benches can probe M2's drain and source by the same
+* names on the schematic and on the extraction.
 
 * input device
 * 100 fingers of 2 um at 9.4 mA: 47 uA/um, gm about 67 mS (gm/ID 7.1 S/A), fT near 42 GHz.

@@ -9,7 +9,7 @@
 xcin g1 rfin cap_cmim w=45u l=45u
 
 * stage 1 and its supply filter
-xstage1 g1 ld1 vss1 stage1
+xstage1 g1 ld1 vss1 s1 stage1
 * Two 19.4 ohm legs give 9.7 ohm, which isolates stage 1's supply for 0.11 V at tt. At 1.08 V
 * there is no room for band group 1's larger drop, and at 1.32 V M1 stays well under its rating.
 xr1s_a vdd vdd1 vss1 rppd w=10u l=0.5u
@@ -21,7 +21,7 @@ xcdec1 vdd1 vss1 cap_cmim w=45u l=45u
 xcc g2 ld1 cap_cmim w=41u l=41u
 
 * stage 2
-xstage2 g2 ld2 g3 vss2 vss1 casc stage2
+xstage2 g2 ld2 g3 vss2 vss1 casc s2 stage2
 
 * cascode gate
 * M3's gate returns to vss2 through its own 3 pF. 740 ohm from vdd puts the corner near 70 MHz.

@@ -1,5 +1,5 @@
 * Stage 1 of band group 3: common source with series R-C shunt feedback and source degeneration
-.subckt stage1 g d vss
+.subckt stage1 g d vss source
 
 * input device
 * 60 fingers of 2 um at 11.4 mA (tt): 95 uA/um, gm about 64 mS, gm/ID near 5.6 S/A and fT

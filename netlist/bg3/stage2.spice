@@ -1,8 +1,9 @@
 * Stage 2 of band group 3: cascode with series R-C shunt feedback and source degeneration
-.subckt stage2 g d vdd vss sub casc
+.subckt stage2 g d vdd vss sub casc source
 
 * Sources return on vss (the metal-only vss2 pin), bodies sit on sub (vss1, the substrate).
-* casc is a port so that benches can probe M2's drain by the same name on every netlist.
+* casc and source are ports so that benches can probe M2's drain and source by the same names
+* on every netlist.
 
 * input device
 * 100 fingers of 2 um at 14.7 mA (tt): 74 uA/um, gm about 90 mS, gm/ID near 6 S/A and fT near
