@@ -1,0 +1,87 @@
+from pathlib import Path
+
+import pytest
+
+from chroma_span import MeasurementError
+from chroma_span.ground_return import measure
+
+CASE = Path(__file__).parent / "cases" / "ground_rc.spice"
+
+
+def write(tmp_path, text, name="rc.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def variant(tmp_path, old, new):
+    text = CASE.read_text()
+    assert old in text
+    return write(tmp_path, text.replace(old, new))
+
+
+# vss1.n1 reaches the pin through two 0.1 ohm resistors in parallel
+def test_known_answer():
+    figures = measure(CASE)
+    assert figures["rs1_return_ohm"] == pytest.approx(0.35)
+    assert figures["rs2_return_ohm"] == pytest.approx(0.4)
+    assert figures["replica1_return_ohm"] == pytest.approx(1.2)
+    assert figures["replica2_return_ohm"] == pytest.approx(0.55)
+    assert figures["ground_return_ohm"] == pytest.approx(1.2)
+
+
+def test_worst_on_a_degeneration_leg(tmp_path):
+    figures = measure(variant(tmp_path, "R2 vss1.t2 vss1.n1 0.3", "R2 vss1.t2 vss1.n1 3.0"))
+    assert figures["rs1_return_ohm"] == pytest.approx(3.05)
+    assert figures["ground_return_ohm"] == pytest.approx(3.05)
+
+
+def test_worst_on_the_second_replica(tmp_path):
+    figures = measure(variant(tmp_path, "R6 vss1.t3 vss1 1.2", "R6 vss1.t3 vss1 0.1"))
+    assert figures["replica1_return_ohm"] == pytest.approx(0.1)
+    assert figures["ground_return_ohm"] == pytest.approx(0.55)
+
+
+def test_node_cut_off_from_the_pin(tmp_path):
+    path = variant(tmp_path, "R5 vss2.t1 vss2 0.4\n", "R5 vss2.t1 vss2.n7 0.4\nR9 vss2 vss2.n8 0.1\n")
+    with pytest.raises(MeasurementError, match="no resistive path"):
+        measure(path)
+
+
+def test_pin_without_its_bare_name(tmp_path):
+    text = CASE.read_text().replace("R5 vss2.t1 vss2 0.4", "R5 vss2.t1 vss2.n2 0.4")
+    with pytest.raises(MeasurementError, match="not in the resistor network"):
+        measure(write(tmp_path, text))
+
+
+def test_garbled_value(tmp_path):
+    with pytest.raises(MeasurementError, match="not a number"):
+        measure(variant(tmp_path, "R3 vss1.n1 vss1 0.1", "R3 vss1.n1 vss1 0.1x"))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        measure(tmp_path / "none.spice")
+
+
+def test_missing_replica(tmp_path):
+    with pytest.raises(MeasurementError, match="1 diode-connected replicas"):
+        measure(variant(tmp_path, "X6 rep2 rep2 rsrc2", "X6 rep2 gate2 rsrc2"))
+
+
+def test_missing_legs(tmp_path):
+    with pytest.raises(MeasurementError, match="rs2 legs are missing"):
+        measure(variant(tmp_path, "X3 s2 vss2.t1", "X3 s3 vss2.t1"))
+
+
+def test_judged_netlist_of_the_same_core(tmp_path):
+    judged = write(tmp_path, CASE.read_text().replace(".t1", "").replace(".t2", ""), "judged.spice")
+    assert measure(CASE, judged)["ground_return_ohm"] == pytest.approx(1.2)
+
+
+def test_judged_netlist_of_another_core(tmp_path):
+    judged = write(tmp_path, CASE.read_text().replace("X3 s2 vss2.t1 vss1 sky130_fd_pr__res_high_po w=30.16",
+                                                      "X3 s2 vss2.t1 vss1 sky130_fd_pr__res_high_po w=15.08"),
+                   "judged.spice")
+    with pytest.raises(MeasurementError, match="not the same core"):
+        measure(CASE, judged)
