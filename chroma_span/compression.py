@@ -1,34 +1,31 @@
-"""Output 1-dB compression point and device voltage peaks from the power sweep."""
+"""Output 1-dB compression point and device voltages over the input power sweep."""
 
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import Figures, MeasurementError, options, run, signoff_dir
+from . import Figures, MeasurementError, devices, options, run, signoff_dir
 from .tone import check_tone, dbm, fundamental, read_runs
 from .waves import read_waves
 
 SMALL_SIGNAL_SPREAD_DB = 0.1
 COMPRESSION_DB = 1.0
+STEP_TOLERANCE_DB = 1e-6
+TABLE_NAME = "device_voltages.txt"
 
 
 @dataclass
 class Step:
     pin: float
     gain: float
-    peaks: dict
+    peaks: devices.Peaks = None
 
 
 def measure_step(path, frequency):
-    table = read_waves(path, required=("out",))
+    table = read_waves(path, required=("out", *devices.NODES))
     tone = fundamental(table, "out", frequency)
     window = table.time >= tone.start
-    peaks = {
-        name: float(np.max(table.data[window, column]))
-        for column, name in enumerate(table.names)
-        if name not in ("time", "out")
-    }
-    return table.names, dbm(tone.amplitude), peaks
+    return dbm(tone.amplitude), devices.peaks(table, window)
 
 
 def compression_point(steps):
@@ -58,7 +55,41 @@ def compression_point(steps):
     return pin_1db + target, small_signal, crossing
 
 
-def measure(directory, tone_hz):
+def allowed_steps(steps, max_input, where):
+    """The steps up to the largest allowed input, which the sweep must reach."""
+    if steps[-1].pin < max_input - STEP_TOLERANCE_DB:
+        raise MeasurementError(
+            f"{where}: the sweep stops at {steps[-1].pin:g} dBm, short of the largest allowed input of {max_input:g} dBm"
+        )
+    return [step for step in steps if step.pin <= max_input + STEP_TOLERANCE_DB]
+
+
+def holds_up_to(steps, rating):
+    """Input of the last step before the rated pairs first exceed the rating."""
+    for index, step in enumerate(steps):
+        value, device, pair = step.peaks.worst(devices.RATED)
+        if value > rating:
+            if index == 0:
+                raise MeasurementError(
+                    f"{device.upper()} {pair.upper()} reaches {value:.3f} V at {step.pin:g} dBm, "
+                    f"over the {rating:g} V rating already at the lowest step"
+                )
+            return steps[index - 1].pin
+    return steps[-1].pin
+
+
+def write_table(path, steps):
+    lines = [" ".join(("pin_dbm", "device", *devices.PAIRS, "vbs_forward"))]
+    for step in steps:
+        for device in devices.DEVICES:
+            values = [f"{step.peaks.pairs[device][pair]:.4f}" for pair in devices.PAIRS]
+            lines.append(" ".join((f"{step.pin:g}", device, *values, f"{step.peaks.forward[device]:.4f}")))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def measure(directory, tone_hz, max_input, rating):
+    if not rating > 0:
+        raise MeasurementError(f"rating {rating:g} V must be positive")
     runs = read_runs(directory / "steps.txt", ("index", "pin_dbm", "freq_hz"))
     if len(runs) < 3:
         raise MeasurementError(f"{directory / 'steps.txt'}: {len(runs)} steps, need at least 3")
@@ -68,34 +99,42 @@ def measure(directory, tone_hz):
     check_tone(directory / "steps.txt", runs, tone_hz)
 
     steps = []
-    columns = None
     for row in runs:
-        path = directory / f"comp_{int(row['index'])}.txt"
-        names, pout, peaks = measure_step(path, row["freq_hz"])
-        if columns is None:
-            columns = names
-        elif names != columns:
-            raise MeasurementError(f"{path}: columns {' '.join(names)} differ from the first step")
+        pout, peaks = measure_step(directory / f"comp_{int(row['index'])}.txt", row["freq_hz"])
         steps.append(Step(row["pin_dbm"], pout - row["pin_dbm"], peaks))
-    if not steps[0].peaks:
-        raise MeasurementError(f"{directory / 'comp_0.txt'}: no device voltage columns beside time and out")
+    op1db, small_signal, _ = compression_point(steps)
 
-    op1db, small_signal, crossing = compression_point(steps)
-    after = steps[crossing]
+    allowed = allowed_steps(steps, max_input, directory / "steps.txt")
+    write_table(directory / TABLE_NAME, allowed)
+    rated = max((step.peaks.worst(devices.RATED), step.pin) for step in allowed)
+    body = max((step.peaks.worst(devices.BODY), step.pin) for step in allowed)
 
     figures = Figures()
     figures["op1db_dbm"] = op1db
     figures["gain_db"] = small_signal
-    for name, peak in after.peaks.items():
-        figures[f"peak_{name}_v"] = peak
-    figures["vdev_max_v"] = max(after.peaks.values())
+    for pair in devices.PAIRS:
+        figures[f"peak_{pair}_v"] = max(step.peaks.pair_peak(pair) for step in allowed)
+    figures["vdev_max_v"] = rated[0][0]
+    figures["vdev_max_pin_dbm"] = rated[1]
+    figures["vdev_holds_pin_dbm"] = holds_up_to(allowed, rating)
+    figures["vbody_max_v"] = body[0][0]
+    figures["vbody_max_pin_dbm"] = body[1]
+    figures["vbs_max_v"] = max(step.peaks.forward_max for step in allowed)
     return figures
+
+
+def parse_options(argv):
+    def add_limits(parser):
+        parser.add_argument("--max-input", type=options.finite, required=True, metavar="DBM", help="largest allowed available input")
+        parser.add_argument("--rating", type=options.finite, required=True, metavar="V", help="rating of the rated pairs")
+
+    return options.parse("chroma_span.compression", argv, options.add_tone, add_limits)
 
 
 def main(argv=None):
     def measure_from_options():
-        given = options.parse("chroma_span.compression", argv, options.add_tone)
-        return measure(signoff_dir(), given.tone)
+        given = parse_options(argv)
+        return measure(signoff_dir(), given.tone, given.max_input, given.rating)
 
     return run("chroma_span.compression", measure_from_options)
 

@@ -25,6 +25,15 @@ def hertz(text, count=None):
     return values
 
 
+def finite(text):
+    if not NUMBER.fullmatch(text.strip()):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is out of range")
+    return value
+
+
 def edges(text):
     return hertz(text, 2)
 

@@ -45,12 +45,16 @@ def test_band_group_3_figures(tmp_path):
     figures = sparam.measure(write_group3(tmp_path, band=band, wide=wide), *GROUP3)
 
     assert list(figures) == [
-        "s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_7128_db", "flatness_db",
+        "s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_7128_db",
+        "flatness_6600_db", "flatness_7128_db", "flatness_7656_db", "flatness_db",
     ]
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(3), abs=1e-6)
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.6), abs=1e-6)
     assert figures["s12_max_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-6)
     assert figures["s21_7128_db"] == pytest.approx(20 * math.log10(3) + 0.5, abs=1e-6)
+    assert figures["flatness_7128_db"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["flatness_6600_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["flatness_7656_db"] == pytest.approx(0.0, abs=1e-6)
     assert figures["flatness_db"] == pytest.approx(0.5, abs=1e-6)
     assert figures["k_min"] == pytest.approx(0.988, abs=1e-6)
 
@@ -107,9 +111,10 @@ def test_function_at_band_group_3_centres(tmp_path):
 
 def test_compression_checks_the_tone(tmp_path):
     test_compression.write_sweep(tmp_path)
-    assert compression.measure(tmp_path, TONE1_HZ)["op1db_dbm"] == pytest.approx(test_compression.OP1DB, abs=0.01)
+    figures = compression.measure(tmp_path, TONE1_HZ, 2, 1.6)
+    assert figures["op1db_dbm"] == pytest.approx(test_compression.OP1DB, abs=0.01)
     with pytest.raises(MeasurementError, match="steps.txt: tone at 3.96e\\+09 Hz, not 7.128e\\+09 Hz"):
-        compression.measure(tmp_path, TONE3_HZ)
+        compression.measure(tmp_path, TONE3_HZ, 2, 1.6)
 
 
 # model bench

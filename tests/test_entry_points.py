@@ -26,7 +26,7 @@ OPTIONS = {
     "package": BAND + WIDE + CENTRES,
     "ground": WIDE,
     "function": CENTRES,
-    "compression": TONE,
+    "compression": TONE + ("--max-input", "2", "--rating", "1.95"),
     "cw": TONE,
     "power": (),
 }
@@ -72,7 +72,10 @@ def test_sparam_prints(tmp_path):
     for name in ("band.s2p", "wide.s2p"):
         shutil.copy(CASES / name, tmp_path)
     printed = figures(run("sparam", tmp_path, *OPTIONS["sparam"]))
-    assert list(printed) == ["s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db", "flatness_db"]
+    assert list(printed) == [
+        "s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db",
+        "flatness_3432_db", "flatness_3960_db", "flatness_4488_db", "flatness_db",
+    ]
 
 
 def test_function_prints(tmp_path):
@@ -85,8 +88,12 @@ def test_function_prints(tmp_path):
 def test_compression_prints(tmp_path):
     test_compression.write_sweep(tmp_path)
     printed = figures(run("compression", tmp_path, *OPTIONS["compression"]))
-    assert list(printed) == ["op1db_dbm", "gain_db", "peak_vds1_v", "peak_vdg1_v", "vdev_max_v"]
+    assert list(printed) == [
+        "op1db_dbm", "gain_db", "peak_vds_v", "peak_vgs_v", "peak_vdg_v", "peak_vdb_v", "peak_vsb_v", "peak_vgb_v",
+        "vdev_max_v", "vdev_max_pin_dbm", "vdev_holds_pin_dbm", "vbody_max_v", "vbody_max_pin_dbm", "vbs_max_v",
+    ]
     assert printed["op1db_dbm"] == pytest.approx(test_compression.OP1DB, abs=0.01)
+    assert printed["vdev_max_v"] == pytest.approx(1.30, abs=1e-5)
 
 
 def test_power_prints_and_takes_options(tmp_path):
