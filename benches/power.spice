@@ -1,8 +1,5 @@
 * chroma-span supply current after power-up, ring-down after a kick, fast power-up stress
 
-* The band group, the driver and its inductors come from the configuration's [spice] include.
-* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
-* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 .param start=0 kick=0 rise=1u
@@ -18,8 +15,9 @@ rload rfout 0 50
 
 xdut rfin rfout iref vdd 0 0 driver
 
-.save v(rfout) v(vdd) i(vdd) v(xdut.ld1) v(xdut.ld2) v(xdut.xcore.g1) v(xdut.xcore.g2)
-+ v(xdut.xcore.g3) v(xdut.xcore.casc) i(l.xdut.xl1.l1) i(l.xdut.xl2.l1)
+.save v(rfout) v(vdd) i(vdd) i(l.xdut.xl1.l1) i(l.xdut.xl2.l1)
++ v(xdut.ld1) v(xdut.xcore.g1) v(xdut.xcore.s1) v(xdut.xcore.casc)
++ v(xdut.xcore.g2) v(xdut.xcore.s2) v(xdut.ld2) v(xdut.xcore.g3)
 
 .control
 set num_threads=1
@@ -35,7 +33,15 @@ let out = v(rfout)
 * drain currents of M1 and M2, carried by L1 and L2 alone
 let id1 = i(l.xdut.xl1.l1)
 let id2 = i(l.xdut.xl2.l1)
-wrdata ramp.txt ivdd vdd out id1 id2
+let ld1 = v(xdut.ld1)
+let g1 = v(xdut.xcore.g1)
+let s1 = v(xdut.xcore.s1)
+let casc = v(xdut.xcore.casc)
+let g2 = v(xdut.xcore.g2)
+let s2 = v(xdut.xcore.s2)
+let ld2 = v(xdut.ld2)
+let g3 = v(xdut.xcore.g3)
+wrdata ramp.txt ivdd vdd out id1 id2 ld1 g1 s1 casc g2 s2 ld2 g3
 
 * Kick from the settled point. A 10 ps step resolves a mode up to 10 GHz, which a coarse
 * step would damp numerically and hide.
@@ -52,24 +58,39 @@ let g2 = v(xdut.xcore.g2)
 wrdata kick.txt out d1 d2 g1 g2
 
 * Fast power-up. A 10 ns edge kicks G2 towards VDD through Cc and Cf2 and lifts it for a few
-* hundred ns, so the run goes on until both gates have settled. The 10 ps step resolves the
-* D1 and D2 ringing at the peak.
+* hundred ns. The first run takes the edge and the D1 and D2 ringing at a 10 ps step, and the
+* second the whole recovery of the gates at 100 ps, which cuts the power bench from about
+* 100,000 time points to 30,000.
 alterparam start = 0
 alterparam kick = 0
 alterparam rise = 10n
 reset
-tran 10p 1u 0 10p
+tran 10p 50n 0 10p
 let ivdd = -i(vdd)
 let vdd = v(vdd)
+let ld1 = v(xdut.ld1)
 let g1 = v(xdut.xcore.g1)
+let s1 = v(xdut.xcore.s1)
+let casc = v(xdut.xcore.casc)
 let g2 = v(xdut.xcore.g2)
-let vds1 = v(xdut.ld1)
-let vdg1 = v(xdut.ld1) - v(xdut.xcore.g1)
-let vds2 = v(xdut.xcore.casc)
-let vdg2 = v(xdut.xcore.casc) - v(xdut.xcore.g2)
-let vds3 = v(xdut.ld2) - v(xdut.xcore.casc)
-let vdg3 = v(xdut.ld2) - v(xdut.xcore.g3)
-wrdata powerup.txt ivdd vdd g1 g2 vds1 vdg1 vds2 vdg2 vds3 vdg3
+let s2 = v(xdut.xcore.s2)
+let ld2 = v(xdut.ld2)
+let g3 = v(xdut.xcore.g3)
+wrdata powerup.txt ivdd vdd ld1 g1 s1 casc g2 s2 ld2 g3
+
+reset
+tran 100p 1u 0 100p
+let ivdd = -i(vdd)
+let vdd = v(vdd)
+let ld1 = v(xdut.ld1)
+let g1 = v(xdut.xcore.g1)
+let s1 = v(xdut.xcore.s1)
+let casc = v(xdut.xcore.casc)
+let g2 = v(xdut.xcore.g2)
+let s2 = v(xdut.xcore.s2)
+let ld2 = v(xdut.ld2)
+let g3 = v(xdut.xcore.g3)
+wrdata settle.txt ivdd vdd ld1 g1 s1 casc g2 s2 ld2 g3
 .endc
 
 .end

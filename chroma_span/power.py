@@ -3,7 +3,7 @@ voltages of a fast power-up."""
 
 import numpy as np
 
-from . import Figures, MeasurementError, run, signoff_dir
+from . import Figures, MeasurementError, devices, run, signoff_dir
 from .options import Parser
 from .waves import read_waves, uniform_step, window_mean
 
@@ -19,19 +19,27 @@ DECAY_RATIO = 0.1
 DECAY_FLOOR_V = 1e-6
 
 POWERUP_RISE_S = 10e-9
-POWERUP_MAX_STEP_S = 10e-12
 POWERUP_START_FRACTION = 0.01
 GATE_SETTLE_WINDOW_S = 100e-9
 GATE_SETTLE_V = 2e-3
-DEVICE_VOLTAGES = ("vds1", "vdg1", "vds2", "vdg2", "vds3", "vdg3")
 
+# The edge and the drain ringing after it take a 10 ps record. The slow recovery of the gates
+# that follows is read from a second record of the same power-up with a coarser step, which
+# must match the first where they meet.
+EDGE_MAX_STEP_S = 10e-12
+EDGE_AFTER_S = 40e-9
+SETTLE_MAX_STEP_S = 100e-12
+SEAM_V = 5e-3
 
 def parse_options(argv):
     parser = Parser(prog="chroma_span.power")
     parser.add_argument("--window", type=float, default=50e-9, metavar="SECONDS")
     parser.add_argument("--kick", type=float, default=1e-9, metavar="SECONDS")
     parser.add_argument("--drains", action="store_true", help="also read id1 and id2 from ramp.txt")
-    parser.add_argument("--power-up", action="store_true", help="also read the fast power-up in powerup.txt")
+    parser.add_argument(
+        "--power-up", action="store_true",
+        help="also read the fast power-up in powerup.txt and settle.txt, and the device voltages of the ramp",
+    )
     options = parser.parse_args(argv)
     if not options.window > 0:
         raise MeasurementError(f"--window {options.window:g} must be positive")
@@ -113,41 +121,78 @@ def kick_response(path, kick):
     return peaks["out"]
 
 
-def power_up(path):
-    table = read_waves(path, required=("ivdd", "vdd", "g1", "g2", *DEVICE_VOLTAGES))
+def check_step(table, limit):
+    step = float(np.max(np.diff(table.time)))
+    if step > limit * (1 + 1e-3):
+        raise MeasurementError(f"{table.path}: time step {step * 1e12:.4g} ps is over {limit * 1e12:g} ps")
+
+
+def supply_edge(table):
+    """Time at which vdd has risen from 0 V to within 1 % of its final value."""
     time = table.time
     vdd = table.column("vdd")
     final = vdd[-1]
     if not final > 0:
-        raise MeasurementError(f"{path}: vdd ends at {final:g} V")
+        raise MeasurementError(f"{table.path}: vdd ends at {final:g} V")
     if abs(vdd[0]) > POWERUP_START_FRACTION * final:
-        raise MeasurementError(f"{path}: vdd starts at {vdd[0]:.4g} V, not from 0 V")
+        raise MeasurementError(f"{table.path}: vdd starts at {vdd[0]:.4g} V, not from 0 V")
     reached = time[np.argmax(vdd >= (1 - POWERUP_START_FRACTION) * final)]
     if reached - time[0] > POWERUP_RISE_S * (1 + 1e-3):
         raise MeasurementError(
-            f"{path}: vdd takes {(reached - time[0]) * 1e9:.4g} ns to rise, the power-up edge must be "
+            f"{table.path}: vdd takes {(reached - time[0]) * 1e9:.4g} ns to rise, the power-up edge must be "
             f"{POWERUP_RISE_S * 1e9:g} ns or faster"
         )
-    step = float(np.max(np.diff(time)))
-    if step > POWERUP_MAX_STEP_S * (1 + 1e-3):
-        raise MeasurementError(f"{path}: time step {step * 1e12:.4g} ps is over {POWERUP_MAX_STEP_S * 1e12:g} ps")
+    return reached
 
+
+def check_settled(table, reached):
     # A late peak is missed unless the record runs until the gates stop moving
-    end = time[-1]
+    end = table.time[-1]
     if end - reached < GATE_SETTLE_WINDOW_S:
-        raise MeasurementError(f"{path}: record ends {(end - reached) * 1e9:.4g} ns after vdd settles, too short to check the gates")
-    late = time >= end - GATE_SETTLE_WINDOW_S
+        raise MeasurementError(f"{table.path}: record ends {(end - reached) * 1e9:.4g} ns after vdd settles, too short to check the gates")
+    late = table.time >= end - GATE_SETTLE_WINDOW_S
     for name in ("g1", "g2"):
         movement = float(np.ptp(table.column(name)[late]))
         if movement > GATE_SETTLE_V:
             raise MeasurementError(
-                f"{path}: {name} still moves {movement * 1e3:.3g} mV in the last {GATE_SETTLE_WINDOW_S * 1e9:g} ns, "
+                f"{table.path}: {name} still moves {movement * 1e3:.3g} mV in the last {GATE_SETTLE_WINDOW_S * 1e9:g} ns, "
                 f"so the power-up run ends before the gates settle"
             )
 
-    # The rating holds for either polarity, and G2 overshoots its drain
-    peaks = {name: float(np.max(np.abs(table.column(name)))) for name in DEVICE_VOLTAGES}
-    return peaks, float(np.max(table.column("ivdd")))
+
+def check_seam(edge, settle, time):
+    for name in ("vdd", *devices.NODES):
+        values = np.interp(time, edge.time, edge.column(name)), np.interp(time, settle.time, settle.column(name))
+        if abs(values[0] - values[1]) > SEAM_V:
+            raise MeasurementError(
+                f"{settle.path}: {name} is {values[1]:.4f} V at {time * 1e9:.4g} ns against {values[0]:.4f} V in "
+                f"{edge.path.name}, so the two records do not show the same power-up"
+            )
+
+
+def power_up(edge_path, settle_path):
+    columns = ("ivdd", "vdd", *devices.NODES)
+    edge = read_waves(edge_path, required=columns)
+    settle = read_waves(settle_path, required=columns)
+    check_step(edge, EDGE_MAX_STEP_S)
+    check_step(settle, SETTLE_MAX_STEP_S)
+
+    reached = supply_edge(edge)
+    end = edge.time[-1]
+    if end - reached < EDGE_AFTER_S:
+        raise MeasurementError(
+            f"{edge_path}: record ends {(end - reached) * 1e9:.4g} ns after vdd settles, "
+            f"short of the {EDGE_AFTER_S * 1e9:g} ns that the drain ringing takes"
+        )
+    check_settled(settle, supply_edge(settle))
+    if settle.time[-1] <= end:
+        raise MeasurementError(f"{settle_path}: ends at {settle.time[-1] * 1e9:.4g} ns, within {edge_path.name}")
+    check_seam(edge, settle, end)
+
+    later = settle.time > end
+    peaks = devices.combine(devices.peaks(edge), devices.peaks(settle, later))
+    current = max(float(np.max(edge.column("ivdd"))), float(np.max(settle.column("ivdd")[later])))
+    return peaks, current
 
 
 def measure(directory, window=50e-9, kick=1e-9, drains=False, powerup=False):
@@ -164,10 +209,17 @@ def measure(directory, window=50e-9, kick=1e-9, drains=False, powerup=False):
         figures["id1_ma"] = drain_currents[0] * 1e3
         figures["id2_ma"] = drain_currents[1] * 1e3
     if powerup:
-        peaks, supply_peak = power_up(directory / "powerup.txt")
-        for name, peak in peaks.items():
-            figures[f"powerup_{name}_v"] = peak
-        figures["powerup_vdev_max_v"] = max(peaks.values())
+        ramp = devices.peaks(read_waves(directory / "ramp.txt", required=devices.NODES))
+        figures["ramp_vdev_max_v"] = ramp.worst(devices.RATED)[0]
+        figures["ramp_vbody_max_v"] = ramp.worst(devices.BODY)[0]
+        figures["ramp_vbs_max_v"] = ramp.forward_max
+
+        peaks, supply_peak = power_up(directory / "powerup.txt", directory / "settle.txt")
+        for pair in devices.PAIRS:
+            figures[f"powerup_{pair}_v"] = peaks.pair_peak(pair)
+        figures["powerup_vdev_max_v"] = peaks.worst(devices.RATED)[0]
+        figures["powerup_vbody_max_v"] = peaks.worst(devices.BODY)[0]
+        figures["powerup_vbs_max_v"] = peaks.forward_max
         figures["powerup_ipeak_ma"] = supply_peak * 1e3
     return figures
 

@@ -14,6 +14,9 @@ IREST = 1.3e-3
 RAMP = 1e-6
 TAU = 65e-9
 
+# idle nodes after the ramp: M1 VDS 1.30, VDG 0.55, M3 VDB 1.80, VSB 0.85
+IDLE = {"ld1": 1.35, "g1": 0.80, "s1": 0.05, "casc": 0.85, "g2": 0.70, "s2": 0.05, "ld2": 1.80, "g3": 1.80}
+
 
 def gauss(time, centre, width):
     return np.exp(-(((time - centre) / width) ** 2))
@@ -24,50 +27,60 @@ def settling(time, level, excess=0.2):
     return np.where(time < RAMP, level * time / RAMP, level * (1 + excess * np.exp(-after / TAU)))
 
 
-def write_ramp(directory, id1=None, id2=None, drains=True):
+def write_ramp(directory, id1=None, id2=None, drains=True, nodes=True):
     time = ramp_times(2e-6)
     id1 = settling(time, ID1) if id1 is None else id1(time)
     id2 = settling(time, ID2) if id2 is None else id2(time)
-    columns = {"time": time, "ivdd": id1 + id2 + settling(time, IREST), "vdd": 1.8 * np.minimum(time / RAMP, 1), "out": 0 * time}
+    ramp = np.minimum(time / RAMP, 1)
+    columns = {"time": time, "ivdd": id1 + id2 + settling(time, IREST), "vdd": 1.8 * ramp, "out": 0 * time}
     if drains:
         columns.update(id1=id1, id2=id2)
+    if nodes:
+        columns.update({name: level * ramp for name, level in IDLE.items()})
     write_wrdata(directory / "ramp.txt", columns)
 
 
-# A 10 ns power-up whose peaks sit on the 10 ps grid after the edge: VDS1
-# 1.65 V at 11 ns, VDG2 -1.35 V at 10.1 ns (G2 kicked above M2's drain),
-# 27 mA at 15 ns
+# A 10 ns power-up. Its peaks sit on grid points after the edge: VDS1 1.60 V at 11 ns, VDB3
+# 2.30 V at 10.5 ns, 27 mA at 15 ns. G2 is kicked up and recovers with 8 ns.
 def powerup_columns(time, rise=10e-9, g2_tau=8e-9):
     ramp = np.minimum(time / rise, 1)
     return {
         "time": time,
         "ivdd": 15e-3 * ramp + 12e-3 * gauss(time, 15e-9, 3e-9),
         "vdd": 1.8 * ramp,
-        "g1": 0.9 * (1 - np.exp(-time / 5e-9)),
-        "g2": 1.05 * ramp + 0.45 * np.exp(-time / g2_tau) * ramp,
-        "vds1": 1.45 * ramp + 0.2 * gauss(time, 11e-9, 1e-9),
-        "vdg1": 0.5 * ramp + 0.4 * gauss(time, 10.3e-9, 1e-9),
-        "vds2": 0.78 * ramp + 0.02 * gauss(time, 100e-9, 10e-9),
-        "vdg2": -0.2 * ramp - 1.15 * gauss(time, 10.1e-9, 1e-9),
-        "vds3": 0.85 * ramp + 0.55 * gauss(time, 10.5e-9, 1e-9),
-        "vdg3": -0.16 * ramp + 0.77 * gauss(time, 10.6e-9, 1e-9),
+        "ld1": 1.45 * ramp + 0.2 * gauss(time, 11e-9, 1e-9),
+        "g1": 0.8 * (1 - np.exp(-time / 5e-9)),
+        "s1": 0.05 * ramp,
+        "casc": 0.8 * ramp,
+        "g2": 0.7 * ramp + 0.45 * np.exp(-time / g2_tau) * ramp,
+        "s2": 0.05 * ramp,
+        "ld2": 1.8 * ramp + 0.5 * gauss(time, 10.5e-9, 1e-9),
+        "g3": 1.8 * ramp,
     }
 
 
-PEAKS = {"vds1": 1.65, "vdg1": 0.9, "vds2": 0.8, "vdg2": 1.35, "vds3": 1.4, "vdg3": 0.61}
+EDGE_STOP = 60e-9
 
 
-def write_powerup(directory, stop=150e-9, step=10e-12, change=None, **shape):
+def write_edge(directory, stop=EDGE_STOP, step=10e-12, change=None, **shape):
     columns = powerup_columns(printed_times(stop, step), **shape)
     if change:
         change(columns)
     write_wrdata(directory / "powerup.txt", columns)
 
 
+def write_settle(directory, stop=300e-9, step=100e-12, change=None, **shape):
+    columns = powerup_columns(printed_times(stop, step), **shape)
+    if change:
+        change(columns)
+    write_wrdata(directory / "settle.txt", columns)
+
+
 def full_case(directory):
     write_ramp(directory)
     write_kick(directory, DECAYING)
-    write_powerup(directory)
+    write_edge(directory)
+    write_settle(directory)
     return directory
 
 
@@ -79,8 +92,9 @@ def test_all_figures(tmp_path):
     figures = measure(full_case(tmp_path))
     assert list(figures) == [
         "pdc_mw", "idd_ma", "ipeak_ma", "ring_out_mv", "kick_peak_mv", "id1_ma", "id2_ma",
-        "powerup_vds1_v", "powerup_vdg1_v", "powerup_vds2_v", "powerup_vdg2_v", "powerup_vds3_v", "powerup_vdg3_v",
-        "powerup_vdev_max_v", "powerup_ipeak_ma",
+        "ramp_vdev_max_v", "ramp_vbody_max_v", "ramp_vbs_max_v",
+        "powerup_vds_v", "powerup_vgs_v", "powerup_vdg_v", "powerup_vdb_v", "powerup_vsb_v", "powerup_vgb_v",
+        "powerup_vdev_max_v", "powerup_vbody_max_v", "powerup_vbs_max_v", "powerup_ipeak_ma",
     ]
 
 
@@ -91,35 +105,80 @@ def test_drain_currents(tmp_path):
     assert figures["idd_ma"] == pytest.approx((ID1 + ID2 + IREST) * 1e3, rel=1e-6)
 
 
+def test_ramp_device_voltages(tmp_path):
+    figures = measure(full_case(tmp_path))
+    assert figures["ramp_vdev_max_v"] == pytest.approx(1.30, abs=1e-6)
+    assert figures["ramp_vbody_max_v"] == pytest.approx(1.80, abs=1e-6)
+    assert figures["ramp_vbs_max_v"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_power_up_peaks(tmp_path):
     figures = measure(full_case(tmp_path))
-    for name, peak in PEAKS.items():
-        assert figures[f"powerup_{name}_v"] == pytest.approx(peak, abs=1e-6), name
-    assert figures["powerup_vdev_max_v"] == pytest.approx(1.65, abs=1e-6)
+    assert figures["powerup_vds_v"] == pytest.approx(1.60, abs=1e-6)
+    assert figures["powerup_vdb_v"] == pytest.approx(2.30, abs=1e-6)
+    assert figures["powerup_vgb_v"] == pytest.approx(1.80, abs=1e-6)
+    assert figures["powerup_vsb_v"] == pytest.approx(0.80, abs=1e-6)
+    assert figures["powerup_vgs_v"] == pytest.approx(1.00, abs=1e-6)
+    assert figures["powerup_vdev_max_v"] == pytest.approx(1.60, abs=1e-6)
+    assert figures["powerup_vbody_max_v"] == pytest.approx(2.30, abs=1e-6)
     assert figures["powerup_ipeak_ma"] == pytest.approx(27, abs=1e-6)
 
 
-@pytest.mark.parametrize(
-    "name, bump, peak",
-    [("vdg2", -0.6, 1.95), ("vdg3", 1.2, 1.81), ("vds3", 0.25, 1.651)],
-    ids=["negative in the middle", "last column", "third column"],
-)
-def test_largest_device_voltage_anywhere(tmp_path, name, bump, peak):
-    # bump adds to the existing peak: -1.35 - 0.6, 0.61 + 1.2, 1.4 + 0.251
-    full_case(tmp_path)
-
+def bump(node, height, centre, record):
     def change(columns):
-        centre = {"vdg2": 10.1e-9, "vdg3": 10.6e-9, "vds3": 10.5e-9}[name]
-        columns[name] = columns[name] + (bump + (1e-3 if name == "vds3" else 0)) * gauss(columns["time"], centre, 1e-9)
+        columns[node] = columns[node] + height * gauss(columns["time"], centre, 1e-9 if record == "edge" else 10e-9)
 
-    write_powerup(tmp_path, change=change)
+    return change
+
+
+def test_late_peak_from_the_settling_record(tmp_path):
+    # CASC rises 1.0 V at 150 ns, past the edge record: VSB3 1.80 V and VDS2 1.75 V
+    full_case(tmp_path)
+    write_settle(tmp_path, change=bump("casc", 1.0, 150e-9, "settle"))
     figures = measure(tmp_path)
-    assert figures["powerup_vdev_max_v"] == pytest.approx(peak, abs=1e-6)
-    assert figures[f"powerup_{name}_v"] == pytest.approx(peak, abs=1e-6)
+    assert figures["powerup_vsb_v"] == pytest.approx(1.80, abs=1e-6)
+    assert figures["powerup_vds_v"] == pytest.approx(1.75, abs=1e-6)
+    assert figures["powerup_vdev_max_v"] == pytest.approx(1.80, abs=1e-6)
+
+
+def test_settling_record_inside_the_edge_record_is_not_read(tmp_path):
+    # the coarse record's own view of the edge does not count, the 10 ps record does
+    full_case(tmp_path)
+    write_settle(tmp_path, change=bump("ld2", 1.0, 25e-9, "settle"))
+    figures = measure(tmp_path)
+    assert figures["powerup_vdb_v"] == pytest.approx(2.30, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "node, height, pair",
+    [("ld1", 0.7, "powerup_vds_v"), ("ld2", -0.9, "powerup_vds_v"), ("g2", -1.9, "powerup_vgs_v")],
+    ids=["M1 drain", "M3 drain below its source", "M2 gate below its source"],
+)
+def test_largest_device_voltage_anywhere(tmp_path, node, height, pair):
+    # At 30 ns VDS1 reaches 1.40 + 0.7 V, and VDS3 dips from 1.0 to 0.1 V, so M1's 1.60 V at
+    # 11 ns stays the largest VDS. G2 is 0.7 + 0.45 exp(-30 / 8) - 1.9 = -1.189 V, so VGS2 reads
+    # -1.239 V and VDG2 0.8 + 1.189 = 1.989 V.
+    full_case(tmp_path)
+    write_edge(tmp_path, change=bump(node, height, 30e-9, "edge"))
+    write_settle(tmp_path, change=bump(node, height, 30e-9, "edge"))
+    figures = measure(tmp_path)
+    gate = 0.7 + 0.45 * np.exp(-30 / 8) - 1.9
+    expected, largest = {"ld1": (2.10, 2.10), "ld2": (1.60, 1.60), "g2": (0.05 - gate, 0.8 - gate)}[node]
+    assert figures[pair] == pytest.approx(expected, abs=1e-3)
+    assert figures["powerup_vdev_max_v"] == pytest.approx(largest, abs=1e-3)
+
+
+def test_forward_body_bias(tmp_path):
+    # S1 dips to -0.25 V at 30 ns
+    full_case(tmp_path)
+    change = bump("s1", -0.3, 30e-9, "edge")
+    write_edge(tmp_path, change=change)
+    write_settle(tmp_path, change=change)
+    assert measure(tmp_path)["powerup_vbs_max_v"] == pytest.approx(0.25, abs=1e-3)
 
 
 def test_old_figures_without_options(tmp_path):
-    write_ramp(tmp_path, drains=False)
+    write_ramp(tmp_path, drains=False, nodes=False)
     write_kick(tmp_path, DECAYING)
     figures = power.measure(tmp_path)
     assert list(figures) == ["pdc_mw", "idd_ma", "ipeak_ma", "ring_out_mv", "kick_peak_mv"]
@@ -129,6 +188,13 @@ def test_drain_columns_missing(tmp_path):
     full_case(tmp_path)
     write_ramp(tmp_path, drains=False)
     with pytest.raises(MeasurementError, match="no column 'id1'"):
+        measure(tmp_path)
+
+
+def test_ramp_node_columns_missing(tmp_path):
+    full_case(tmp_path)
+    write_ramp(tmp_path, nodes=False)
+    with pytest.raises(MeasurementError, match="ramp.txt: no column 'ld1'"):
         measure(tmp_path)
 
 
@@ -146,32 +212,36 @@ def test_reversed_drain_current_fails(tmp_path):
         measure(tmp_path)
 
 
-def test_missing_power_up_file(tmp_path):
+@pytest.mark.parametrize("name", ["powerup.txt", "settle.txt"])
+def test_missing_power_up_file(tmp_path, name):
     full_case(tmp_path)
-    (tmp_path / "powerup.txt").unlink()
-    with pytest.raises(MeasurementError, match="powerup.txt: missing"):
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasurementError, match=f"{name}: missing"):
         measure(tmp_path)
 
 
-def test_missing_power_up_column(tmp_path):
+@pytest.mark.parametrize("writer, name", [(write_edge, "powerup.txt"), (write_settle, "settle.txt")])
+def test_missing_power_up_column(tmp_path, writer, name):
     full_case(tmp_path)
-    write_powerup(tmp_path, change=lambda columns: columns.pop("vdg3"))
-    with pytest.raises(MeasurementError, match="no column 'vdg3'"):
+    writer(tmp_path, change=lambda columns: columns.pop("s2"))
+    with pytest.raises(MeasurementError, match=f"{name}: no column 's2'"):
         measure(tmp_path)
 
 
 def test_gate_still_moving_fails(tmp_path):
-    # G2 recovers with 12 ns: 0.45 V (exp(-50 / 12) - exp(-150 / 12)) = 6.9 mV in the last 100 ns
+    # G2 recovers with 40 ns: 0.45 V (exp(-200 / 40) - exp(-300 / 40)) = 2.78 mV in the last 100 ns
     full_case(tmp_path)
-    write_powerup(tmp_path, g2_tau=12e-9)
-    with pytest.raises(MeasurementError, match=r"g2 still moves 6\.9[0-9] mV in the last 100 ns"):
+    write_edge(tmp_path, g2_tau=40e-9)
+    write_settle(tmp_path, g2_tau=40e-9)
+    with pytest.raises(MeasurementError, match=r"settle.txt: g2 still moves 2\.78 mV in the last 100 ns"):
         measure(tmp_path)
 
 
-def test_slow_edge_fails(tmp_path):
+@pytest.mark.parametrize("writer, name", [(write_edge, "powerup.txt"), (write_settle, "settle.txt")])
+def test_slow_edge_fails(tmp_path, writer, name):
     full_case(tmp_path)
-    write_powerup(tmp_path, rise=50e-9)
-    with pytest.raises(MeasurementError, match="takes 49.[0-9]+ ns to rise"):
+    writer(tmp_path, rise=20e-9)
+    with pytest.raises(MeasurementError, match=f"{name}: vdd takes 19.[0-9]+ ns to rise"):
         measure(tmp_path)
 
 
@@ -181,22 +251,45 @@ def test_supply_already_up_fails(tmp_path):
     def change(columns):
         columns["vdd"] = 0 * columns["vdd"] + 1.8
 
-    write_powerup(tmp_path, change=change)
+    write_edge(tmp_path, change=change)
     with pytest.raises(MeasurementError, match="not from 0 V"):
         measure(tmp_path)
 
 
-def test_coarse_step_fails(tmp_path):
+def test_coarse_edge_step_fails(tmp_path):
     full_case(tmp_path)
-    write_powerup(tmp_path, step=20e-12)
-    with pytest.raises(MeasurementError, match="time step 20 ps is over 10 ps"):
+    write_edge(tmp_path, step=20e-12)
+    with pytest.raises(MeasurementError, match="powerup.txt: time step 20 ps is over 10 ps"):
         measure(tmp_path)
 
 
-def test_short_record_fails(tmp_path):
+def test_coarse_settling_step_fails(tmp_path):
     full_case(tmp_path)
-    write_powerup(tmp_path, stop=80e-9)
-    with pytest.raises(MeasurementError, match="too short"):
+    write_settle(tmp_path, step=200e-12)
+    with pytest.raises(MeasurementError, match="settle.txt: time step 200 ps is over 100 ps"):
+        measure(tmp_path)
+
+
+def test_short_edge_record_fails(tmp_path):
+    # vdd is within 1 % at 9.9 ns, so 45 ns leaves 35 ns of ringing
+    full_case(tmp_path)
+    write_edge(tmp_path, stop=45e-9)
+    with pytest.raises(MeasurementError, match="powerup.txt: record ends 35.1 ns after vdd settles"):
+        measure(tmp_path)
+
+
+def test_short_settling_record_fails(tmp_path):
+    full_case(tmp_path)
+    write_settle(tmp_path, stop=80e-9)
+    with pytest.raises(MeasurementError, match="settle.txt: .* too short"):
+        measure(tmp_path)
+
+
+def test_records_of_different_power_ups_fail(tmp_path):
+    # G2 10 mV apart where the records meet, at 0.7 + 0.45 exp(-60 / 8) = 0.7002 V
+    full_case(tmp_path)
+    write_settle(tmp_path, change=lambda columns: columns.update(g2=columns["g2"] + 0.01))
+    with pytest.raises(MeasurementError, match="settle.txt: g2 is 0.7102 V at 60 ns against 0.7002 V"):
         measure(tmp_path)
 
 
@@ -210,7 +303,7 @@ def test_options():
 def test_entry_point_with_options(tmp_path):
     full_case(tmp_path)
     printed = printed_figures(run("power", tmp_path, "--drains", "--power-up"))
-    assert printed["powerup_vdev_max_v"] == pytest.approx(1.65, abs=1e-5)
+    assert printed["powerup_vdev_max_v"] == pytest.approx(1.60, abs=1e-5)
     assert printed["id2_ma"] == pytest.approx(ID2 * 1e3, rel=1e-5)
 
 
