@@ -14,3 +14,11 @@
 .csparam tone=tone
 .csparam wide_low=wide_low
 .csparam wide_high=wide_high
+
+* RF pin of the integration model: a 150 fF pad from the core's pin to the die ground and a
+* 0.8 nH bond with 0.1 ohm from the pad to the port
+.subckt rf_pin pin port die
+cpad pin die 150f
+lbond pin bond_mid 0.8n
+rbond bond_mid port 0.1
+.ends rf_pin

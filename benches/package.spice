@@ -1,8 +1,5 @@
 * chroma-span with its integration model of grounds and supply
 
-* The band group, the driver and its inductors come from the configuration's [spice] include.
-* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
-* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 .param kick=0
@@ -22,8 +19,12 @@ lbond die bond_mid 0.3n
 rbond bond_mid 0 0.1
 
 * ports: the input (on-chip mixer) on the die ground, the output (antenna filter) on board ground
-v1 rfin die dc 0 ac 1 pulse(0 {kick} 1n 20p 20p 100p 1) portnum 1 z0 50
-v2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+v1 in_port die dc 0 ac 1 pulse(0 {kick} 1n 20p 20p 100p 1) portnum 1 z0 50
+v2 out_port 0 dc 0 ac 1 portnum 2 z0 50
+
+* pads and bonds of the RF pins, from the band group's file
+xpin_in rfin in_port die rf_pin
+xpin_out rfout out_port die rf_pin
 
 xdut rfin rfout iref vdd vss1 vss2 driver
 
@@ -44,10 +45,10 @@ wrs2p wide.s2p
 * port's 50 ohm, with a 10 ps step so that a mode up to 10 GHz is not damped numerically
 alterparam kick = 0.2
 reset
-save v(rfout) v(vdd) v(xdut.ld1) v(xdut.ld2) v(xdut.xcore.g1) v(xdut.xcore.g2)
+save v(out_port) v(vdd) v(xdut.ld1) v(xdut.ld2) v(xdut.xcore.g1) v(xdut.xcore.g2)
 tran 10p 101n 0 10p
-linearize v(rfout) v(xdut.ld1) v(xdut.ld2) v(xdut.xcore.g1) v(xdut.xcore.g2) v(vdd)
-let out = v(rfout)
+linearize v(out_port) v(xdut.ld1) v(xdut.ld2) v(xdut.xcore.g1) v(xdut.xcore.g2) v(vdd)
+let out = v(out_port)
 let d1 = v(xdut.ld1)
 let d2 = v(xdut.ld2)
 let g1 = v(xdut.xcore.g1)

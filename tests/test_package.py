@@ -1,15 +1,20 @@
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from chroma_span import MeasurementError
 from chroma_span import package
+from chroma_span.touchstone import load
 from writers import GROUP1, band_grid, printed_times, wide_grid, write_touchstone, write_wrdata
 
 # Constant two-port: S11 0.3, S21 4, S12 0.01, S22 0.4.
 #   delta = 0.3 * 0.4 - 0.01 * 4 = 0.08
 #   K = (1 - 0.09 - 0.16 + 0.0064) / (2 * 0.04) = 9.455
+ROOT = Path(__file__).parent.parent
+
 S = np.array([[0.3, 0.01], [4.0, 0.4]])
 K = (1 - 0.09 - 0.16 + 0.08**2) / (2 * 0.04)
 
@@ -47,8 +52,8 @@ def package_case(directory, band=S, wide=S):
 def test_constant_two_port(tmp_path):
     figures = package.measure(package_case(tmp_path), *GROUP1)
     assert list(figures) == [
-        "s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db", "flatness_db",
-        "ring_out_mv", "kick_peak_mv",
+        "s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "delta_max", "s21_3960_db",
+        "flatness_3432_db", "flatness_3960_db", "flatness_4488_db", "flatness_db", "ring_out_mv", "kick_peak_mv",
     ]
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(4), abs=1e-6)
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
@@ -121,3 +126,88 @@ def test_cut_kick_file(tmp_path):
     (tmp_path / "kick.txt").write_text(text[: len(text) // 2])
     with pytest.raises(MeasurementError, match="kick.txt"):
         package.measure(tmp_path, *GROUP1)
+
+
+# RF pin model of each band file, simulated as a two-port from the port (1) to the core's pin (2)
+
+PIN_PROBE = """* rf_pin of band group {group}
+.include {root}/benches/band_group{group}.spice
+v1 port 0 dc 0 ac 1 portnum 1 z0 50
+v2 pin 0 dc 0 ac 1 portnum 2 z0 50
+xpin pin port 0 rf_pin
+.control
+sp lin 159 3.168e9 4.752e9
+let Rbase = 50
+wrs2p pin.s2p
+.endc
+.end
+"""
+
+
+def simulate(directory, deck):
+    (directory / "probe.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=directory, capture_output=True, text=True, timeout=120)
+    errors = [line for line in result.stdout.splitlines() if line.lower().startswith("error")]
+    assert result.returncode == 0 and not errors, result.stdout[-2000:]
+
+
+def pin_s21(frequency, bond_h, bond_ohm, pad_f):
+    # series bond, then the pad across the pin: ABCD = [[1 + ZY, Z], [Y, 1]]
+    z = bond_ohm + 2j * np.pi * frequency * bond_h
+    y = 2j * np.pi * frequency * pad_f
+    return 2 / (1 + z * y + z / 50 + y * 50 + 1)
+
+
+@pytest.mark.parametrize("group, bond_h, bond_ohm, pad_f", [(1, 0.8e-9, 0.1, 150e-15), (3, 0.0, 0.0, 0.0)])
+def test_pin_model_of_each_band_file(tmp_path, group, bond_h, bond_ohm, pad_f):
+    simulate(tmp_path, PIN_PROBE.format(group=group, root=ROOT))
+    network = load(tmp_path / "pin.s2p")
+    expected = pin_s21(network.f, bond_h, bond_ohm, pad_f)
+    assert np.allclose(network.s[:, 1, 0], expected, atol=1e-5)
+    if group == 1:
+        # 0.8 nH, 0.1 ohm and 150 fF between 50 ohm ports: 0.042 dB at 3.168 GHz, 0.090 dB at 4.752 GHz
+        assert 20 * np.log10(np.abs(expected[[0, -1]])) == pytest.approx([-0.042, -0.090], abs=1e-3)
+
+
+# the package deck itself, on a stand-in driver of the same ports and probed nodes
+
+STAND_IN = """.subckt stand_in_core a b
+r1 a g1 1k
+r2 g1 g2 1k
+r3 g2 b 1k
+.ends stand_in_core
+.subckt driver rfin rfout iref vdd vss1 vss2
+rin rfin vss1 50
+gm rfout vss2 rfin vss1 0.1
+rout rfout vss2 50
+rld1 ld1 vss1 1k
+rld2 ld2 vss1 1k
+riref iref vss1 1k
+rvdd vdd vss1 1k
+xcore ld1 ld2 stand_in_core
+.ends driver
+"""
+
+
+def run_package_deck(directory, group):
+    deck = (ROOT / "benches/package.spice").read_text()
+    assert ".include ../netlist/driver.spice\n" in deck
+    deck = deck.replace(".include ../netlist/driver.spice\n", f".include {ROOT}/benches/band_group{group}.spice\n{STAND_IN}")
+    simulate(directory, deck.replace("{vdd}", "1.8"))
+    return load(directory / "band.s2p")
+
+
+def test_package_deck_places_the_pins(tmp_path):
+    (tmp_path / "group1").mkdir()
+    (tmp_path / "group3").mkdir()
+    with_pins = run_package_deck(tmp_path / "group1", 1)
+    without = run_package_deck(tmp_path / "group3", 3)
+    figures = package.measure(tmp_path / "group1", *GROUP1)
+    assert figures["ring_out_mv"] >= 0
+
+    # The stand-in's input is 50 ohm, so the input pin's bond and pad add only their own loss
+    # to that of the output pin. Both together stay within 0.05 dB of twice the lone pin's.
+    loss = 20 * np.log10(np.abs(without.s[:, 1, 0]) / np.abs(with_pins.s[:, 1, 0]))
+    lone = -20 * np.log10(np.abs(pin_s21(with_pins.f, 0.8e-9, 0.1, 150e-15)))
+    assert loss[-1] > 0.15
+    assert loss == pytest.approx(2 * lone, abs=0.05)
