@@ -60,15 +60,19 @@ def rollett(network, path):
     return k, np.abs(delta)
 
 
-def flatness(frequency, s21_db, centres):
-    """Largest peak-to-peak S21 within any one 528 MHz band."""
-    spreads = []
-    for centre in centres:
-        inside = np.abs(frequency - centre) <= BAND_HALF_WIDTH_HZ + BAND_EDGE_TOLERANCE_HZ
-        if np.count_nonzero(inside) < 2:
-            raise MeasurementError(f"fewer than 2 points in the band at {centre / 1e9:g} GHz")
-        spreads.append(np.ptp(s21_db[inside]))
-    return float(max(spreads))
+def band_flatness(frequency, s21_db, centre):
+    """Peak-to-peak S21 within one 528 MHz band, with its edges read between grid points."""
+    low, high = centre - BAND_HALF_WIDTH_HZ, centre + BAND_HALF_WIDTH_HZ
+    if low < frequency[0] - BAND_EDGE_TOLERANCE_HZ or high > frequency[-1] + BAND_EDGE_TOLERANCE_HZ:
+        raise MeasurementError(
+            f"the band at {centre / 1e9:g} GHz runs from {low / 1e9:g} to {high / 1e9:g} GHz, "
+            f"outside the sweep from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz"
+        )
+    inside = (frequency > low) & (frequency < high)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than 2 points in the band at {centre / 1e9:g} GHz")
+    edges = np.interp([low, high], frequency, s21_db)
+    return float(np.ptp(np.concatenate((edges, s21_db[inside]))))
 
 
 def measure(directory, band_hz, wide_hz, centres_hz):
@@ -96,7 +100,10 @@ def measure(directory, band_hz, wide_hz, centres_hz):
     figures["k_min"] = float(min(np.min(band_k), np.min(wide_k)))
     figures["delta_max"] = float(max(np.max(band_delta), np.max(wide_delta)))
     figures[f"s21_{round(centre_hz / 1e6)}_db"] = float(np.interp(centre_hz, band.f, s21_db))
-    figures["flatness_db"] = flatness(band.f, s21_db, centres_hz)
+    spreads = [band_flatness(band.f, s21_db, centre) for centre in centres_hz]
+    for centre, spread in zip(centres_hz, spreads):
+        figures[f"flatness_{round(centre / 1e6)}_db"] = spread
+    figures["flatness_db"] = max(spreads)
     return figures
 
 

@@ -92,22 +92,79 @@ def test_centre_gain_is_interpolated(tmp_path):
     assert figures["s21_3960_db"] == pytest.approx(20 * math.log10(3) + 0.792, abs=1e-5)
 
 
+def flatness_case(directory, s21_db, grid=None):
+    grid = band_grid() if grid is None else grid
+    band = sweep(grid)
+    band[:, 1, 0] = 3 * 10 ** (s21_db / 20)
+    write_touchstone(directory / "band.s2p", grid, band)
+    write_touchstone(directory / "wide.s2p", wide_grid(), sweep(wide_grid()))
+    return sparam.measure(directory, *GROUP1)
+
+
+BAND_NAMES = ("flatness_3432_db", "flatness_3960_db", "flatness_4488_db")
+
+
 @pytest.mark.parametrize("band_index", [0, 1, 2])
 def test_flatness_is_the_worst_band(tmp_path, band_index):
-    # a 0.5 dB step inside one band, and a 0.2 dB tilt across each of the others
+    # a 0.5 dB step inside one band, and a 0.2 dB tilt across each band that restarts at its
+    # low edge, so every band holds 0.2 dB of tilt and the stepped one 0.5 dB more
     grid = band_grid()
     centres = (3.432e9, 3.960e9, 4.488e9)
     s21_db = 0.2 * ((grid - 3.168e9) % 528e6) / 528e6
     inside = np.abs(grid - centres[band_index]) < 100e6
     s21_db[inside] += 0.5
-    band = sweep(grid)
-    band[:, 1, 0] = 3 * 10 ** (s21_db / 20)
-    figures = sparam.measure(write_pair(tmp_path, band=band), *GROUP1)
+    figures = flatness_case(tmp_path, s21_db)
     assert figures["flatness_db"] == pytest.approx(0.5 + 0.2 * 364 / 528, abs=0.02)
+    assert figures[BAND_NAMES[band_index]] == figures["flatness_db"]
+    for other in set(range(3)) - {band_index}:
+        # the tilt restarts at each band edge, where the point on the edge reads the next band's low value
+        assert figures[BAND_NAMES[other]] == pytest.approx(0.2, abs=0.005)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_per_band_figures_with_the_worst_first_or_last(tmp_path, order):
+    # spreads of 0.3, 0.6 and 0.9 dB, or the reverse: a droop at each band's centre
+    grid = band_grid()
+    depths = (0.3, 0.6, 0.9) if order == "rising" else (0.9, 0.6, 0.3)
+    s21_db = np.zeros(len(grid))
+    for centre, depth in zip((3.432e9, 3.960e9, 4.488e9), depths):
+        s21_db -= depth * np.exp(-(((grid - centre) / 60e6) ** 2))
+    figures = flatness_case(tmp_path, s21_db)
+    assert [figures[name] for name in BAND_NAMES] == pytest.approx(depths, abs=0.01)
+    assert figures["flatness_db"] == pytest.approx(0.9, abs=0.01)
+    assert list(figures)[-4:] == [*BAND_NAMES, "flatness_db"]
+
+
+def test_droop_on_the_top_band_edge(tmp_path):
+    # 1 dB down on the last point, 4.752 GHz, and flat elsewhere
+    grid = band_grid()
+    s21_db = np.where(grid >= 4.752e9 - 1e3, -1.0, 0.0)
+    figures = flatness_case(tmp_path, s21_db)
+    assert figures["flatness_4488_db"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["flatness_3960_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["flatness_db"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_edges_between_grid_points_are_read(tmp_path):
+    # A tilt of 1 dB per 528 MHz gives exactly 1 dB in every band once both edges are read.
+    # The 3.696 and 4.224 GHz edges fall between grid points, and the grid points inside each
+    # band span only about 521 MHz of it (0.987 dB).
+    grid = band_grid()
+    figures = flatness_case(tmp_path, (grid - 3.168e9) / 528e6)
+    for name in BAND_NAMES:
+        assert figures[name] == pytest.approx(1.0, abs=1e-4), name
+    assert np.min(np.abs(grid - 3.696e9)) > 1e6
 
 
 def test_flatness_of_a_flat_band(tmp_path):
-    assert sparam.measure(write_pair(tmp_path), *GROUP1)["flatness_db"] == pytest.approx(0, abs=1e-9)
+    figures = sparam.measure(write_pair(tmp_path), *GROUP1)
+    for name in (*BAND_NAMES, "flatness_db"):
+        assert figures[name] == pytest.approx(0, abs=1e-9)
+
+
+def test_band_beyond_the_sweep_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="band at 4.6 GHz runs from 4.336 to 4.864 GHz, outside the sweep"):
+        sparam.band_flatness(band_grid(), np.zeros(159), 4.6e9)
 
 
 @pytest.mark.parametrize("row", [0, -1, 80])
