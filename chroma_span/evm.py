@@ -41,8 +41,9 @@ class Operating:
     output: np.ndarray
 
 
-def evm_at_output(model, output_dbm, group, symbols=SYMBOLS, seed=SIGNAL_SEED):
-    """EVM of the group's signal, with the input set so that the model's average output is output_dbm."""
+def evm_at_output(model, output_dbm, group, symbols=SYMBOLS, seed=SIGNAL_SEED, code=ofdm.HOPPING_CODE):
+    """EVM of the group's signal under a time-frequency code, with the input set so that the model's
+    average output is output_dbm."""
     if not isinstance(group, ofdm.BandGroup):
         raise MeasurementError(f"group must be a BandGroup, not {type(group).__name__}")
     if abs(model.tone_hz - group.carrier_hz) > CARRIER_TOLERANCE_HZ:
@@ -50,7 +51,7 @@ def evm_at_output(model, output_dbm, group, symbols=SYMBOLS, seed=SIGNAL_SEED):
             f"model of {model.corner} was fitted at {model.tone_hz / 1e9:g} GHz, "
             f"not at band group {group.number}'s carrier of {group.carrier_hz / 1e9:g} GHz"
         )
-    signal = ofdm.hopping_signal(symbols, seed, output_dbm, group)
+    signal = ofdm.hopping_signal(symbols, seed, output_dbm, group, code)
     input_dbm = output_dbm - 20 * math.log10(abs(model.s21(model.tone_hz)))
 
     # The compression makes the gain depend on the level, so the input is

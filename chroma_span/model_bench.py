@@ -1,4 +1,4 @@
-"""Model bench: simulates the driver at one corner, fits the behavioural model and compares it."""
+"""Model bench at one corner."""
 
 import math
 import os
@@ -21,7 +21,6 @@ GRID_TOLERANCE_HZ = 1e6
 SOURCE_OHM = 50.0
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
-
 
 
 def environment():
@@ -143,6 +142,14 @@ def noise_figures(frequency, onoise, inoise, band_hz):
     return float(np.max(density_dbm_hz)), float(np.max(10 * np.log10(factor)))
 
 
+def evm_figures(model, group):
+    """EVM of the hopping signal (TFC 1) and of each band alone (TFC 5 to 7) at the operating level."""
+    figures = {"evm_db": evm_at_output(model, OPERATING_DBM, group).evm.evm_db}
+    for code in ofdm.FIXED_CODES:
+        figures[f"evm_tfc{code}_db"] = evm_at_output(model, OPERATING_DBM, group, code=code).evm.evm_db
+    return figures
+
+
 def measure(directory, band_hz, tone_hz):
     options.check_inside("--tone", [tone_hz], band_hz)
     group = ofdm.group_spanning(band_hz)
@@ -170,7 +177,6 @@ def measure(directory, band_hz, tone_hz):
     model_op1db = model.op1db_dbm()
     s21_error, am_am_error, am_pm_error = behavioural.fit_errors(model, sparam, (amplitudes, outputs), band_hz)
     noise_dbm_hz, nf_db = noise_figures(noise_hz, onoise, inoise, band_hz)
-    evm = evm_at_output(model, OPERATING_DBM, group)
 
     figures = Figures()
     figures["s21_error_db"] = abs(model_s21_db - tone_gain_db)
@@ -178,7 +184,8 @@ def measure(directory, band_hz, tone_hz):
     figures["tone_gain_db"] = tone_gain_db
     figures["op1db_dbm"] = model_op1db
     figures["op1db_error_db"] = model_op1db - transistor_op1db(pins, amplitudes, outputs)
-    figures["evm_db"] = evm.evm.evm_db
+    for name, value in evm_figures(model, group).items():
+        figures[name] = value
     figures["fit_s21_error_db"] = s21_error
     figures["fit_amam_error_db"] = am_am_error
     figures["fit_ampm_error_deg"] = am_pm_error

@@ -20,6 +20,10 @@ TONE_SPACING_HZ = 4.125e6
 FIRST_CENTRE_HZ = 3.432e9
 BANDS = 3
 
+# time-frequency codes: 1 hops over the three bands in turn, 5 to 7 stay on one band each
+HOPPING_CODE = 1
+FIXED_CODES = {5: 0, 6: 1, 7: 2}
+
 # one symbol at 4.224 GHz
 ACTIVE_SAMPLES = 1024
 SUFFIX_SAMPLES = 296
@@ -101,6 +105,7 @@ class Hopping:
     bands: np.ndarray
     group: BandGroup
     sample_rate: float = SAMPLE_RATE_HZ
+    code: int = HOPPING_CODE
 
     @property
     def carrier(self):
@@ -236,8 +241,15 @@ def check_hopping(hopping):
         raise MeasurementError(f"signal has {bands.size} symbols, need at least {MIN_SYMBOLS}")
     if not np.issubdtype(bands.dtype, np.integer) or np.any((bands < 0) | (bands >= BANDS)):
         raise MeasurementError("band numbers must be integers 0, 1 or 2")
-    if set(bands.tolist()) != set(range(BANDS)):
-        raise MeasurementError("signal does not visit all three bands")
+    visited = set(bands.tolist())
+    if hopping.code == HOPPING_CODE and visited != set(range(BANDS)):
+        raise MeasurementError("signal of TFC 1 does not visit all three bands")
+    fixed = set(code_bands(hopping.code, 1).tolist())
+    if hopping.code != HOPPING_CODE and visited != fixed:
+        raise MeasurementError(
+            f"signal of TFC {hopping.code} must stay in band {min(fixed) + 1}, "
+            f"visits {' and '.join(str(band + 1) for band in sorted(visited))}"
+        )
     if np.shape(hopping.tones) != (bands.size, TONES) or not np.all(np.isfinite(hopping.tones)):
         raise MeasurementError(f"tones must be {bands.size} x {TONES} finite values")
     check_samples(hopping.envelope, "sent envelope")
@@ -250,19 +262,29 @@ def check_hopping(hopping):
 
 # signal
 
-def hopping_signal(symbols, seed, power_dbm, group):
-    """Random QPSK on every tone, hopping over the group's three bands in turn (TFC-1), at power_dbm
-    averaged over the record."""
+def code_bands(code, symbols):
+    """Band of each symbol under a time-frequency code."""
+    if isinstance(code, bool) or not isinstance(code, Integral) or (code != HOPPING_CODE and code not in FIXED_CODES):
+        known = ", ".join(str(value) for value in (HOPPING_CODE, *FIXED_CODES))
+        raise MeasurementError(f"time-frequency code {code!r} is not modelled, only {known}")
+    if code == HOPPING_CODE:
+        return np.arange(symbols) % BANDS
+    return np.full(symbols, FIXED_CODES[code])
+
+
+def hopping_signal(symbols, seed, power_dbm, group, code=HOPPING_CODE):
+    """Random QPSK on every tone, over the group's bands as the time-frequency code places them
+    (TFC 1 hops over all three, TFC 5 to 7 stay on one), at power_dbm averaged over the record."""
     symbols = check_whole(symbols, "symbols", MIN_SYMBOLS)
     seed = check_whole(seed, "seed", 0)
     power_dbm = check_level(power_dbm)
     if not isinstance(group, BandGroup):
         raise MeasurementError(f"group must be a BandGroup, not {type(group).__name__}")
+    bands = code_bands(code, symbols)
 
     rng = np.random.default_rng(seed)
     bits = rng.integers(0, 2, size=(symbols, TONES, 2))
     tones = ((2 * bits[..., 0] - 1) + 1j * (2 * bits[..., 1] - 1)) / math.sqrt(2)
-    bands = np.arange(symbols) % BANDS
 
     spectrum = np.zeros((symbols, ACTIVE_SAMPLES), complex)
     spectrum[np.arange(symbols)[:, None], tone_bins(bands)] = tones
@@ -270,7 +292,7 @@ def hopping_signal(symbols, seed, power_dbm, group):
     record = np.concatenate([active, np.zeros((symbols, SUFFIX_SAMPLES))], axis=1).ravel()
 
     envelope = record * math.sqrt(dbm_to_watt(power_dbm) / average_power(record))
-    return Hopping(envelope, tones, bands, group)
+    return Hopping(envelope, tones, bands, group, code=int(code))
 
 
 def scaled(hopping, power_dbm):
@@ -302,7 +324,7 @@ def demodulate(hopping, envelope):
 
 def band_correlations(received, sent, bands):
     correlations, energies = [], []
-    for band in range(BANDS):
+    for band in np.unique(bands):
         inside = bands == band
         correlations.append(np.sum(np.conj(sent[inside]) * received[inside], axis=0))
         energies.append(np.sum(np.abs(sent[inside]) ** 2))
@@ -348,7 +370,7 @@ def evm(hopping, envelope):
     aligned = received * np.exp(2j * np.pi * tone_frequencies(hopping.bands) * delay)
 
     gains, errors, references = [], [], []
-    for band in range(BANDS):
+    for band in np.unique(hopping.bands):
         inside = hopping.bands == band
         gain = np.vdot(sent[inside], aligned[inside]) / np.vdot(sent[inside], sent[inside])
         if gain == 0:

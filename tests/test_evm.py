@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from chroma_span import MeasurementError
 from chroma_span import model as behavioural
 from chroma_span.evm import evm_at_output
 from chroma_span.ofdm import band_group
@@ -51,3 +52,19 @@ def test_level_past_the_fitted_steps_is_refused():
     model = flat_model(cubic=2000.0, amplitude_max=0.012)
     with pytest.raises(behavioural.RangeError, match="does not extrapolate"):
         evm_at_output(model, 0.0, GROUP1, symbols=30)
+
+
+@pytest.mark.parametrize("code", [5, 6, 7])
+def test_each_band_alone_with_noise_at_known_density(code):
+    # one band on air all the time sees the same 528 MHz of noise as the hopping signal
+    density = 1e-17
+    expected = 10 * math.log10(density * 528e6 / 1e-3 / 10 ** (-14.0 / 10))
+    operating = evm_at_output(flat_model(noise_w_hz=density), -14.0, GROUP1, symbols=200, code=code)
+    assert operating.sent.bands.tolist() == [code - 5] * 200
+    assert operating.evm.evm_db == pytest.approx(expected, abs=0.1)
+    assert operating.output_dbm == pytest.approx(-14.0, abs=0.005)
+
+
+def test_unknown_code_is_refused():
+    with pytest.raises(MeasurementError, match="time-frequency code 3 is not modelled"):
+        evm_at_output(flat_model(), -14.0, GROUP1, symbols=30, code=3)

@@ -1,12 +1,14 @@
 import math
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from chroma_span import MeasurementError
-from chroma_span import model_bench
+from chroma_span import model_bench, ofdm
+import test_evm
 from writers import BAND1_HZ, TONE1_HZ, printed_times, write_runs, write_touchstone, write_wrdata
 
 FREQUENCY = TONE1_HZ
@@ -143,3 +145,27 @@ def test_failed_simulation_fails(tmp_path):
     (tmp_path / "broken.spice").write_text("* broken deck\nr1 a 0 1k\n.control\nrun\nlet x = nosuchvector\n.endc\n.end\n")
     with pytest.raises(MeasurementError, match="ngspice failed"):
         model_bench.simulate(tmp_path, "broken")
+
+
+# EVM figures: the noise density steps from 1e-17 to 4e-17 W/Hz between the last tone of one
+# band and the first of the next, so the band on the noisy side reads 6.02 dB worse, and the
+# hopping signal sees the mean of its three bands.
+NOISY_BAND = {"band 3": (4.222e9, (1e-17, 4e-17)), "band 1": (3.694e9, (4e-17, 1e-17))}
+
+
+@pytest.mark.parametrize("case", sorted(NOISY_BAND))
+def test_evm_of_each_band_alone(case):
+    edge, (below, above) = NOISY_BAND[case]
+    model = replace(
+        test_evm.flat_model(),
+        noise_hz=np.array([1.584e9, edge - 1e3, edge + 1e3, 9.504e9]),
+        noise_w_hz=np.array([below, below, above, above]),
+    )
+    figures = model_bench.evm_figures(model, ofdm.band_group(1))
+    assert list(figures) == ["evm_db", "evm_tfc5_db", "evm_tfc6_db", "evm_tfc7_db"]
+
+    quiet = 10 * math.log10(1e-17 * 528e6 / 1e-3 / 10 ** (-14.0 / 10))
+    noisy = quiet + 10 * math.log10(4)
+    expected = [noisy, quiet, quiet] if case == "band 1" else [quiet, quiet, noisy]
+    assert [figures[f"evm_tfc{code}_db"] for code in (5, 6, 7)] == pytest.approx(expected, abs=0.1)
+    assert figures["evm_db"] == pytest.approx(quiet + 10 * math.log10(2), abs=0.1)

@@ -452,3 +452,63 @@ def test_bad_mask_frequency(frequency, match):
     with pytest.raises(MeasurementError, match=match):
         fcc_indoor_mask_dbm_per_mhz(np.array([3e9, frequency]))
 
+
+
+# fixed-frequency codes
+
+@pytest.mark.parametrize("code, band", [(5, 0), (6, 1), (7, 2)])
+def test_fixed_code_stays_in_its_band(code, band):
+    fixed = hopping_signal(12, SEED, LEVEL_DBM, GROUP1, code=code)
+    assert fixed.code == code
+    assert fixed.bands.tolist() == [band] * 12
+    assert dbm(fixed.envelope) == pytest.approx(LEVEL_DBM, abs=1e-9)
+
+    # every tone lands within its own band, 528 MHz from the carrier per band step
+    spectrum = np.abs(np.fft.fft(fixed.envelope.reshape(12, SYMBOL_SAMPLES)[:, :ACTIVE_SAMPLES], axis=1)) ** 2
+    frequency = np.fft.fftfreq(ACTIVE_SAMPLES, 1 / SAMPLE_RATE_HZ)
+    used = frequency[np.sum(spectrum, axis=0) > 1e-6 * np.max(np.sum(spectrum, axis=0))]
+    centre = (band - 1) * BAND_WIDTH_HZ
+    assert np.all(np.abs(used - centre) <= 64 * TONE_SPACING_HZ + 1e3)
+    assert evm(fixed, 1.7j * fixed.envelope).evm_db < CLEAN_DB
+
+
+@pytest.mark.parametrize("code", [0, 2, 4, 8, True, 5.0, "5"])
+def test_unknown_code(code):
+    with pytest.raises(MeasurementError, match="time-frequency code .* is not modelled"):
+        hopping_signal(12, SEED, LEVEL_DBM, GROUP1, code=code)
+
+
+def test_fixed_code_that_leaves_its_band():
+    fixed = hopping_signal(12, SEED, LEVEL_DBM, GROUP1, code=6)
+    bands = fixed.bands.copy()
+    bands[3] = 2
+    with pytest.raises(MeasurementError, match="TFC 6 must stay in band 2, visits 2 and 3"):
+        evm(replace(fixed, bands=bands), fixed.envelope)
+
+
+# ripple of 0.25, 0.5 and 1 dB in bands 1, 2 and 3, or the reverse
+RIPPLES = {"rising": (0.25, 0.5, 1.0), "falling": (1.0, 0.5, 0.25)}
+
+
+@pytest.mark.parametrize("order", sorted(RIPPLES))
+@pytest.mark.parametrize("code", [5, 6, 7])
+def test_each_band_alone_sees_its_own_ripple(order, code):
+    # One cycle of ripple across each band, whose depth changes at the band edges where the
+    # sine is zero, behind a 24-sample delay. EVM is (ln 10 / 20) r / sqrt 2 for ripple r.
+    ripples = RIPPLES[order]
+    delay = 24 / SAMPLE_RATE_HZ
+
+    def response(frequency):
+        depth = np.select([frequency < -BAND_WIDTH_HZ / 2, frequency <= BAND_WIDTH_HZ / 2], ripples[:2], ripples[2])
+        gain_db = depth * np.sin(2 * np.pi * frequency / BAND_WIDTH_HZ)
+        return 10 ** (gain_db / 20) * np.exp(-2j * np.pi * frequency * delay)
+
+    fixed = hopping_signal(48, SEED, LEVEL_DBM, GROUP1, code=code)
+    result = evm(fixed, record_filter(fixed.envelope, response))
+    ripple = ripples[code - 5]
+    expected = 20 * math.log10(math.log(10) / 20 * ripple / math.sqrt(2))
+    assert result.evm_db == pytest.approx(expected, abs=0.02)
+    assert result.band_evm_db == pytest.approx([expected], abs=0.02)
+
+    # one band alone pins the delay less tightly than three, to within 0.1 ps here
+    assert result.delay_s == pytest.approx(delay, abs=1e-13)
