@@ -1,8 +1,5 @@
 * chroma-span steady CW compression at the centre of the band group
 
-* The band group, the driver and its inductors come from the configuration's [spice] include.
-* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
-* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 .param amp=0.01

@@ -1,8 +1,5 @@
 * chroma-span whole driver, one tone at each band centre
 
-* The band group, the driver and its inductors come from the configuration's [spice] include.
-* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
-* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 * -25 dBm available from 50 ohm: 35.6 mV open-circuit amplitude

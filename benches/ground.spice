@@ -1,8 +1,5 @@
 * chroma-span ground tolerance: one common inductance from the joined grounds to board ground
 
-* The band group, the driver and its inductors come from the configuration's [spice] include.
-* This copy of the driver only shows signoff which cells the deck reaches. The configuration's
-* copy is read first, and ngspice keeps the first definition of a subcircuit.
 .include ../netlist/driver.spice
 
 * The supply branch of the integration model stays. With an ideal supply the decoupling and the
