@@ -1,4 +1,4 @@
-"""EVM and spectrum of the hopping OFDM signal through the behavioural model."""
+"""EVM and spectrum of OFDM through the behavioural model."""
 
 import argparse
 import math

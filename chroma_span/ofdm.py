@@ -1,4 +1,4 @@
-"""MB-OFDM test signal hopping over one band group, its demodulation, EVM and output spectrum."""
+"""MB-OFDM test signals of one band group, with their EVM and output spectrum."""
 
 import math
 from dataclasses import dataclass, replace

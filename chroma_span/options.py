@@ -1,4 +1,4 @@
-"""Command-line options of the measurement scripts: the band group's frequencies, from the configuration."""
+"""Command-line options of the measurement scripts."""
 
 import argparse
 import math

@@ -1,5 +1,4 @@
-"""Supply power after the bias settles, the decay check after an input kick, and the device
-voltages of a fast power-up."""
+"""Supply power, kick ring-down and power-up stress of the power bench."""
 
 import numpy as np
 

@@ -23,9 +23,9 @@ xdut rfin rfout iref vdd 0 0 driver
 set wr_singlescale
 set wr_vecnames
 
-* 33 steps from -30 to +2 dBm available, 30 cycles each at 40 points a cycle. The bias nodes
-* stay at their idle value through each run, as in the compression bench, so the curves are
-* the fast-envelope ones that an OFDM signal sees.
+* 33 steps from -30 to +2 dBm available, 30 cycles each at 40 points a cycle. As in the
+* compression bench, G2 has only begun to recover from the tone's pull through Cc when each
+* run ends, so the curves are the fast-envelope ones that an OFDM signal sees.
 let period = 1/tone
 let tstep = period/40
 let tstop = 30*period
