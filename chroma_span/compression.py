@@ -61,7 +61,17 @@ def allowed_steps(steps, max_input, where):
         raise MeasurementError(
             f"{where}: the sweep stops at {steps[-1].pin:g} dBm, short of the largest allowed input of {max_input:g} dBm"
         )
-    return [step for step in steps if step.pin <= max_input + STEP_TOLERANCE_DB]
+    allowed = [step for step in steps if step.pin <= max_input + STEP_TOLERANCE_DB]
+    if not allowed:
+        raise MeasurementError(f"{where}: no step at or below the largest allowed input of {max_input:g} dBm")
+    return allowed
+
+
+def worst_step(steps, pairs):
+    """Largest magnitude among the pairs over the steps, and the first step that reaches it."""
+    values = [step.peaks.worst(pairs)[0] for step in steps]
+    index = int(np.argmax(values))
+    return values[index], steps[index].pin
 
 
 def holds_up_to(steps, rating):
@@ -106,19 +116,19 @@ def measure(directory, tone_hz, max_input, rating):
 
     allowed = allowed_steps(steps, max_input, directory / "steps.txt")
     write_table(directory / TABLE_NAME, allowed)
-    rated = max((step.peaks.worst(devices.RATED), step.pin) for step in allowed)
-    body = max((step.peaks.worst(devices.BODY), step.pin) for step in allowed)
+    rated, rated_pin = worst_step(allowed, devices.RATED)
+    body, body_pin = worst_step(allowed, devices.BODY)
 
     figures = Figures()
     figures["op1db_dbm"] = op1db
     figures["gain_db"] = small_signal
     for pair in devices.PAIRS:
         figures[f"peak_{pair}_v"] = max(step.peaks.pair_peak(pair) for step in allowed)
-    figures["vdev_max_v"] = rated[0][0]
-    figures["vdev_max_pin_dbm"] = rated[1]
+    figures["vdev_max_v"] = rated
+    figures["vdev_max_pin_dbm"] = rated_pin
     figures["vdev_holds_pin_dbm"] = holds_up_to(allowed, rating)
-    figures["vbody_max_v"] = body[0][0]
-    figures["vbody_max_pin_dbm"] = body[1]
+    figures["vbody_max_v"] = body
+    figures["vbody_max_pin_dbm"] = body_pin
     figures["vbs_max_v"] = max(step.peaks.forward_max for step in allowed)
     return figures
 

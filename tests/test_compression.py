@@ -235,6 +235,7 @@ def test_idle_pairs_of_every_device(tmp_path):
     assert figures["vbody_max_v"] == pytest.approx(1.80, abs=1e-9)
     assert figures["vbs_max_v"] == pytest.approx(-0.05, abs=1e-9)
     assert figures["vdev_holds_pin_dbm"] == 2
+    assert (figures["vdev_max_pin_dbm"], figures["vbody_max_pin_dbm"]) == (-30, -30)
     assert list(figures) == [
         "op1db_dbm", "gain_db", "peak_vds_v", "peak_vgs_v", "peak_vdg_v", "peak_vdb_v", "peak_vsb_v", "peak_vgb_v",
         "vdev_max_v", "vdev_max_pin_dbm", "vdev_holds_pin_dbm", "vbody_max_v", "vbody_max_pin_dbm", "vbs_max_v",
@@ -345,6 +346,12 @@ def test_sweep_short_of_the_largest_input(tmp_path):
     write_sweep(tmp_path, pins=np.arange(-30.0, 2.0, 1.0))
     with pytest.raises(MeasurementError, match="stops at 1 dBm, short of the largest allowed input of 2 dBm"):
         measure(tmp_path)
+
+
+def test_largest_input_below_the_sweep(tmp_path):
+    write_sweep(tmp_path)
+    with pytest.raises(MeasurementError, match="no step at or below the largest allowed input of -31 dBm"):
+        measure(tmp_path, max_input=-31)
 
 
 def test_early_spike_outside_the_window(tmp_path):
