@@ -1,4 +1,5 @@
 import math
+import tomllib
 
 import numpy as np
 import pytest
@@ -401,3 +402,14 @@ def test_rating_must_be_positive(tmp_path):
     write_sweep(tmp_path)
     with pytest.raises(MeasurementError, match="rating -1.95 V must be positive"):
         compression.measure(tmp_path, FREQUENCY, MAX_INPUT, -1.95)
+
+
+@pytest.mark.parametrize("config, rating", [("signoff/driver.toml", 1.95), ("signoff/driver_bg3.toml", 1.6)])
+def test_configurations_pass_the_largest_input_and_rating(config, rating):
+    data = tomllib.loads((Path(__file__).parent.parent / config).read_text())
+    bench = next(bench for bench in data["bench"] if bench["name"] == "compression")
+    words = bench["post"].split()
+    argv = [data["vars"][word[1:]] if word.startswith("$") else word for word in words[3:]]
+    given = compression.parse_options(argv)
+    assert (given.max_input, given.rating) == (2.0, rating)
+    assert "vbs_max_v" in bench["as_printed"]
