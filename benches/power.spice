@@ -60,8 +60,9 @@ wrdata kick.txt out d1 d2 g1 g2
 * Fast power-up. A 10 ns edge kicks G2 towards VDD through Cc and Cf2 and lifts it for a few
 * hundred ns. The first run takes the edge and the D1 and D2 ringing at a 10 ps step, and the
 * second the whole recovery of the gates at 100 ps. In `signoff sim signoff/driver.toml power`
-* at tt and ff_cold on the extracted core, every peak came within 16 ns of the start, and the
-* split gave the same figures to four digits as one 1 us run at 10 ps, in 99 s against 448 s.
+* at tt and ff_cold on the extracted core, every peak but M2's slowly rising VDS came within
+* 16 ns of the start, and the split gave the same figures to four digits as one 1 us run at
+* 10 ps, in 99 s against 448 s.
 alterparam start = 0
 alterparam kick = 0
 alterparam rise = 10n
