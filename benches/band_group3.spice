@@ -15,8 +15,8 @@
 .csparam wide_low=wide_low
 .csparam wide_high=wide_high
 
-* RF pin of the integration model. Until the core is drawn the pins meet the ports directly, as
-* before, and the 0 V source stands for that connection.
+* RF pin of the integration model. Until the core is drawn, each pin meets its port directly
+* through a 0 V source.
 .subckt rf_pin pin port die
 vpin pin port 0
 .ends rf_pin
