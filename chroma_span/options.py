@@ -1,4 +1,4 @@
-"""Command-line options of the measurement scripts: the band group's frequencies, from the configuration."""
+"""Command-line options of the measurement scripts."""
 
 import argparse
 import math
@@ -23,6 +23,15 @@ def hertz(text, count=None):
     if any(later <= earlier for earlier, later in zip(values, values[1:])):
         raise argparse.ArgumentTypeError(f"'{text}' must rise from left to right")
     return values
+
+
+def finite(text):
+    if not NUMBER.fullmatch(text.strip()):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is out of range")
+    return value
 
 
 def edges(text):
