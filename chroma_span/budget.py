@@ -1,4 +1,4 @@
-"""Numbers behind doc/error_budget.md: OFDM PAPR, compression EVM, ripple and noise limits."""
+"""Figures of doc/error_budget.md."""
 
 import os
 
@@ -8,6 +8,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 SEED = 368
+SPREAD_SEEDS = range(SEED, SEED + 8)
 TONES = 128
 OVERSAMPLING = 4
 SYMBOLS = 100_000
@@ -81,11 +82,15 @@ def papr_statistics(rng):
     }
 
 
+def rapp_saturation(p1db_amplitude):
+    linear_at_p1db = p1db_amplitude / db_to_ratio(-1.0)
+    return linear_at_p1db / (10 ** (RAPP_SMOOTHNESS / 10) - 1) ** (1 / (2 * RAPP_SMOOTHNESS))
+
+
 def rapp(amplitude, p1db_amplitude):
     # amplitude in and out both referred to the output, so the small-signal gain is one
     order = 2 * RAPP_SMOOTHNESS
-    linear_at_p1db = p1db_amplitude / db_to_ratio(-1.0)
-    saturation = linear_at_p1db / (10 ** (RAPP_SMOOTHNESS / 10) - 1) ** (1 / order)
+    saturation = rapp_saturation(p1db_amplitude)
     return amplitude / (1 + (amplitude / saturation) ** order) ** (1 / order)
 
 
@@ -155,6 +160,12 @@ def main():
     print(f"  envelope power, CCDF {CCDF_POINT:.0e}        {papr['sample']:7.2f} dB")
     print(f"  symbol peak at {band_dbm:.1f} dBm average  {band_dbm + papr['symbol']:7.2f} dBm")
 
+    # the 1e-4 point rests on about ten symbols, so its spread over seeds is printed too
+    spread = np.array([papr_statistics(np.random.default_rng(seed))["symbol"] for seed in SPREAD_SEEDS])
+    print(f"  per-symbol PAPR, CCDF {CCDF_POINT:.0e}, seeds {SPREAD_SEEDS[0]} to {SPREAD_SEEDS[-1]}")
+    print(f"    lowest to highest                 {spread.min():7.2f} to {spread.max():.2f} dB")
+    print(f"    standard deviation                {spread.std(ddof=1):7.2f} dB")
+
     # compression
     tones = qpsk(rng, EVM_SYMBOLS)
     samples = modulate(tones)
@@ -167,6 +178,8 @@ def main():
     rapp_limit = crossing(SWEEP_DBM, rapp_db, COMPRESSION_EVM_DB)
     cubic_limit = crossing(SWEEP_DBM, cubic_db, COMPRESSION_EVM_DB)
     print(f"compression, output P1dB {P1DB_OUT_DBM:.1f} dBm, {EVM_SYMBOLS} symbols")
+    saturation_db = ratio_to_db(rapp_saturation(1.0))
+    print(f"  Rapp saturation above the P1dB output   {saturation_db:.2f} dB")
     print(f"  {'Pavg dBm':>9} {'back-off dB':>12} {'Rapp p=2 dB':>12} {'cubic dB':>9}")
     for level, rapp_value, cubic_value in zip(SWEEP_DBM, rapp_db, cubic_db):
         print(f"  {level:9.1f} {P1DB_OUT_DBM - level:12.1f} {rapp_value:12.1f} {cubic_value:9.1f}")

@@ -12,6 +12,16 @@ NEEDED = {
 }
 
 
+def schematic_words(kind):
+    if "schematic" not in kind:
+        return ""
+    return (
+        " Both sweeps here run on the schematic, because a steady sweep on the extracted core would take about "
+        "two hours a corner. The schematic carries no wire or MIM bottom-plate loads, since the extraction of the "
+        "drawn core took the place of their estimates, so these figures leave out what the drawn wiring adds."
+    )
+
+
 def write(out, config_path, document, names):
     defined = corners(read_config(config_path))
     unknown = [name for name in names if name not in defined]
@@ -60,8 +70,7 @@ def write(out, config_path, document, names):
         "",
         "The compression row is judged on the fast figure, taken 30 cycles after the tone starts. "
         "The tone pulls G2 down through Cc at once, and the gate recovers through Rb2 over 100 to 250 ns, "
-        "so the fast figure is the conservative one. Both sweeps here run on the schematic, because a "
-        "steady sweep on the extracted core would take about two hours a corner. The CW bench holds each input step for the time in the last "
+        f"so the fast figure is the conservative one.{schematic_words(kind)} The CW bench holds each input step for the time in the last "
         f"column and reads the output fundamental in two windows of {WINDOW_CYCLES} cycles, {WINDOW_GAP_S * 1e9:g} ns "
         f"apart, at the end of the step. Its post script fails if they differ by more than {SETTLE_LIMIT_DB:g} dB "
         "at any step, so every figure below is the settled one.",

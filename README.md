@@ -39,10 +39,11 @@ stages.
 ## Results
 
 Every figure below comes from `signoff run signoff/driver.toml`, simulated on the core extracted
-from the drawn layout (capacitance only, with the lumped inductors around it), at the five
-corners: tt; ss_hot (ss, 1.62 V, 105 C, res and cap low); ss_cold (ss, 1.62 V, -40 C, high);
-ff_cold (ff, 1.98 V, -40 C, high) and ff_hot (ff, 1.62 V, 105 C, low). Mismatch is 16
-fixed-seed samples at tt. The model rows come from the behavioural model that the model bench
+from the drawn layout (capacitance only, with the lumped inductors around it), at five corners.
+tt is the typical corner at 1.8 V and 27 C. ss_hot runs the ss models at 1.62 V and 105 C with
+low resistors and capacitors, and ss_cold runs them at 1.62 V and -40 C with high ones. ff_cold
+runs the ff models at 1.98 V and -40 C with high passives, and ff_hot runs them at 1.62 V and
+105 C with low ones. Mismatch is 16 fixed-seed samples at tt. The model rows come from the behavioural model that the model bench
 fits to the same extracted core at each corner. doc/datasheet.md has the full electrical table
 with minimum, typical and maximum, the pins, the operating conditions and the main curves.
 
@@ -125,8 +126,9 @@ layout/core.tcl draws the core in Magic from the kit's device generators, with h
 wires. The plot in doc/plots/core_layout.png shows the floor plan: the signal runs from rfin on
 the left edge to rfout on the right edge, the inductor ports sit on the top edge, and the bottom
 row is the vdd decoupling on the vss2 plate. signoff/core.toml checks the core on its own, with
-DRC in KLayout's deck and Magic's full rules, LVS, and S21 of the driver around the extracted
-core at three corners.
+DRC in KLayout's deck and Magic's full rules, LVS in netgen, and S21 of the driver around the
+extracted core at three corners. Antenna and density rules are not run, because signoff checks
+no antennas and checks density only on a cell marked as a finished tile, which the core is not.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -159,9 +161,11 @@ per um of width against VGS at 27 C, with the L = 0.13 um devices also at ss and
 from the gate current of an AC run at 100 MHz, because the instance cgg of the PSP model leaves
 out the overlap capacitance. `make budget` recomputes the figures of doc/error_budget.md.
 
-The project needs ngspice 45, Magic, the SKY130 kit under $PDK_ROOT (and IHP SG13G2 beside it
-for `make tables`), Python 3 with venv, and `signoff`, the sign-off command installed on the
-machine. The last line of `signoff run` is its verdict, and
+The project needs ngspice 45, Magic, KLayout, netgen, Python 3 with venv, and `signoff`, the
+sign-off command installed on the machine, which runs KLayout and Magic for DRC and netgen for
+LVS. Both kits must be under $PDK_ROOT. SKY130 serves band group 1, and IHP SG13G2 serves the
+band-group-3 configuration, its crossings and `make tables`. `make layout-plot` also needs
+KLayout's Python module under $PYTHON_EXE. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 

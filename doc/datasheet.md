@@ -82,9 +82,9 @@ The five corners are each paired with the supply and passive corner that make th
 | ff_cold | ff | 1.98 V | -40 C | high |
 | ff_hot | ff | 1.62 V | 105 C | low |
 
-The supply ramp of 10 ns is the fastest one simulated (the power bench's power-up row), and
-the device voltages stay within the 1.95 V rating during it. Slower ramps, such as the power
-bench's own 1 us, are covered too.
+The supply ramp of 10 ns is the fastest one simulated, and the power bench's power-up run
+records the device voltages during it, which stay within the 1.95 V rating. The power bench's
+1 us ramp records no device voltage, so no slower ramp has been checked for them.
 
 ## Connecting the driver
 

@@ -1,6 +1,6 @@
 # Error budget
 
-chroma-span drives the antenna port of a band group 1 MB-OFDM transmitter whose output is capped by the FCC emission mask. What we need from it is linearity and flatness at a known, low output level, not power. The targets for gain flatness, back-off from P1dB and output noise follow from the mask and from the EVM limit of the standard. Every computed figure on this page comes from `.venv/bin/python -m chroma_span.budget` (numpy, seed 368, about 5 s).
+chroma-span drives the antenna port of a band group 1 MB-OFDM transmitter whose output is capped by the FCC emission mask. What we need from it is linearity and flatness at a known, low output level, not power. The targets for gain flatness, back-off from P1dB and output noise follow from the mask and from the EVM limit of the standard. Every computed figure on this page comes from `make budget` (chroma_span.budget with numpy, seed 368, and seeds 368 to 375 for the spread of the signal peaks, about 30 s).
 
 ## Output level
 
@@ -28,7 +28,7 @@ The envelope of a 128-tone OFDM symbol can in theory reach 10 log10(128) = 21.1 
 | Largest per-symbol PAPR seen | 12.6 dB |
 | Envelope power exceeded by 1e-4 of the samples | 9.6 dB |
 
-Other seeds move the 1e-4 point by about 0.15 dB (11.5 to 11.8 dB over eight seeds). At -14.0 dBm average the 1e-4 symbol peak reaches -2.3 dBm, 0.7 dB above the -3 dBm P1dB requirement, so the rarest peaks see a little more than 1 dB of compression. The compression figures below include this.
+Over eight seeds (368 to 375) the 1e-4 point lies between 11.63 and 11.81 dB, with a standard deviation of 0.07 dB. At -14.0 dBm average the 1e-4 symbol peak reaches -2.3 dBm, 0.7 dB above the -3 dBm P1dB requirement, so the rarest peaks see a little more than 1 dB of compression. The compression figures below include this.
 
 ## EVM allowance
 
@@ -67,7 +67,7 @@ with A_sat set so that the output P1dB is exactly -3 dBm (A_sat is then 2.2 dB a
 | -9 dBm | 6 dB | -30.9 dB | -31.8 dB |
 | -8 dBm | 5 dB | -28.1 dB | -29.7 dB |
 
-At -14.0 dBm the compression error is far below its share. The -32 dB share is reached at 6.4 dB of back-off (Rapp) or 6.1 dB (cubic), so EVM alone asks for an output P1dB of about -7.6 dBm. The -3 dBm requirement gives 11 dB of back-off and leaves about 4.6 dB for loss after the driver (A2), AM/PM (A5) and the spread of P1dB over the corners. The 0 dBm stretch goal gives 14 dB (-59.7 dB Rapp, -48.1 dB cubic).
+At -14.0 dBm the compression error is far below its share. The -32 dB share is reached at 6.4 dB of back-off (Rapp) or 6.1 dB (cubic), so EVM alone asks for an output P1dB of about -7.6 dBm. The -3 dBm requirement gives 11 dB of back-off and leaves about 4.6 dB for loss after the driver (A2), AM/PM (A5) and the spread of P1dB over the corners. The 0 dBm stretch goal gives 14 dB, where the output's 14 dB back-off row reads -59.7 dB (Rapp) and -48.1 dB (cubic).
 
 ## Noise
 
