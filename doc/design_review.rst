@@ -1,12 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it (findings R1 to
-R12). A second reading of the plan and the specification raised case S1. The first cut was then
-run through stress cases by a designer who had no part in it (V1 to V7), and the changed plan
-for grounds, supply and band group 3 was read again (W1 to W4). The table keeps the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it. W2 and
-W4 also bind the band-group-3 version, whose rows are W2-bg3 and W4.
+The plan was read against the specification, the kit's model files and signoff's manual
+before design work, with hand calculations and no simulation (findings R1 to R12), and a second
+reading raised case S1. The first cut was run through stress cases at single corners (a supply
+and ground model, added parasitics, steady CW compression, power-up and noise), and its
+measurement code was tried against 27 slips, each applied to a copy (V1 to V7). The changed plan
+for grounds, supply and band group 3 was read again (W1 to W4). The drawn core, the model and the
+band-group-3 schematic were then run one bench at a time at single corners, and the measurement
+and model code was tried against 43 slips (X1 to X10). Y5, from the reading of the modes plan,
+replaces the first fix for X6. The table keeps the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. W2 and W4 also bind the band-group-3
+version, whose rows are W2-bg3 and W4.
 
 Unless a row says otherwise, a figure in the last column is from ``signoff run
 signoff/driver.toml`` on the extracted core at the five corners.
@@ -151,7 +156,9 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - medium
      - A test with a known answer for each slip, in both orders where a worst is picked. The
        three tests now call the package.
-     - pytest. Each new test was run against a copy with its slip applied and failed there.
+     - pytest, in ``tests/test_sparam.py``, ``tests/test_compression.py``, ``tests/test_tone.py``,
+       ``tests/test_power.py`` and ``tests/test_entry_points.py``. The runs of each test against
+       its slip were not recorded.
    * - V7
      - At 20 GHz abs(S22) was -0.12 dB and mu 1.01.
      - low
@@ -199,3 +206,109 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - ``op1db`` and ``device_voltage`` of ``signoff run signoff/driver_bg3.toml`` on the
        schematic: +1.3 dBm at ss_hot, +1.7 dBm at ss_cold and +1.9 dBm at ff_hot, and at most
        1.38 V against 1.6 V.
+   * - X1
+     - The drawn core ran vss1 as one narrow metal1 trunk to a pin at the far left edge, with Rs1
+       on a long strap to it. A resistance extraction puts nearly a whole degeneration resistor
+       in that path, which the capacitance-only extraction cannot see, and S21 and S11 move with
+       it.
+     - high
+     - The ground returns are redrawn wide, with the vss1 and vss2 pins beside the devices they
+       serve. A command bench ``ground_return`` in ``signoff/core.toml`` extracts the
+       resistance of both ground nets and prints the resistance from each degeneration resistor
+       and replica to its pin.
+     - Row ``ground_return`` of ``signoff run signoff/core.toml`` (at most 0.5 ohm), and every
+       row on the redrawn extraction.
+   * - X2
+     - At ff_cold M1's VDS passes the 1.95 V rating at inputs below the datasheet's largest
+       (+2 dBm at 3.96 GHz). The device-voltage row read only the first step past P1dB and took
+       the signed maximum.
+     - high
+     - The device voltages are read as magnitudes on every terminal pair, the body included, up
+       to the datasheet's largest input at every corner.
+     - Project rows ``device_voltage``, a body-pair row and a forward-bias row at every corner.
+   * - X3
+     - Band group 3. M3's body is on vss1, so its drain-to-body voltage is VDS2 + VDS3, which
+       passes the 1.6 V safe-operating-area limit of the SG13G2 model library near P1dB. The
+       row watched VDS and VDG only.
+     - high
+     - Repaired when the band-group-3 core is drawn, with the body pairs of X2 and a cascode
+       arranged to hold them (a documented junction rating, an isolated body, or a lower D2
+       swing that then sets the datasheet's largest input). A thick-oxide cascode does not help,
+       since sg13_hv_nmos has the same drain-to-body limit.
+     - The pending row band-group-3-core until then, and the band-group-3 device-voltage rows.
+   * - X4
+     - Band group 3. The rppd legs of Rs1 and Rs2 are shorter than the kit's 0.50 um minimum
+       (Rppd.e), so the core cannot be drawn as simulated.
+     - high
+     - Repaired when the band-group-3 core is drawn, with legs of 0.5 um widened to keep the
+       values, the replicas rescaled and ss_cold rechecked.
+     - The pending row band-group-3-core until then, and DRC of the drawn band-group-3 core.
+   * - X5
+     - The replicas sit alone in their own rings with no dummy fingers, so their stress differs
+       from that of the RF devices and the drain currents move away from the mirror ratios.
+       Magic writes no sa or sb, so no extracted run can show it.
+     - medium
+     - Dummy fingers on continuous diffusion at both ends of every replica and RF device.
+     - The drain currents ``id1_ma`` and ``id2_ma`` that the power bench prints, and
+       doc/plots/core_layout.png.
+   * - X6
+     - The bottom plates of Cf1 and Cc sit on D1 and that of Cf2 on D2. From schematic to
+       extraction S21 falls at the high band edge, S22 rises, and the ripple within band 3
+       grows past the error budget's allowance at every corner but ff_hot.
+     - medium
+     - Each feedback branch is reversed so that its capacitor sits at the gate (G1, Cf1, Rf1, D1
+       and G2, Cf2, Rf2, D2). The plates of Cc and Cf2 on the interstage node are counted when
+       L1 is tuned, and L1, L2 and Lm are re-centred on the extraction.
+     - The ripple ``flatness_db`` that the sparam bench prints at every corner.
+   * - Y5
+     - The first fix for X6 moved the bottom plates of Cf1 and Cf2 off the drains. At RF a 5 to
+       6 pF capacitor ties its two plates together, so the move hardly changes the drain's load.
+     - high
+     - Dropped for the reversed feedback branches of X6.
+     - As X6.
+   * - X7
+     - The integration model had no bond or pad on the RF pins, which lower S21 at ss_hot, and
+       more so with X1's trunk.
+     - medium
+     - A bond and a pad on each RF pin in the package bench, which the datasheet states.
+     - The package rows at every corner (``package_s21_min``, ``package_s11_max``,
+       ``package_s22_max``, ``package_k_min``, ``package_delta_max`` and
+       ``package_quiet_output``).
+   * - X8
+     - 13 of 43 slips in the measurement and model code passed every test. The serious ones were
+       a dropped conjugate on a complex residue in the S21 fit, S12 read as S21 by the model
+       bench, min for max in the noise figure's worst point, onoise over R in place of onoise
+       squared over R in the model's noise, and a flatness window that missed the band's edge
+       points. The minor ones were fit_errors' band window, a right-half-plane pole accepted on
+       load, the spectrum plot's worst corner and a repeated Touchstone frequency accepted.
+     - medium
+     - A test with a known answer for each slip, in both orders where a worst is picked.
+     - pytest: ``tests/test_model_fit.py`` (a Q = 2 resonance with a complex residue over the
+       whole fit range, fit_errors' window, unstable poles on load),
+       ``tests/test_model_bench_runs.py`` (S21 against S12, the noise worsts at either band
+       edge, the measure step run to the end with its saved noise table),
+       ``tests/test_flatness.py``, ``tests/test_evm_worst.py`` and ``tests/test_touchstone.py``.
+       The runs of each test against its slip are not recorded.
+   * - X9
+     - Claims that no run backed. The datasheet said the 1 us ramp was covered for device
+       voltages, this table said who did the work and that each V6 test failed on its slip, the
+       error budget's eight-seed figure was not what its generator runs, the README listed IHP
+       for the tables only, left out KLayout and netgen and presented DRC as complete, and
+       doc/cw.md did not say that it ran on the schematic without wire loads. Two bench
+       comments said that the bias nodes stay at their idle value through a tone.
+     - low
+     - doc/datasheet.md names the 10 ns power-up as the run that records device voltages. This
+       table says what was run and that V6's runs against the slips were not recorded.
+       doc/error_budget.md takes its figures from the output of ``make budget``. README.md
+       lists every tool and kit and the DRC rules that are not run. doc/cw.md states its
+       netlist. The comments in benches/compression.spice and benches/model/tones.spice are
+       not corrected yet.
+     - Reading.
+   * - X10
+     - Band group 3. The estimated wire loads on the RF nodes are about half of what the
+       band-group-1 extraction shows on devices of the same size, with none at the cascode node.
+     - low
+     - Repaired when the band-group-3 core is drawn, with its extraction in place of the
+       estimates.
+     - The pending row band-group-3-extracted-rows until then, and the band-group-3 rows on the
+       extraction.
