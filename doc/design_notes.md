@@ -5,25 +5,25 @@ Figures name the run that made them.
 
 ## S11 above -6 dB at the low band edge with L1 = 4 nH
 
-The first cut had L1 = 4 nH and Rf1 = 485 ohm (l = 3 um). S11 was -4.2 dB at 3.168 GHz
-(scratch S-parameter run, tt, ideal gate bias). L1 = 4 nH resonated D1 well above the band, so
-below 4 GHz the stage-1 load was capacitive and the feedback resistor saw a gain with a large
-phase, which pulled the input conductance away from 20 mS. We shortened Rf1 to 314 ohm
-(l = 1.5 um) and raised L1 to 6.5 nH, which puts the D1 resonance near 3.4 GHz as planned. S11
-was then -9.8 dB worst in band (signoff sim sparam, tt, first-cut schematic).
+The first cut had L1 = 4 nH and Rf1 = 485 ohm (l = 3 um). S11 was -4.2 dB at 3.168 GHz (scratch
+S-parameter run, tt, ideal gate bias). L1 = 4 nH resonated D1 well above the band, so below 4
+GHz the stage-1 load was capacitive and the feedback resistor saw a gain with a large phase,
+which pulled the input conductance away from 20 mS. We shortened Rf1 to 314 ohm (l = 1.5 um) and
+raised L1 to 6.5 nH, which puts the D1 resonance near 3.4 GHz as planned. S11 was then -9.8 dB
+worst in band (signoff sim sparam, tt, first-cut schematic).
 
 ## S22 at -6.5 dB with Cm = 0.3 pF
 
-With Cm = 0.3 pF and L2 = 6 nH the drain saw too little step-up, and S22 was -6.5 dB at
-3.168 GHz (scratch ngspice run with an ideal gate bias, tt). Cm = 0.5 pF with L2 = 8 nH gave
--8.2 dB worst in band (signoff sim sparam, tt, first-cut schematic).
+With Cm = 0.3 pF and L2 = 6 nH the drain saw too little step-up, and S22 was -6.5 dB at 3.168
+GHz (scratch ngspice run with an ideal gate bias, tt). Cm = 0.5 pF with L2 = 8 nH gave -8.2 dB
+worst in band (signoff sim sparam, tt, first-cut schematic).
 
 ## Port source power in ngspice
 
 A port source with `pwr P` delivered P/2 into a matched 50 ohm load in a test deck (0.2235 V
 amplitude for pwr 1e-3), so the first compression sweep read 3 dB low. The large-signal benches
-now drive a plain sine source through a 50 ohm resistor, whose open-circuit amplitude is
-sqrt(8 R P) for an available power P.
+now drive a plain sine source through a 50 ohm resistor, whose open-circuit amplitude is sqrt(8
+R P) for an available power P.
 
 ## Compression is the fast-envelope figure
 
@@ -31,74 +31,75 @@ The gate bias networks settle over 100 to 250 ns, far longer than one compressio
 cycles, 7.6 ns). The tone rectifies at G2 and pulls it down by about 15 mV through Cc, and the
 bench reads the output before Rb2 has brought the gate back. An earlier version of this note
 said that the gates stay at their idle voltage and that the figure is therefore the one a fast
-envelope sees. That was wrong in direction: the bench's figure is about 1 dB below the steady
-CW P1dB (first cut, tt: +4.62 against +5.61 dBm), so it is the conservative one and stays the
-row. `make cw` records the steady figure (doc/cw.md).
+envelope sees. That was wrong in direction: the bench's figure is about 1 dB below the steady CW
+P1dB (first cut, tt: +4.62 against +5.61 dBm), so it is the conservative one and stays the row.
+`make cw` records the steady figure (doc/cw.md).
 
 ## M1 current 20 % above its mirror ratio
 
 With a 200 uA replica, M1 (a 1:20 multiple of its replica) ran at 4.85 mA in the driver at tt
-instead of 4 mA (bias block test deck and signoff sim function, tt). The replica sits at
-VDS = VGS = 0.87 V while M1's drain sits at 1.47 V, and at L = 0.15 um DIBL and channel-length
+instead of 4 mA (bias block test deck and signoff sim function, tt). The replica sits at VDS =
+VGS = 0.87 V while M1's drain sits at 1.47 V, and at L = 0.15 um DIBL and channel-length
 modulation lift M1's current by about 36 % per volt. We set the stage-1 PMOS mirror to 1:3.5
 (175 uA), which gives 4.4 mA. A cascoded replica would track the drain voltage better but needs
-headroom that the mirror does not have at 1.62 V. In the repaired design, with both sources degenerated and
-M1's drain at 1.35 V, the mirror is 1:4.5 (225 uA) and M1 runs at 5.0 mA (scratch
-operating-point run, tt).
+headroom that the mirror does not have at 1.62 V. In the repaired design, with both sources
+degenerated and M1's drain at 1.35 V, the mirror is 1:4.5 (225 uA) and M1 runs at 5.0 mA
+(scratch operating-point run, tt).
 
 ## Compression sweep too short for a weak stage 2
 
 With the stage-2 mirror at 1:1 (the psource2_copied fault) the gain compressed by only 0.66 dB
 up to -4 dBm input, so the sweep ended without a P1dB and the post script failed (signoff run,
-fault copy, tt). A failed measurement catches nothing, so the sweep now runs to 0 dBm input,
-and that fault is aimed at s21_min, which it fails at ss_hot (6.5 dB) and ff_hot (7.7 dB)
-(signoff sim sparam on a patched copy).
+fault copy, tt). A failed measurement catches nothing, so the sweep now runs to 0 dBm input, and
+that fault is aimed at s21_min, which it fails at ss_hot (6.5 dB) and ff_hot (7.7 dB) (signoff
+sim sparam on a patched copy).
 
 ## The first cut was stable only with an ideal ground
 
 With both ports on board ground, the 1 nH supply branch kept and one inductance from the joined
-grounds to board ground, the first cut held K above 1 and abs(delta) below 1 only up to 75 pH
-at tt, 145 pH at ss_hot, 65 pH at ss_cold, 45 pH at ff_cold and 105 pH at ff_hot (signoff sim
+grounds to board ground, the first cut held K above 1 and abs(delta) below 1 only up to 75 pH at
+tt, 145 pH at ss_hot, 65 pH at ss_cold, 45 pH at ff_cold and 105 pH at ff_hot (signoff sim
 ground at each corner, 5 pH steps, first-cut sizes with only the ground split). So it fails the
-50 pH row at ff_cold. K fell first near 1.9 GHz, where the 6 pF of vdd decoupling resonates
-with the supply inductance, and the 23.4 dB of S21 at ff_cold put that resonance inside the
-loop that the shared ground closes. We gave stage 2 its own return (vss2), made the decoupling
-30 pF with two of its five squares behind 6.5 ohm, gave M3's gate its own RC to vss2, put
-6.5 ohm in series with Cm and brought the gain back to budget (next note). The tolerance is now
-185 pH at ff_cold and 265 pH or more at the other corners (signoff sim ground, five corners).
+50 pH row at ff_cold. K fell first near 1.9 GHz, where the 6 pF of vdd decoupling resonates with
+the supply inductance, and the 23.4 dB of S21 at ff_cold put that resonance inside the loop that
+the shared ground closes. We gave stage 2 its own return (vss2), made the decoupling 30 pF with
+two of its five squares behind 6.5 ohm, gave M3's gate its own RC to vss2, put 6.5 ohm in series
+with Cm and brought the gain back to budget (next note). The tolerance is now 185 pH at ff_cold
+and 265 pH or more at the other corners (signoff sim ground, five corners).
 
 ## Gain spread over corners
 
 The first cut's S21 ran from 15.6 dB (ss_hot) to 23.4 dB (ff_cold), and most of the 7.8 dB came
-from temperature: at the same bias current gm falls by about a third from -40 C to 105 C
-(M1 gives 51 mS at ff_cold against 33 mS at ss_hot, at 5.3 and 4.7 mA, in scratch
-operating-point runs of the repaired design), and ss_hot also pairs it with low Rf. Shortening the feedback resistors alone lowers the gain but keeps the
-spread. We degenerated both sources instead (Rs1 = 9.8 ohm, Rs2 = 4.9 ohm, gm Rs of 0.4 and
-0.33), so more of each stage's gain is set by resistor ratios, and scaled each replica's
-source resistor to keep the mirror ratio. A first try with 14.7 and 9.8 ohm cut the spread to
-5 dB but left 9.6 dB at ss_hot (signoff sim sparam). The final sizes give 12.1 to 16.3 dB, a
-spread of 4.2 dB (signoff sim sparam, five corners, schematic with bottom plates).
+from temperature: at the same bias current gm falls by about a third from -40 C to 105 C (M1
+gives 51 mS at ff_cold against 33 mS at ss_hot, at 5.3 and 4.7 mA, in scratch operating-point
+runs of the repaired design), and ss_hot also pairs it with low Rf. Shortening the feedback
+resistors alone lowers the gain but keeps the spread. We degenerated both sources instead (Rs1 =
+9.8 ohm, Rs2 = 4.9 ohm, gm Rs of 0.4 and 0.33), so more of each stage's gain is set by resistor
+ratios, and scaled each replica's source resistor to keep the mirror ratio. A first try with
+14.7 and 9.8 ohm cut the spread to 5 dB but left 9.6 dB at ss_hot (signoff sim sparam). The
+final sizes give 12.1 to 16.3 dB, a spread of 4.2 dB (signoff sim sparam, five corners,
+schematic with bottom plates).
 
 ## S11 of -6.1 dB after degeneration
 
 Degeneration lowered stage 1's gain to about 2.3, so with Rf1 at 427 ohm the input resistance
-rose to 82 to 97 ohm across the band and S11 reached -6.07 dB at tt (signoff sim sparam).
-Rin = Rf1/(1 + Av1) wants Rf1 near 50 (1 + Av1), so Rf1 went down to 285 ohm and M1's current
-up to 5 mA, and S11 is now -8.4 dB at worst.
+rose to 82 to 97 ohm across the band and S11 reached -6.07 dB at tt (signoff sim sparam). Rin =
+Rf1/(1 + Av1) wants Rf1 near 50 (1 + Av1), so Rf1 went down to 285 ohm and M1's current up to 5
+mA, and S11 is now -8.4 dB at worst.
 
 ## Bottom plates and wire loads moved the band
 
-Adding the MIM bottom plates (45 fF on each 54 um square) and 30 fF of wiring at g1, d1, g2,
-the cascode node and d2 made S21 droop 1 dB towards the top band edge and left S22 at -5.4 dB
-at ss_hot (signoff sim sparam). Lm went from 1.5 to 2.5 nH, L1 from 6.5 to 5.5 nH and L2 from
-8 to 7 nH, with L2 chosen on the package bench so that the supply branch is present. S22 is
-now -7.1 dB at worst and S11 -8.4 dB.
+Adding the MIM bottom plates (45 fF on each 54 um square) and 30 fF of wiring at g1, d1, g2, the
+cascode node and d2 made S21 droop 1 dB towards the top band edge and left S22 at -5.4 dB at
+ss_hot (signoff sim sparam). Lm went from 1.5 to 2.5 nH, L1 from 6.5 to 5.5 nH and L2 from 8 to
+7 nH, with L2 chosen on the package bench so that the supply branch is present. S22 is now -7.1
+dB at worst and S11 -8.4 dB.
 
 ## A node named gnd
 
-The first ground-tolerance deck joined vss1 and vss2 on a node called gnd. ngspice treats gnd
-as node 0, so the swept inductor was shorted on both ends, the operating point reported a
-singular matrix and every step gave the same K. The node is now called joined.
+The first ground-tolerance deck joined vss1 and vss2 on a node called gnd. ngspice treats gnd as
+node 0, so the swept inductor was shorted on both ends, the operating point reported a singular
+matrix and every step gave the same K. The node is now called joined.
 
 ## wrs2p found no S-parameters
 
@@ -109,10 +110,10 @@ control block, after the S-parameter runs and before the transient.
 ## The output still looked lossless near 20 GHz
 
 With 6.5 ohm in series with Cm, abs(S22) at 20 GHz stayed at -0.09 dB and mu at 1.01 at every
-corner (scratch runs of the signoff sparam deck). Past the band Lm isolates D2 from the port,
-so nothing at D2 can add loss there. A snubber of 49 ohm and 0.1 pF from lm to vss2 takes
-abs(S22) at 20 GHz to -2.6 to -4.3 dB and mu to 1.35 to 1.64, for 0.1 to 0.2 dB of in-band S21
-and 0.5 dB of S22, which Lm at 2.7 nH (from 2.5 nH) wins back.
+corner (scratch runs of the signoff sparam deck). Past the band Lm isolates D2 from the port, so
+nothing at D2 can add loss there. A snubber of 49 ohm and 0.1 pF from lm to vss2 takes abs(S22)
+at 20 GHz to -2.6 to -4.3 dB and mu to 1.35 to 1.64, for 0.1 to 0.2 dB of in-band S21 and 0.5 dB
+of S22, which Lm at 2.7 nH (from 2.5 nH) wins back.
 
 ## Resistors of l = 0.5 failed Magic's DRC
 
@@ -145,21 +146,21 @@ schematic, and the power bench 198 s, most of it in the 1 us power-up at a 10 ps
 sim, tt, one thread each). The whole `signoff run signoff/driver.toml` took 859 s on 8 cores,
 551 s of it in the rows. The final `.ci/run`, on a clean clone with an empty HOME and 8 cores,
 took 990 s: pytest 23 s, signoff/core.toml about 40 s, and signoff/driver.toml with 560 s in the
-rows and 348 s in the faults. With the model bench added at every corner (about 150 s a corner, most of it
-in the 33 tone steps on the extraction), `signoff run signoff/driver.toml` took 1084 s on 8
-cores at commit d249e8e, and `.ci/run` on a clean clone at commit 0ae0de5 took 1010 s. With the
-band-group-3 configuration added (its whole `signoff run` takes 84 s on the schematic), `.ci/run`
-on a clean clone at commit 47dbb1c took 1360 s on 8 cores.
+rows and 348 s in the faults. With the model bench added at every corner (about 150 s a corner,
+most of it in the 33 tone steps on the extraction), `signoff run signoff/driver.toml` took 1084
+s on 8 cores at commit d249e8e, and `.ci/run` on a clean clone at commit 0ae0de5 took 1010 s.
+With the band-group-3 configuration added (its whole `signoff run` takes 84 s on the schematic),
+`.ci/run` on a clean clone at commit 47dbb1c took 1360 s on 8 cores.
 
 ## Circuit faults on the drawn core
 
 Once the driver's rows were simulated on the extraction, the circuit faults that patched only
-the netlist changed nothing that was simulated, and none was caught (signoff run, faults
-check). A slip entered in the schematic is drawn too, so each circuit fault now patches the
-netlist and layout/core.tcl alike and rebuilds the layout in its copy. On the extracted core cin_tenth
-gives S11 of -3.03 dB at ff_hot and psource2_copied S21 of 2.45 dB at ss_hot, and both are
-caught. cf1_tenth (S11 -7.81 dB at ss_hot) and replica2_double (P1dB +0.10 dBm at ss_hot) stay
-listed misses (signoff run, faults check).
+the netlist changed nothing that was simulated, and none was caught (signoff run, faults check).
+A slip entered in the schematic is drawn too, so each circuit fault now patches the netlist and
+layout/core.tcl alike and rebuilds the layout in its copy. On the extracted core cin_tenth gives
+S11 of -3.03 dB at ff_hot and psource2_copied S21 of 2.45 dB at ss_hot, and both are caught.
+cf1_tenth (S11 -7.81 dB at ss_hot) and replica2_double (P1dB +0.10 dBm at ss_hot) stay listed
+misses (signoff run, faults check).
 
 ## Gain flatness in band 3
 
@@ -169,11 +170,11 @@ less than 0.1 dB from -20 to -12 dBm at every corner, and band 3 is always the w
 between 3.45 and 3.78 GHz and falls towards the top of the group, by 1.17 dB across band 3
 (4.224 to 4.752 GHz) at tt and 1.65 dB at ss_cold, against the 0.78 dB peak to peak that the
 error budget gives the ripple. Only ff_hot meets it, with 0.75 dB (band.s2p of each corner,
-`signoff run signoff/driver.toml` at commit d249e8e). The EVM row of
--27 dB still holds at every corner, with -29.5 dB at ss_cold the worst, because bands 1 and 2 are
-flatter than their share and the three bands add as a root sum of squares. The sizes were not
-changed. Flattening the top of the group means moving L2 and Lm on the extracted core, and
-the record above gives the margin that a change would have to keep.
+`signoff run signoff/driver.toml` at commit d249e8e). The EVM row of -27 dB still holds at every
+corner, with -29.5 dB at ss_cold the worst, because bands 1 and 2 are flatter than their share
+and the three bands add as a root sum of squares. The sizes were not changed. Flattening the top
+of the group means moving L2 and Lm on the extracted core, and the record above gives the margin
+that a change would have to keep.
 
 ## The spectrum needs a long record
 
@@ -186,8 +187,8 @@ and ripple, since -14.0 dBm spread evenly over a band is the mask's own level.
 ## The AM-PM fit and its reference phase
 
 The first AM-PM polynomial had no constant term and took its phase against the smallest tone
-step. Its own small-signal phase then sat a fraction of a degree off that step, and a test
-with a known quadratic phase failed by 0.016 degrees at the small end. The fit now carries a
+step. Its own small-signal phase then sat a fraction of a degree off that step, and a test with
+a known quadratic phase failed by 0.016 degrees at the small end. The fit now carries a
 constant, which is the small-signal phase that S21 already holds, and drops it from the model.
 
 ## The mirror fault in the model
@@ -207,16 +208,16 @@ and the operating point is still 11 dB below P1dB.
 
 ## Band group 3: M2's headroom at ss_cold
 
-M3's gate sits at vdd, so M2 gets vdd less VGS3 less its own degeneration. With M3 at M2's
-width plus half (300 um), M2 idled at 0.286 V against a VDsat of 0.245 V at ss_cold, 41 mV from
-triode (scratch op run on the schematic, 1.08 V, -40 C). At 400 um, twice M2's width, VGS3
-fell from 0.78 to 0.75 V and M2 kept 0.312 V, 67 mV above VDsat. The extra width at D2 also
-moved S22 from -5.3 to -6.5 dB at ss_hot. The tracking replica for M3's gate was not needed,
-since op1db holds at +1.3 dBm at ss_hot and +1.7 dBm at ss_cold (`signoff run
-signoff/driver_bg3.toml`, schematic). The bias mirrors are thin at the same corner. Their PMOS sources keep
-only 0.21 and 0.24 V against a VDsat of 0.17 and 0.20 V at ss_cold (scratch op run), and M1 and
-M2 run at 9.3 and 11.6 mA there against 11.4 and 14.7 mA at tt (power bench). A stage-2 or
-mirror change for band group 3 must recheck them.
+M3's gate sits at vdd, so M2 gets vdd less VGS3 less its own degeneration. With M3 at M2's width
+plus half (300 um), M2 idled at 0.286 V against a VDsat of 0.245 V at ss_cold, 41 mV from triode
+(scratch op run on the schematic, 1.08 V, -40 C). At 400 um, twice M2's width, VGS3 fell from
+0.78 to 0.75 V and M2 kept 0.312 V, 67 mV above VDsat. The extra width at D2 also moved S22 from
+-5.3 to -6.5 dB at ss_hot. The tracking replica for M3's gate was not needed, since op1db holds
+at +1.3 dBm at ss_hot and +1.7 dBm at ss_cold (`signoff run signoff/driver_bg3.toml`,
+schematic). The bias mirrors are thin at the same corner. Their PMOS sources keep only 0.21 and
+0.24 V against a VDsat of 0.17 and 0.20 V at ss_cold (scratch op run), and M1 and M2 run at 9.3
+and 11.6 mA there against 11.4 and 14.7 mA at tt (power bench). A stage-2 or mirror change for
+band group 3 must recheck them.
 
 ## Band group 3: the benches found no cells
 
@@ -224,9 +225,9 @@ With stage1, stage2 and bias listed as the band-group-3 cells, `signoff sim` gav
 deck an empty cells.spice and ngspice stopped with "unknown subckt stage1". signoff finds the
 cells a deck uses through the deck's own subcircuits, and the shared decks reach only the
 driver, whose band-group-3 copy comes from the configuration's include. The band-group-3
-configuration now lists core as its cell, with the core's schematic and the three leaf blocks
-as its netlist, as band group 1 does with its drawn core. The model bench then gets the whole
-core in $SIGNOFF_NETLIST too.
+configuration now lists core as its cell, with the core's schematic and the three leaf blocks as
+its netlist, as band group 1 does with its drawn core. The model bench then gets the whole core
+in $SIGNOFF_NETLIST too.
 
 ## Band group 3: the model bench's own start-up file
 
@@ -239,8 +240,8 @@ models, so the bench now writes none and fails if that file is missing.
 
 bg3_replica2_double (the stage-2 replica at twice its width) takes M2 near half its current. S21
 falls by 1.7 dB to 10.26 dB at ss_hot and the output P1dB stays near +0.8 dBm, so no row catches
-it and it stays a listed miss. bg3_rf2_tenth (Rf2 at a tenth of its length) is caught by
-s21_min at every corner and moves the model: its S21 at 7.128 GHz falls from 16.19 to 5.71 dB at
-tt and its op1db from +3.59 to -0.43 dBm (`signoff sim signoff/driver_bg3.toml model --corner
+it and it stays a listed miss. bg3_rf2_tenth (Rf2 at a tenth of its length) is caught by s21_min
+at every corner and moves the model: its S21 at 7.128 GHz falls from 16.19 to 5.71 dB at tt and
+its op1db from +3.59 to -0.43 dBm (`signoff sim signoff/driver_bg3.toml model --corner
 tt,ss_hot` on a copy with the patch applied). bg3_cin_tenth is caught by s11_max (-2.6 dB at
 ss_hot).
