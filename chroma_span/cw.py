@@ -1,4 +1,4 @@
-"""Steady CW output 1-dB compression at the centre of the band group, once the gate bias has settled at each step."""
+"""Steady CW output P1dB at the centre of the band group."""
 
 import numpy as np
 

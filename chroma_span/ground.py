@@ -1,4 +1,4 @@
-"""Ground tolerance: the largest common ground inductance at which the driver stays unconditionally stable."""
+"""Ground tolerance of the driver."""
 
 import numpy as np
 

@@ -1,4 +1,4 @@
-"""Behavioural model of the driver at one corner: S21, then AM-AM and AM-PM, then added noise."""
+"""Behavioural model of the driver at one corner."""
 
 import math
 import warnings
