@@ -15,18 +15,27 @@ CROSSINGS := ss_hot_high,ss_cold_low,ff_cold_low,ff_hot_high,ss_cold_1v98_low,ss
 OUTSIDE_BG3 := signoff/outside/driver_bg3_outside.toml
 CROSSINGS_BG3 := ss_hot_wcs,ss_cold_bcs,ff_cold_bcs,ff_hot_wcs,ss_cold_1v32_bcs,ss_cold_1v32_wcs,ff_hot_1v32_bcs,ff_hot_1v32_wcs
 
-.PHONY: all setup test pytest signoff layout layout-plot tables budget plots cw crossings model evm datasheet clean
+.PHONY: all $(BENCHES:%=sim-%) setup test pytest signoff layout layout-plot tables budget plots cw crossings model evm datasheet clean
 
-# typical corner, extracted core
-all: setup layout
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/driver.toml $$bench --corner tt > build/sim_$$bench.log 2>&1 \
-	    || { cat build/sim_$$bench.log; exit 1; }; \
-	  grep "^$$bench tt:" build/sim_$$bench.log; \
-	done
-	@echo; echo "Typical corner, extracted core (signoff sim, tt)"
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/driver.sim.$$bench/spec/table.md; done \
-	  | sort -u | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
+# Typical corner on the extracted core, every bench at once. Mismatch is left to make test.
+SIM_DIR := build/sim
+JOBS ?= $(words $(BENCHES))
+TABLE_HEAD := | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|
+
+all:
+	@status=0; $(MAKE) --no-print-directory -k -j $(JOBS) $(BENCHES:%=sim-%) || status=1; \
+	echo; echo "Typical corner, extracted core (signoff sim, tt)"; \
+	for bench in $(BENCHES); do \
+	  tail -n +3 $(SIM_DIR)/$$bench/spec/table.md 2>/dev/null || echo "| $$bench: no table | | | | | | | failed |"; \
+	done | awk '!seen[$$0]++' | sed '1i $(TABLE_HEAD)'; \
+	exit $$status
+
+# one bench at tt, its result line printed when it ends
+$(BENCHES:%=sim-%): sim-%: setup layout
+	@mkdir -p $(SIM_DIR) && rm -rf $(SIM_DIR)/$* $(SIM_DIR)/$*.log
+	@signoff sim signoff/driver.toml $* --corner tt --samples 0 --out $(SIM_DIR)/$* > $(SIM_DIR)/$*.log 2>&1 \
+	  || { tail -n 20 $(SIM_DIR)/$*.log; echo "$* tt: failed ($(SIM_DIR)/$*.log)"; exit 1; }
+	@grep "^$* tt:" $(SIM_DIR)/$*.log || { echo "$* tt: no result line ($(SIM_DIR)/$*.log)"; exit 1; }
 
 setup: $(VENV)/.done
 	@mkdir -p build
