@@ -1,17 +1,17 @@
 Design review
 =============
 
-The plan was read against the specification, the kit's model files and signoff's manual
-before design work, with hand calculations and no simulation (findings R1 to R12), and a second
-reading raised case S1. The first cut was run through stress cases at single corners (a supply
-and ground model, added parasitics, steady CW compression, power-up and noise), and its
-measurement code was tried against 27 slips, each applied to a copy (V1 to V7). The changed plan
-for grounds, supply and band group 3 was read again (W1 to W4). The drawn core, the model and the
-band-group-3 schematic were then run one bench at a time at single corners, and the measurement
-and model code was tried against 43 slips (X1 to X10). Y5, from the reading of the modes plan,
-replaces the first fix for X6. The table keeps the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. W2 and W4 also bind the band-group-3
-version, whose rows are W2-bg3 and W4.
+The plan was read against the specification, the kit's model files and signoff's manual before
+design work, with hand calculations and no simulation (findings R1 to R12), and a second reading
+raised case S1. The first cut was run through stress cases at single corners (a supply and
+ground model, added parasitics, steady CW compression, power-up and noise), and its measurement
+code was tried against 27 slips, each applied to a copy (V1 to V7). The changed plan for
+grounds, supply and band group 3 was read again (W1 to W4). The drawn core, the model and the
+band-group-3 schematic were then read, with one bench run at one corner wherever a figure was
+needed, and the measurement and model code was tried against 43 slips (X1 to X10). Y5, from the
+reading of the modes plan, replaces the first fix for X6. The table keeps the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. W2 and W4 also
+bind the band-group-3 version, whose rows are W2-bg3 and W4.
 
 Unless a row says otherwise, a figure in the last column is from ``signoff run
 signoff/driver.toml`` on the extracted core at the five corners.
@@ -267,8 +267,8 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - Dropped for the reversed feedback branches of X6.
      - As X6.
    * - X7
-     - The integration model had no bond or pad on the RF pins, which lower S21 at ss_hot, and
-       more so with X1's trunk.
+     - The integration model had no bond or pad on the RF pins. Adding them lowers S21 at
+       ss_hot, and more so with X1's trunk.
      - medium
      - A bond and a pad on each RF pin in the package bench, which the datasheet states.
      - The package rows at every corner (``package_s21_min``, ``package_s11_max``,
