@@ -104,20 +104,53 @@ proc mim_columns {x unit} {
 
 # ---------------------------------------------------------------------------
 # RF transistors
-# nfet_01v8 with 2 um fingers at l = 0.15, on a 0.48 um pitch. Stripes are
-# numbered 0 to nf from the left. Even stripes are sources and odd ones drains.
-# At this length the generator alternates the gate pads between a top row (odd
-# fingers) and a bottom row (even fingers). Both rows get a metal1 bar, and the
-# bars meet in a side stripe that leaves over the ring's side, which has no
-# metal1.
+# nfet_01v8 with 2 um fingers at l = 0.15, on a 0.48 um pitch, with one dummy
+# finger at each end of the diffusion. Stripes are numbered 0 to nf from the
+# left. Inside the dummies odd stripes are sources and even ones drains, and
+# each outer stripe takes the net of its neighbour. At this length the
+# generator alternates the gate pads between a top row (odd fingers) and a
+# bottom row (even fingers). Both rows get a metal1 bar, and the bars meet in a
+# side stripe that leaves over the ring's side, which has no metal1.
 
+# The device is flattened so that each dummy's pad can lose its mcon. The bar
+# then passes over the pad, and li ties the dummy's gate to its outer stripe,
+# as in the mirror rows, so LVS drops the dummies as shorted devices.
 proc rf_fet {name x y fingers} {
     device $name nfet_01v8 w 2 l 0.15 nf $fingers guard 1 viagb 100 viagt 100
     place $name $x $y
+    select cell $name
+    flatten -doinplace
+    select clear
+    set last [expr {$fingers - 1}]
+    foreach finger [list 0 $last] outer [list 0 $fingers] {
+        set centre [expr {$x + ($finger - $last / 2.0) * 0.48}]
+        set row [expr {$finger % 2 ? 1 : -1}]
+        set pad [expr {$y + $row * 1.275}]
+        box [expr {$centre - 0.145}] [expr {$pad - 0.115}] [expr {$centre + 0.145}] [expr {$pad + 0.115}]
+        erase mcon
+        erase metal1
+        rect li [expr {$centre - 0.165}] [expr {$pad - 0.085}] [expr {$centre + 0.165}] [expr {$pad + 0.085}]
+        set stripe [rf_stripe $x $fingers $outer]
+        if {$outer == 0} {
+            set left [expr {$stripe - 0.085}]
+            set right [expr {$stripe + 0.15}]
+        } else {
+            set left [expr {$stripe - 0.15}]
+            set right [expr {$stripe + 0.085}]
+        }
+        rect li $left [expr {$y + $row * 1.0}] $right [expr {$y + $row * 1.36}]
+    }
 }
 
 proc rf_stripe {x fingers k} {
     return [expr {$x + ($k - $fingers / 2.0) * 0.48}]
+}
+
+# 0 for a source stripe, 1 for a drain stripe
+proc rf_net {fingers k} {
+    if {$k == 0} {set k 1}
+    if {$k == $fingers} {set k [expr {$fingers - 1}]}
+    return [expr {$k % 2 ? 0 : 1}]
 }
 
 # gate bars and side stripe, returning the end of the exit stub
@@ -141,14 +174,20 @@ proc rf_gate {x y fingers side} {
     return $exit
 }
 
-# straps from every stripe of one parity to y_end
-proc rf_straps {x y fingers parity y_end} {
-    set via_y [expr {$parity ? $y + 0.58 : $y - 0.58}]
-    set start [expr {$parity ? $y + 0.42 : $y - 0.42}]
-    for {set k $parity} {$k <= $fingers} {incr k 2} {
+# straps from every source (net 0) or drain (net 1) stripe to y_end
+proc rf_straps {x y fingers net y_end} {
+    set via_y [expr {$net ? $y + 0.58 : $y - 0.58}]
+    set start [expr {$net ? $y + 0.42 : $y - 0.42}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {[rf_net $fingers $k] != $net} continue
         set stripe [rf_stripe $x $fingers $k]
         stripe_via $stripe $via_y
-        rect metal2 [expr {$stripe - 0.15}] $start [expr {$stripe + 0.15}] $y_end
+        set left [expr {$stripe - 0.15}]
+        set right [expr {$stripe + 0.15}]
+        # an outer stripe's strap merges with its neighbour's (met2.3a)
+        if {$k == 0} {set right [expr {$right + 0.48}]}
+        if {$k == $fingers} {set left [expr {$left - 0.48}]}
+        rect metal2 $left $start $right $y_end
     }
 }
 
@@ -233,8 +272,17 @@ proc mirror_wire {type x y fingers drains buses gate_bus} {
 # Six columns on a 62 um pitch (x = 31 to 341) and three rows. The signal runs
 # left to right, with rfin on the left edge, rfout on the right edge and the
 # inductor ports on the top edge. The bottom row is the vdd decoupling on one
-# vss2 plate. A channel at y = 58.7 to 60.3 carries the vss1 trunk in metal1
-# and the bias lines in metal2.
+# vss2 plate. A channel at y = 58.7 to 60.3 carries a metal1 vss1 line for the
+# bias and filter returns, and the bias lines in metal2.
+#
+# Each feedback capacitor sits at its gate with the gate on its bottom plate,
+# so Cf1's plate is g1, and Cc's and Cf2's plates are one g2 plane. D1 runs
+# in metal4 to Cc's top plate and D2 in metal4 up to Cm.
+#
+# The vss1 pin is a metal5 plate over stage 1, with a metal5 bus along the
+# middle row to replica2's degeneration. The vss2 pin is a metal4 plate over
+# the Rs2 legs, with a metal4 strap to Cg3's plate, which carries Rcm and the
+# snubber, and metal3 to the decoupling plates.
 #
 #   top     Cin    Cf1      Cc     Cf2      Cm, Rcm  Cout
 #   middle  Cdec1  stage 1  bias   stage 2  Cg3      Rdamp, filter2
@@ -253,17 +301,16 @@ set top_edge 189
 mim_array xcin 31 $top_row 27 below
 pin rfin 1 metal3 0 150 2 168
 
-# Cf1, ld1 on the bottom plate
+# Cf1, g1 on the bottom plate
 mim_array xcf1 93 $top_row 27 below
-pin ld1 3 metal3 88 186.9 98 $top_edge
 
-# Cc, ld1 on the bottom plate, bridged to Cf1's
+# Cc, g2 on the bottom plate, ld1 on the top plate
 mim_array xcc 155 $top_row 25 below
-rect metal3 122.3 140 127.7 178
+pin ld1 3 metal4 138 185.4 148 $top_edge
 
-# Cf2, ld2 on the bottom plate
+# Cf2, g2 on the bottom plate, bridged to Cc's
 mim_array xcf2 217 $top_row 27 below
-pin ld2 5 metal3 212 186.9 222 $top_edge
+rect metal3 182.0 140 188.0 178
 
 # Cout, rfout on the bottom plate
 mim_array xcout 341 $top_row 27 above
@@ -281,7 +328,6 @@ mim_array xcdec_e 341 $bottom_row 27 above
 foreach x {124 186 248 310} {
     rect metal3 [expr {$x - 2}] 5 [expr {$x + 2}] 53
 }
-pin vss2 10 metal3 150 0 160 1.2
 
 # vdd trunk over Cdec_a to Cdec_c
 rect metal5 0 36 320 44
@@ -299,10 +345,9 @@ rect metal4 293 58.0 325.5 58.8
 # channel
 
 rect metal1 0 58.7 $right_edge 60.3
-pin vss1 9 metal1 0 58.7 1.5 60.3
 rect metal2 0 58.7 127 59.2
 pin iref 7 metal2 0 58.7 1.5 59.2
-rect metal2 49 59.7 113 60.2
+rect metal2 49 59.7 114 60.2
 rect metal2 182 59.7 347 60.2
 
 # ---------------------------------------------------------------------------
@@ -338,24 +383,29 @@ rect metal1 58.9 58.7 60.5 61.9
 # ---------------------------------------------------------------------------
 # stage 1
 
-rf_fet xm1 93 118 60
-set exit [rf_gate 93 118 60 left]
+rf_fet xm1 93 118 62
+set exit [rf_gate 93 118 62 left]
 stack [expr {$exit - 1.1}] 117.6 [expr {$exit - 0.1}] 118.4 1 4
 
-# g1 from Cin's bar
-rect metal4 45 129.2 62.9 130.0
+# g1 from Cin's bar to M1's gate and up to Cf1's bottom plate
+rect metal4 45 129.2 66.6 130.0
 rect metal4 62.0 117.6 62.9 130.0
 rect metal4 62.0 117.6 [expr {$exit}] 118.4
+rect via3 64.3 129.3 66.1 129.9
+rect metal3 64.0 128.9 66.4 131.5
 
-# drains up to Cf1's bottom plate
-rf_straps 93 118 60 1 121.0
-rect metal2 78.4 120.2 107.6 121.0
+# drains, then D1 in metal4 to Cc's top plate
+rf_straps 93 118 62 1 121.0
+rect metal2 77.9 120.2 108.1 121.0
 rect via2 84.2 120.36 101.8 120.84
-rect metal3 84 120.26 102 131.5
+rect metal3 84 120.26 105.0 124.9
+rect via3 85.0 122.0 101.0 124.6
+rect metal4 84 121.8 142.0 124.8
+rect metal4 139.98 121.8 142.0 132.0
 
 # sources down to Rs1
-rf_straps 93 118 60 0 115.0
-rect metal2 78.4 115.0 107.6 115.8
+rf_straps 93 118 62 0 115.0
+rect metal2 77.9 115.0 108.1 115.8
 
 # Rs1 legs, sources on the outer terminals
 # The generators offer only the five standard widths, so wmin and wmax are set
@@ -372,40 +422,42 @@ rect metal1 90.23 83.86 95.77 113.98
 rect metal1 91.0 58.7 95.0 84.0
 rect metal1 92.4 113.9 93.6 116.33
 
+# ground ends of both legs straight up to the vss1 plate
+stack 90.5 84.2 95.5 113.6 1 5
+
 # replica1, a three-finger slice of M1 in its own ring
-rf_fet xreplica1 110.4 118 3
-set exit [rf_gate 110.4 118 3 right]
+rf_fet xreplica1 111.35 118 5
+set exit [rf_gate 111.35 118 5 right]
 stack [expr {$exit - 0.3}] 117.7 [expr {$exit + 0.2}] 118.3 1 2
 rect metal2 [expr {$exit - 0.4}] 117.6 [expr {$exit + 0.3}] 121.0
-rf_straps 110.4 118 3 1 121.0
-rect metal2 109.9 120.2 112.9 121.0
-rf_straps 110.4 118 3 0 115.0
-rect metal2 109.4 115.0 111.0 115.8
-rect metal1 107.9 116.1 109.2 116.33
-rect metal1 107.9 119.67 109.2 119.9
+rf_straps 111.35 118 5 1 121.0
+rect metal2 110.9 120.2 [expr {$exit + 0.3}] 121.0
+rf_straps 111.35 118 5 0 115.0
+rect metal2 109.9 115.0 111.8 115.8
+rect metal1 108.3 116.1 109.8 116.33
+rect metal1 108.3 119.67 109.8 119.9
 
 # replica1 line to the channel and the bias
-rect via2 112.1 120.36 112.7 120.84
-rect metal3 112.0 59.6 112.8 120.9
-rect via2 112.1 59.8 112.7 60.1
-rect metal4 112.0 84.3 127.8 85.1
-rect via3 112.24 84.54 112.56 84.86
+rect via2 113.1 120.36 113.7 120.84
+rect metal3 113.0 59.6 113.8 120.9
+rect via2 113.1 59.8 113.7 60.1
+rect metal4 113.0 84.3 127.8 85.1
+rect via3 113.24 84.54 113.56 84.86
 
-# rdegen1 under the replica
+# rdegen1 under the replica, its ground end up to the vss1 plate
 device xrdegen1 res_high_po_2p85 w 3.02 l 0.51 wmin 3.02 wmax 3.02 guard 0
-place xrdegen1 110.4 111.0
-rect via1 109.5 111.5 110.9 113.0
-rect metal2 109.4 111.4 111.0 115.8
-rect metal1 109.2 58.7 111.6 110.5
+place xrdegen1 111.35 111.0
+rect via1 110.45 111.5 111.85 113.0
+rect metal2 110.35 111.4 111.95 115.8
+rect metal1 110.15 58.7 112.55 110.5
+stack 110.2 103.0 112.4 110.5 1 5
 
-# Rf1 between g1 and Cf1's bar
+# Rf1 from Cf1's bar down to D1
 device xrf1 res_high_po_2p85 w 2.85 l 1.25 guard 0
-place xrf1 70.5 124.5
-stack 69.6 125.4 71.4 126.8 1 4
-rect metal4 69.5 125.3 71.5 130.0
-rect metal4 69.5 129.2 77.5 130.0
-stack 69.6 122.2 71.4 123.6 1 4
-rect metal4 69.5 117.6 71.5 123.7
+place xrf1 104 125.5
+stack 103.1 126.4 104.9 127.8 1 4
+rect metal4 103.0 126.3 105.0 130.0
+stack 103.1 123.2 104.9 124.6 1 4
 
 # Rb1 from g1 down to the replica1 line
 device xrb1 res_high_po_1p41 w 1.41 l 20.5 guard 0
@@ -415,6 +467,14 @@ rect metal2 65.4 110.3 66.6 118.5
 stack 65.5 117.7 66.5 118.3 2 4
 rect via1 65.5 87.9 66.5 89.6
 rect metal2 65.4 59.7 66.6 89.7
+
+# vss1 plate over stage 1, with Cdec1's bottom plate brought up at its right
+# edge, and the bus to replica2's degeneration
+rect metal5 59.9 66.0 125.0 114.0
+rect metal5 59.9 100.8 247.0 114.0
+rect metal4 59.94 66.0 63.6 114.0
+rect via4 60.6 66.6 62.9 113.4
+pin vss1 9 metal5 86 94 100 106
 
 # ---------------------------------------------------------------------------
 # bias
@@ -464,45 +524,48 @@ rect metal5 183.0 36 184.8 76.15
 # ---------------------------------------------------------------------------
 # stage 2, M3 stacked on M2
 
-rf_fet xm2 217 115.8 100
-rf_fet xm3 217 121 100
+rf_fet xm2 217 115.8 102
+rf_fet xm3 217 121 102
 
-# g2 from Cc's bar, down the left side to M2's gate. The bar steps down first
-# so that g2 stays clear of Cf2's bottom plate (ld2).
-set exit [rf_gate 217 115.8 100 left]
+# g2 from the Cc and Cf2 plate, down the left side to M2's gate
+set exit [rf_gate 217 115.8 102 left]
 stack [expr {$exit - 1.0}] 115.4 $exit 116.2 1 4
-rect metal4 168 129.2 172 132.0
-rect metal4 168 129.2 191.2 130.0
 rect metal4 189.4 106.3 191.2 130.0
+rect via3 189.5 129.3 191.1 129.9
+rect metal3 189.3 129.1 191.3 131.5
 
 # g3 from M3's gate to Cg3's bar
-set exit [rf_gate 217 121 100 right]
+set exit [rf_gate 217 121 102 right]
 stack $exit 120.6 [expr {$exit + 1.0}] 121.4 1 4
-rect metal4 242.2 120.5 243.4 123.8
-rect metal4 242.2 123.0 263.5 123.8
+rect metal4 242.7 120.5 243.9 123.8
+rect metal4 242.7 123.0 263.5 123.8
 
 # casc
-rf_straps 217 115.8 100 1 118.9
-rf_straps 217 121 100 0 118.0
-rect metal2 192.8 118.0 241.2 118.9
+rf_straps 217 115.8 102 1 118.9
+rf_straps 217 121 102 0 118.0
+rect metal2 192.3 118.0 241.7 118.9
 
-# M3 drains up to Cf2's bottom plate
-rf_straps 217 121 100 1 124.0
-rect metal2 192.8 123.2 241.2 124.0
+# M3 drains, then D2 in metal4 up to Cm and the ld2 pin
+rf_straps 217 121 102 1 124.0
+rect metal2 192.3 123.2 241.7 124.0
 rect via2 206.2 123.36 239.8 123.84
-rect metal3 206 123.26 240 131.5
+rect metal3 200.8 123.26 240 125.8
+rect via3 233.5 124.4 239.5 125.6
+rect metal4 233.0 124.2 251.5 126.0
+rect metal4 247.0 124.2 251.5 $top_edge
+pin ld2 5 metal4 247.0 187.4 251.5 $top_edge
 
 # M2 sources down to Rs2
-rf_straps 217 115.8 100 0 112.0
-rect metal2 192.8 112.0 241.2 112.8
+rf_straps 217 115.8 102 0 112.0
+rect metal2 192.3 112.0 241.7 112.8
 
-# rings of M2 and M3 joined at both ends, and to the vss1 trunk
-rect metal1 192.46 117.47 192.76 119.33
-rect metal1 241.24 117.47 241.54 119.33
-rect metal1 186.5 113.9 192.5 114.13
+# rings of M2 and M3 joined at both ends, and to the vss1 line
+rect metal1 191.975 117.47 192.275 119.33
+rect metal1 241.725 117.47 242.025 119.33
+rect metal1 186.5 113.9 192.1 114.13
 rect metal1 186.5 58.7 187.5 114.13
 
-# Rs2 legs, vss2 down to Cdec_c's plate
+# Rs2 legs, vss2 on the inner terminals
 foreach name {xrs2_a xrs2_b xrs2_c xrs2_d} x {208 214 220 226} {
     device $name res_high_po_5p73 w 30.16 l 0.51 wmin 30.16 wmax 30.16 guard 0
     place $name $x 95.92 90
@@ -515,34 +578,42 @@ rect metal2 214.3 80.9 219.7 112.8
 rect metal2 226.3 80.9 228.2 112.8
 rect metal1 208.23 80.86 213.77 110.98
 rect metal1 220.23 80.86 225.77 110.98
-stack 208.4 81.1 213.6 110.8 1 3
-stack 220.4 81.1 225.6 110.8 1 3
+stack 208.4 81.1 213.6 110.8 1 4
+stack 220.4 81.1 225.6 110.8 1 4
 rect metal3 206 56.9 228 81.2
 
+# vss2 plate over the legs, down to Cdec_c's plate, and the strap to Cg3's
+rect metal4 206.0 58.0 228.0 111.0
+rect via3 206.5 60.0 227.5 80.5
+rect metal4 206.0 59.6 292.0 63.4
+rect via3 267.0 60.0 291.0 63.0
+pin vss2 10 metal4 212 62 222 72
+
 # replica2, a four-finger slice of M2
-rf_fet xreplica2 244.23 115.8 4
-set exit [rf_gate 244.23 115.8 4 right]
+rf_fet xreplica2 245.19 115.8 6
+set exit [rf_gate 245.19 115.8 6 right]
 stack [expr {$exit - 0.3}] 115.5 [expr {$exit + 0.3}] 116.1 1 2
 rect metal2 [expr {$exit - 0.4}] 115.4 [expr {$exit + 0.4}] 118.9
-rf_straps 244.23 115.8 4 1 118.9
-rect metal2 243.4 118.0 247.5 118.9
-rf_straps 244.23 115.8 4 0 112.0
-rect metal2 243.0 112.0 245.5 112.8
-rect metal1 241.5 113.9 242.8 114.13
-rect metal1 241.5 117.47 242.8 117.7
+rf_straps 245.19 115.8 6 1 118.9
+rect metal2 244.5 118.0 [expr {$exit + 0.4}] 118.9
+rf_straps 245.19 115.8 6 0 112.0
+rect metal2 243.5 112.0 246.8 112.8
+rect metal1 241.8 113.9 243.4 114.13
+rect metal1 241.8 117.47 243.4 117.7
 
 # replica2 line down to the channel
 rect via2 246.7 118.26 247.3 118.64
 rect metal3 246.6 59.6 247.4 118.9
 rect via2 246.7 59.8 247.3 60.1
 
-# rdegen2 under the replica
+# rdegen2 under the replica, its ground end up to the vss1 bus
 device xrdegen2 res_high_po_5p73 w 4.53 l 0.51 wmin 4.53 wmax 4.53 guard 0
-place xrdegen2 244.23 108.5
-rect via1 242.5 109.0 245.9 110.5
-rect metal2 242.4 108.9 246.0 112.8
-rect metal1 240.6 106.2 242.5 108.2
-rect metal1 240.6 106.2 241.5 114.13
+place xrdegen2 245.19 108.5
+rect via1 243.5 109.0 246.9 110.5
+rect metal2 243.4 108.9 247.0 112.8
+rect metal1 241.6 106.2 243.5 108.2
+rect metal1 241.6 106.2 242.5 114.13
+stack 243.3 100.2 246.0 107.9 1 5
 
 # Rb2 from g2 down to the replica2 line
 device xrb2 res_high_po_1p41 w 1.41 l 20.5 guard 0
@@ -553,23 +624,24 @@ stack 189.5 106.4 191.1 108.1 2 4
 rect via1 200.0 83.9 201.0 85.6
 rect metal2 199.9 59.7 201.1 85.7
 
-# Rf2 between g2 and Cf2's bar
+# Rf2 from Cf2's bar down to D2
 device xrf2 res_high_po_2p85 w 2.85 l 8 guard 0
-place xrf2 195.5 126.8 90
-stack 189.7 125.6 191.3 128.0 1 4
-stack 199.7 125.6 201.3 128.0 1 4
-rect metal4 199.6 125.5 201.4 130.0
+place xrf2 207 127.6 90
+stack 201.1 126.4 202.9 128.8 1 3
+rect metal3 200.8 123.26 203.1 129.0
+stack 211.1 126.4 212.9 128.8 1 4
+rect metal4 211.0 126.3 213.0 130.0
 
 # Rg3 from vdd to g3, wired in metal2 only, because metal3 here would sit
 # within 1.34 um of Cg3's capm (capm.11). g3 goes up to M3's gate stack and
 # vdd goes left to where a metal5 drop fits.
 device xrg3 res_high_po_1p41 w 1.41 l 2 guard 0
-place xrg3 248.8 100
-rect via1 248.3 101.2 249.3 102.8
-rect metal2 248.1 101.1 249.3 120.6
-rect metal2 242.1 119.8 249.3 120.6
-rect via1 248.3 97.2 249.3 98.8
-rect metal2 238 97.1 249.4 98.9
+place xrg3 249.8 100
+rect via1 249.3 101.2 250.3 102.8
+rect metal2 249.1 101.1 250.3 120.6
+rect metal2 242.7 119.8 250.3 120.6
+rect via1 249.3 97.2 250.3 98.8
+rect metal2 238 97.1 250.4 98.9
 stack 238.2 97.2 239.8 98.8 2 5
 rect metal5 238.1 36 239.9 98.9
 
@@ -584,7 +656,6 @@ rect metal3 266 56.9 292 66.2
 
 device xcm cap_mim_m3_1 w 15.7 l 15.7
 place xcm 259 172
-rect metal4 245.94 168 251.0 176
 
 foreach name {xrcm_a xrcm_b xrcm_c} x {275 281 287} {
     device $name res_high_po_5p73 w 30.16 l 0.51 wmin 30.16 wmax 30.16 guard 0
@@ -643,7 +714,7 @@ proc probe {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 probe g1 metal4 50 129.4 50.4 129.8
-probe g2 metal4 175 129.4 175.4 129.8
+probe g2 metal4 190.1 125.0 190.5 125.4
 probe g3 metal4 255 123.2 255.4 123.6
 probe casc metal2 200 118.25 200.4 118.65
 probe s1 metal2 80 115.2 80.4 115.6

@@ -19,7 +19,7 @@ xr1s_d vdd vdd1 vss1 sky130_fd_pr__res_high_po w=5.73 l=4.1
 xcdec1 vdd1 vss1 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * interstage coupling, 5 pF against stage 2's 0.4 pF input
-xcc g2 ld1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc ld1 g2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * stage 2
 xstage2 g2 ld2 g3 vss2 vss1 casc s2 stage2

@@ -28,8 +28,8 @@ xm3 d vdd casc sub sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100
 
 * feedback, sets the output match
 * 1055 ohm at typical (head 115 + body 940)
-xrf2 g fb sub sky130_fd_pr__res_high_po w=2.85 l=8
+xrf2 fb d sub sky130_fd_pr__res_high_po w=2.85 l=8
 * 6 pF, blocks VDD at D2 from the gate bias
-xcf2 fb d sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcf2 fb g sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 .ends stage2
