@@ -8,6 +8,9 @@
 * shared between neighbouring fingers, with the gate edge counted in the
 * perimeter. An even finger count puts the drain on the inner strips.
 
+* Each replica is drawn with a dummy finger at both ends of its diffusion, like its RF device,
+* so the stress on its active fingers matches. LVS drops the shorted dummies.
+
 * The mirror devices are sized for about 1.6 % sigma on each replica current
 * (1.8 % at ss, -40 C) from Vth mismatch. The replicas themselves are small,
 * so their own mismatch to M1 and M2 is larger and is not covered here.
