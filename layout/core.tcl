@@ -472,9 +472,10 @@ rect metal2 65.4 59.7 66.6 89.7
 # edge, and the bus to replica2's degeneration
 rect metal5 59.9 66.0 125.0 114.0
 rect metal5 59.9 100.8 247.0 114.0
+rect metal5 125.0 78.0 236.0 114.0
 rect metal4 59.94 66.0 63.6 114.0
 rect via4 60.6 66.6 62.9 113.4
-pin vss1 9 metal5 86 94 100 106
+pin vss1 9 metal5 150 101.5 164 113.5
 
 # ---------------------------------------------------------------------------
 # bias
