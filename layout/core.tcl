@@ -279,10 +279,12 @@ proc mirror_wire {type x y fingers drains buses gate_bus} {
 # so Cf1's plate is g1, and Cc's and Cf2's plates are one g2 plane. D1 runs
 # in metal4 to Cc's top plate and D2 in metal4 up to Cm.
 #
-# The vss1 pin is a metal5 plate over stage 1, with a metal5 bus along the
-# middle row to replica2's degeneration. The vss2 pin is a metal4 plate over
-# the Rs2 legs, with a metal4 strap to Cg3's plate, which carries Rcm and the
-# snubber, and metal3 to the decoupling plates.
+# vss1 is one metal5 plate over stage 1, the bias block and stage 2, with the
+# Rs1 legs, both replica degenerations and Cdec1 stacked up into it. Its pin
+# sits in the middle, over the bias block, so that Rs1 and replica2's
+# degeneration, 150 um apart, both stay close to it. The vss2 pin is a metal4
+# plate over the Rs2 legs, with a metal4 strap to Cg3's plate, which carries
+# Rcm and the snubber, and metal3 to the decoupling plates.
 #
 #   top     Cin    Cf1      Cc     Cf2      Cm, Rcm  Cout
 #   middle  Cdec1  stage 1  bias   stage 2  Cg3      Rdamp, filter2
@@ -468,8 +470,7 @@ stack 65.5 117.7 66.5 118.3 2 4
 rect via1 65.5 87.9 66.5 89.6
 rect metal2 65.4 59.7 66.6 89.7
 
-# vss1 plate over stage 1, with Cdec1's bottom plate brought up at its right
-# edge, and the bus to replica2's degeneration
+# vss1 plate, with Cdec1's bottom plate brought up at its right edge
 rect metal5 59.9 66.0 125.0 114.0
 rect metal5 59.9 100.8 247.0 114.0
 rect metal5 125.0 78.0 236.0 114.0
