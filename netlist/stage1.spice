@@ -18,8 +18,8 @@ xrs1_a source vss vss sky130_fd_pr__res_high_po w=30.16 l=0.51
 xrs1_b source vss vss sky130_fd_pr__res_high_po w=30.16 l=0.51
 
 * feedback, Rin = Rf1/(1 + Av1)
-* The capacitor sits at the gate with its bottom plate on g, so its 46 fF of plate loads the
-* low-impedance input rather than D1.
+* The capacitor sits at the gate with its bottom plate on g, so its plate (about 46 fF from
+* Magic's tech file) loads the matched input rather than D1.
 * 6 pF: 8 ohm at 3.168 GHz, small beside Rf1
 xcf1 fb g sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * 285 ohm at typical (head 115 + body 170) against Av1 of 2.2 to 2.4 in band
