@@ -133,6 +133,21 @@ def is_resistor(device):
     return "res_" in device.model
 
 
+def head(resistors, terminal):
+    """The node where the metal meets a resistor's head.
+
+    extresist joins a device terminal to its net by one lumped resistor of the local interconnect
+    over the head's contact array, about 15/w ohm for a head w um wide. The contacts cover the
+    head, so the real path is the contacts' own, which the kit's resistor model counts in its
+    head resistance. The figure therefore starts past that one resistor.
+    """
+    joined = [resistor for resistor in resistors if terminal in resistor[:2]]
+    if len(joined) != 1:
+        return terminal
+    first, second, _ = joined[0]
+    return second if first == terminal else first
+
+
 def ground_end(device, far_net):
     """The ground-side terminal of a two-terminal resistor whose other end is on far_net."""
     ends = device.terminals[:2]
@@ -150,21 +165,26 @@ def replica_sources(devices):
         if "nfet" not in device.model or len(device.terminals) < 4:
             continue
         drain, gate, source = (net_of(node) for node in device.terminals[:3])
-        if drain == gate and abs(device.params.get("l", 0) - REPLICA_LENGTH) < 1e-6:
+        # a dummy finger has its gate, drain and source on one net
+        if drain == gate != source and abs(device.params.get("l", 0) - REPLICA_LENGTH) < 1e-6:
             sources.append(source)
     return sorted(set(sources))
 
 
-def returns(resistors, devices):
+def returns(resistors, devices, from_head=True):
     """Resistance from each degeneration resistor's ground end to its pin, by group."""
     groups = {}
+
+    def to_pin(end):
+        start = head(resistors, end) if from_head else end
+        return resistance(resistors, net_of(end), start, net_of(end))
 
     for source, label in SOURCES.items():
         for device in devices:
             if is_resistor(device):
                 end = ground_end(device, source)
                 if end is not None:
-                    groups.setdefault(label, []).append(resistance(resistors, net_of(end), end, net_of(end)))
+                    groups.setdefault(label, []).append(to_pin(end))
         if label not in groups:
             raise MeasurementError(f"no resistor from {source} to vss1 or vss2: the {label} legs are missing")
 
@@ -177,7 +197,7 @@ def returns(resistors, devices):
             if is_resistor(device):
                 end = ground_end(device, source)
                 if end is not None:
-                    values.append(resistance(resistors, net_of(end), end, net_of(end)))
+                    values.append(to_pin(end))
         if not values:
             raise MeasurementError(f"replica source {source} has no resistor to vss1 or vss2")
         groups[f"replica{number}"] = values
@@ -239,6 +259,8 @@ def measure(netlist, judged=None):
         figures[f"{label}_return_ohm"] = max(values)
         worst = max(worst, max(values))
     figures["ground_return_ohm"] = worst
+    terminal = returns(resistors, devices, from_head=False)
+    figures["ground_return_terminal_ohm"] = max(max(values) for values in terminal.values())
     return figures
 
 

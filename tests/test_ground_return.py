@@ -28,28 +28,35 @@ def test_known_answer():
     assert figures["replica1_return_ohm"] == pytest.approx(1.2)
     assert figures["replica2_return_ohm"] == pytest.approx(0.55)
     assert figures["ground_return_ohm"] == pytest.approx(1.2)
+    assert figures["ground_return_terminal_ohm"] == pytest.approx(1.7)
+
+
+def test_head_with_two_resistors_is_its_own_start(tmp_path):
+    # a second path from the terminal leaves no lumped head resistor to step over
+    figures = measure(variant(tmp_path, "R13 vss2.t1 vss2.h1 0.5\n", "R13 vss2.t1 vss2.h1 0.5\nR16 vss2.t1 vss2 4.6\n"))
+    assert figures["rs2_return_ohm"] == pytest.approx(0.9 * 4.6 / 5.5)
 
 
 def test_worst_on_a_degeneration_leg(tmp_path):
-    figures = measure(variant(tmp_path, "R2 vss1.t2 vss1.n1 0.3", "R2 vss1.t2 vss1.n1 3.0"))
+    figures = measure(variant(tmp_path, "R2 vss1.h2 vss1.n1 0.3", "R2 vss1.h2 vss1.n1 3.0"))
     assert figures["rs1_return_ohm"] == pytest.approx(3.05)
     assert figures["ground_return_ohm"] == pytest.approx(3.05)
 
 
 def test_worst_on_the_second_replica(tmp_path):
-    figures = measure(variant(tmp_path, "R6 vss1.t3 vss1 1.2", "R6 vss1.t3 vss1 0.1"))
+    figures = measure(variant(tmp_path, "R6 vss1.h3 vss1 1.2", "R6 vss1.h3 vss1 0.1"))
     assert figures["replica1_return_ohm"] == pytest.approx(0.1)
     assert figures["ground_return_ohm"] == pytest.approx(0.55)
 
 
 def test_node_cut_off_from_the_pin(tmp_path):
-    path = variant(tmp_path, "R5 vss2.t1 vss2 0.4\n", "R5 vss2.t1 vss2.n7 0.4\nR9 vss2 vss2.n8 0.1\n")
+    path = variant(tmp_path, "R5 vss2.h1 vss2 0.4\n", "R5 vss2.h1 vss2.n7 0.4\nR9 vss2 vss2.n8 0.1\n")
     with pytest.raises(MeasurementError, match="no resistive path"):
         measure(path)
 
 
 def test_pin_without_its_bare_name(tmp_path):
-    text = CASE.read_text().replace("R5 vss2.t1 vss2 0.4", "R5 vss2.t1 vss2.n2 0.4")
+    text = CASE.read_text().replace("R5 vss2.h1 vss2 0.4", "R5 vss2.h1 vss2.n2 0.4")
     with pytest.raises(MeasurementError, match="not in the resistor network"):
         measure(write(tmp_path, text))
 
@@ -75,7 +82,7 @@ def test_missing_legs(tmp_path):
 
 
 def test_judged_netlist_of_the_same_core(tmp_path):
-    judged = write(tmp_path, CASE.read_text().replace(".t1", "").replace(".t2", ""), "judged.spice")
+    judged = write(tmp_path, CASE.read_text().replace(".t1 ", " ").replace(".t2 ", " "), "judged.spice")
     assert measure(CASE, judged)["ground_return_ohm"] == pytest.approx(1.2)
 
 

@@ -70,7 +70,7 @@ match, so the user's own inductors should be checked in the package bench.
 | Junction temperature | -40 | 27 | 105 | C |
 | Reference current into iref | | 50 | | uA |
 | Supply ramp from 0 V to vdd | 10 | | | ns |
-| Available input power at 3.96 GHz, simulated | | | +2 | dBm |
+| Available input power at 3.96 GHz | | | -6 | dBm |
 
 The five corners are each paired with the supply and passive corner that make them worst:
 
