@@ -404,12 +404,21 @@ def test_rating_must_be_positive(tmp_path):
         compression.measure(tmp_path, FREQUENCY, MAX_INPUT, -1.95)
 
 
-@pytest.mark.parametrize("config, rating", [("signoff/driver.toml", 1.95), ("signoff/driver_bg3.toml", 1.6)])
-def test_configurations_pass_the_largest_input_and_rating(config, rating):
+def datasheet_largest_input(tone_ghz):
+    text = (Path(__file__).parent.parent / "doc" / "datasheet.md").read_text()
+    row = next(line for line in text.splitlines() if line.startswith(f"| Available input power at {tone_ghz} GHz |"))
+    return float(row.split("|")[4])
+
+
+@pytest.mark.parametrize(
+    "config, rating, tone_ghz",
+    [("signoff/driver.toml", 1.95, "3.96"), ("signoff/driver_bg3.toml", 1.6, "7.128")],
+)
+def test_configurations_pass_the_largest_input_and_rating(config, rating, tone_ghz):
     data = tomllib.loads((Path(__file__).parent.parent / config).read_text())
     bench = next(bench for bench in data["bench"] if bench["name"] == "compression")
     words = bench["post"].split()
     argv = [data["vars"][word[1:]] if word.startswith("$") else word for word in words[3:]]
     given = compression.parse_options(argv)
-    assert (given.max_input, given.rating) == (2.0, rating)
+    assert (given.max_input, given.rating) == (datasheet_largest_input(tone_ghz), rating)
     assert "vbs_max_v" in bench["as_printed"]

@@ -245,3 +245,80 @@ at every corner and moves the model: its S21 at 7.128 GHz falls from 16.19 to 5.
 its op1db from +3.59 to -0.43 dBm (`signoff sim signoff/driver_bg3.toml model --corner
 tt,ss_hot` on a copy with the patch applied). bg3_cin_tenth is caught by s11_max (-2.6 dB at
 ss_hot).
+
+## Ground returns of the first drawn core
+
+The first drawn core ran vss1 as one 1.6 um metal1 trunk to a pin at the left edge. Magic's
+resistance extraction of the two ground nets (`signoff sim signoff/core.toml ground_return` on
+that layout, figures from each resistor's terminal) gave 8.6 ohm from the Rs1 legs to the vss1
+pin against a designed degeneration of 9.8 ohm, 15.6 ohm from the stage-1 replica's resistor and
+52 ohm from the stage-2 replica's, against 190 and 128 ohm. The capacitance-only extraction
+shows none of it. vss1 is now one metal5 plate over stage 1, the bias block and stage 2, with the
+Rs1 heads, both replica resistors and Cdec1's plate stacked up into it and the pin in its
+middle over the bias block. vss2 is a metal4 plate over the Rs2 legs, which carries its pin.
+
+The first redraw still gave 0.69 ohm for the stage-1 replica and 1.13 ohm for the stage-2 one,
+because the via stacks were only the size of the resistor heads and the stage-2 replica sat at
+the end of a long bus. Larger stacks, a wider plate over the bias block and the pin moved to
+the middle brought the worst to 0.38 ohm (stage-2 replica), with 0.06 ohm for both Rs1 and Rs2.
+
+## Ground returns: what the figure starts from
+
+extresist joins each device terminal to its net by one lumped resistor of the local interconnect
+over the resistor's head, about 15/w ohm for a head w um wide (0.50 ohm on a 30.16 um leg,
+5.3 ohm on the stage-1 replica's 3.02 um resistor). The generator covers the head with
+contacts, so the current leaves through them in place and the kit's model already counts the
+head. The ground_return figure therefore starts past that one resistor, and the bench prints the
+figure from the terminal beside it (ground_return_terminal_ohm, 5.3 ohm).
+
+The dummy fingers added to the RF devices and replicas also broke the bench at first: it took
+every diode-connected nfet of l = 0.15 um as a replica and found six. A dummy has its gate,
+drain and source on one net, so it is now left out.
+
+## Dummy fingers and met2.3a
+
+With a dummy finger at each end of every RF device and replica, the metal2 strap on each outer
+stripe sat 0.18 um from its neighbour beside the stage-2 replica's wide metal2, which failed
+met2.3a (`signoff run signoff/core.toml --only lvs,drc`). The outer strap is now merged into its
+neighbour's. The drain currents over 16 samples at tt are 4.76 to 5.34 mA for M1 (sigma 4.0 %)
+and 8.99 to 9.83 mA for M2 (sigma 3.0 %), against 4.85 to 5.29 and 8.91 to 10.07 mA before
+(`signoff sim signoff/driver.toml power --corner tt --samples 16`). Magic writes no sa or sb,
+so no extracted run shows the stress effect that the dummies remove.
+
+## Band-3 ripple after the feedback branches were reversed
+
+Both feedback branches now run gate, capacitor, resistor, drain, with each capacitor's bottom
+plate on its gate, and Cc's bottom plate is on g2. The extracted capacitance from ld1 to vss1
+fell from about 101 to 19 fF. At the old inductor values the ripple within band 3 still read
+1.58 dB at ss_cold, because S21 tilts across band 3 at the cold corners. Fourteen sets of L1, L2
+and Lm were swept at all five corners with the sparam bench. The chosen L1 = 5 nH, L2 = 5 nH and
+Lm = 2.2 nH give a worst ripple of 0.72, 0.56, 1.07, 0.96 and 0.53 dB at tt, ss_hot, ss_cold,
+ff_cold and ff_hot. None of the sets brought ss_cold below 1.01 dB, so the 0.78 dB of the error
+budget is met at three corners and the ripple stays a printed figure with no row. S22 reaches
+-5.7 dB at ss_hot against an aim of -10 dB. Lm = 3.2 nH gave -7.45 dB but took the ss_cold
+ripple to 1.93 dB. Band 3 alone then sets the per-band EVM at the cold corners.
+
+## Device voltages up to the largest input
+
+Read on every terminal pair up to +2 dBm of available input, M1's drain-to-source voltage at
+ff_cold reaches 2.16 V on the redrawn core (`signoff sim signoff/driver.toml compression`,
+all five corners). M1's VDS idles near 1.44 V there (the -30 dBm step) and swings about 0.7 V
+once stage 1 is driven hard. Every rated pair stays within 1.95 V up to +2 dBm at ss_hot, ss_cold and ff_hot, up to
+0 dBm at tt and up to -6 dBm at ff_cold (1.938 V), so the datasheet's largest input is now
+-6 dBm, which is about 4 dB above the input P1dB. A larger R1s would lower D1 and hold more
+input, but it also moves S11 and the gain, so it was not taken here. The kit documents no
+drain-to-body rating, and M3's drain-to-body voltage, which is the whole D2 voltage since its
+body is on vss1, reads 2.87 V at -6 dBm at ff_cold against the 3.9 V that the documented VDS
+and VBS ranges span.
+
+Band group 3 holds its 1.6 V on the rated pairs up to -6 dBm at every corner on the schematic
+(M1's drain sets it at ff_cold), so its largest input is -6 dBm too. M3's drain-to-body voltage
+passes 1.6 V from about -21 dBm at ff_cold and stays listed until its cascode is rearranged.
+
+## The power bench's fast power-up
+
+The 1 us fast power-up at a 10 ps step took 384 of the power bench's 448 s at tt on the
+extraction. It is now two runs of the same edge: a 10 ps run to 50 ns that resolves the edge and
+the drain ringing, and a 100 ps run to 1 us for the gates' recovery, checked against each other
+where they meet. Every figure at tt and ff_cold agreed to four digits with the single run, and
+the bench takes about 100 s a corner.
