@@ -68,13 +68,15 @@ ENTRIES = (
     Entry("function", "Transducer gain at the three band centres, lowest", "dB", "{:.1f}"),
     Entry("op1db", "Output P1dB at {tone} GHz", "dBm", "{:.1f}"),
     Entry("op1db_mismatch", "Output P1dB at {tone} GHz, over mismatch at tt", "dBm", "{:.1f}", "samples"),
-    Entry("device_voltage", "Largest VDS or VDG of M1 to M3 at the output P1dB", "V", "{:.2f}"),
+    Entry("device_voltage", "Largest VDS, VGS, VDG or VSB of M1 to M3 up to the largest input", "V", "{:.2f}"),
+    Entry("device_voltage_body", "Largest VDB or VGB of M1 to M3 up to the largest input", "V", "{:.2f}"),
 
     # supply and power-up
     Entry("pdc", "DC power at {vdd} V, reference branch included", "mW", "{:.1f}", "tt"),
     Entry("power.id1_ma", "Drain current of M1", "mA", "{:.2f}"),
     Entry("power.id2_ma", "Drain current of M2", "mA", "{:.2f}"),
-    Entry("powerup_device_voltage", "Largest VDS or VDG of M1 to M3 in a 10 ns power-up", "V", "{:.2f}"),
+    Entry("powerup_device_voltage", "Largest VDS, VGS, VDG or VSB of M1 to M3 in a 10 ns power-up", "V", "{:.2f}"),
+    Entry("powerup_device_voltage_body", "Largest VDB or VGB of M1 to M3 in a 10 ns power-up", "V", "{:.2f}"),
     Entry("power.powerup_ipeak_ma", "Peak supply current in a 10 ns power-up", "mA", "{:.1f}"),
     Entry("quiet_output", "Output excursion 80 to 100 ns after a 100 ps input kick", "mV", "{:.1e}"),
 
@@ -94,6 +96,9 @@ ENTRIES = (
     Entry("model.nf_db", "Noise figure at 290 K, highest in band (.noise)", "dB", "{:.1f}"),
     Entry("model.noise_dbm_hz", "Output noise density added, highest in band (.noise)", "dBm/Hz", "{:.1f}"),
     Entry("model_evm", "EVM of a hopping 128-subcarrier OFDM signal", "dB", "{:.1f}", source="model"),
+    Entry("model.evm_tfc5_db", "EVM in the lowest band alone (TFC 5)", "dB", "{:.1f}", source="model"),
+    Entry("model.evm_tfc6_db", "EVM in the middle band alone (TFC 6)", "dB", "{:.1f}", source="model"),
+    Entry("model.evm_tfc7_db", "EVM in the highest band alone (TFC 7)", "dB", "{:.1f}", source="model"),
 )
 HEADER = ["Figure", "Limit", "Min", "Typ", "Max", "Unit", "Source"]
 

@@ -301,8 +301,8 @@ signoff/driver.toml`` on the extracted core at the five corners.
        table says what was run and that V6's runs against the slips were not recorded.
        doc/error_budget.md takes its figures from the output of ``make budget``. README.md
        lists every tool and kit and the DRC rules that are not run. doc/cw.md states its
-       netlist. The comments in benches/compression.spice and benches/model/tones.spice are
-       not corrected yet.
+       netlist. The comments in benches/compression.spice and benches/model/tones.spice now say
+       that the tone pulls G2 down and Rb2 brings it back over 100 to 250 ns.
      - Reading.
    * - X10
      - Band group 3. The estimated wire loads on the RF nodes are about half of what the

@@ -22,7 +22,7 @@ lumped (Q = 10 at 4 GHz) and sit outside the core.
              |      Rs1       |      |      Rs2          Cm           Rsnub
              |       |        |      |       |           Rcm          Csnub
              |     vss1       |      |     vss2          vss2         vss2
-             +--Rf1--Cf1------+      +--Rf2--Cf2---------+
+             +--Cf1--Rf1------+      +--Cf2--Rf2---------+
              |                       |
             vb1 <--- bias (iref) ---> vb2
 ```
@@ -32,7 +32,8 @@ metal-only return for stage 2's sources, Cm, the decoupling, M3's gate capacitor
 snubber, so on chip the output current never shares a path with the input. The supported
 connection is the integration model of grounds and supply that benches/package.spice simulates:
 20 pH straps from vss1 and vss2 to the die ground, 0.3 nH down-bonds to board ground, a 1 nH
-supply bond, the input referred to the die ground and the output to board ground. Separate
+supply bond, a 150 fF pad and a 0.8 nH bond on each RF pin, the input referred to the die
+ground and the output to board ground. Separate
 down-bonds for vss1 and vss2 are recommended, since they leave only the board common to both
 stages.
 
@@ -49,27 +50,45 @@ with minimum, typical and maximum, the pins, the operating conditions and the ma
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 in band | at least 9 dB | 13.7 dB | 11.4 dB (ss_hot) | extracted |
-| S11 in band | at most -6 dB | -9.3 dB | -8.8 dB (ss_cold) | extracted |
-| S22 in band | at most -4 dB | -8.2 dB | -7.0 dB (ss_hot) | extracted |
-| Rollett K, 0.1 to 20 GHz | above 1 | 3.39 | 3.25 (ff_cold) | extracted |
-| abs(delta), 0.1 to 20 GHz | below 1 | 0.87 | 0.90 (ff_hot) | extracted |
-| S12 in band (stretch) | at most -25 dB | -34.0 dB | -32.1 dB (ss_hot) | extracted |
-| Output P1dB at 3.96 GHz | at least -3 dBm | +4.3 dBm | +2.6 dBm (ss_hot) | extracted |
+| S21 in band | at least 9 dB | 13.7 dB | 11.1 dB (ss_hot) | extracted |
+| S11 in band | at most -6 dB | -8.5 dB | -7.9 dB (ss_cold) | extracted |
+| S22 in band | at most -4 dB | -6.5 dB | -5.7 dB (ss_hot) | extracted |
+| Rollett K, 0.1 to 20 GHz | above 1 | 3.53 | 3.35 (ff_cold) | extracted |
+| abs(delta), 0.1 to 20 GHz | below 1 | 0.88 | 0.91 (ff_hot) | extracted |
+| S12 in band (stretch) | at most -25 dB | -34.3 dB | -32.6 dB (ss_hot) | extracted |
+| S21 peak to peak within one band (printed, no row) | | 0.72 dB | 1.08 dB (ss_cold, band 3) | extracted |
+| Output P1dB at 3.96 GHz | at least -3 dBm | +4.0 dBm | +1.9 dBm (ss_hot) | extracted |
 | DC power at 1.8 V, 27 C | at most 45 mW | 27.4 mW | | extracted |
-| Gain at the three band centres, -25 dBm | at least 9 dB | 14.3 dB | 11.9 dB (ss_hot) | extracted |
+| Gain at the three band centres, -25 dBm | at least 9 dB | 14.1 dB | 11.3 dB (ss_hot) | extracted |
 | S21 over mismatch | at least 9 dB | 13.5 dB lowest | | extracted, 16 samples |
-| Output P1dB over mismatch | at least -3 dBm | +4.0 dBm lowest | | extracted, 16 samples |
-| Peak VDS or VDG at P1dB (project row) | at most 1.95 V | 1.65 V | 1.74 V (ff_cold) | extracted |
-| Peak VDS or VDG in a 10 ns power-up (project row) | at most 1.95 V | 1.65 V | 1.73 V (ff_cold) | extracted |
-| Output ring-down after a kick (project row) | at most 1 mV | 0.00001 mV | 0.00002 mV (ff_hot) | extracted |
-| K with the integration model (project row) | above 1 | 3.55 | 3.42 (ff_cold) | extracted |
-| abs(delta) with the integration model (project row) | below 1 | 0.87 | 0.90 (ff_hot) | extracted |
-| S21 / S11 / S22 with the integration model (project rows) | 9 / -6 / -4 dB | 13.5 / -9.4 / -8.9 dB | 11.3 / -8.9 / -7.5 dB | extracted |
-| Ring-down with the integration model (project row) | at most 1 mV | 0.00001 mV | 0.00002 mV (ff_hot) | extracted |
-| Ground tolerance (project row, stretch 100 pH) | at least 50 pH | 300 pH or more | 220 pH (ff_cold) | extracted |
-| Model S21 at 3.96 GHz against a -25 dBm tone | within 0.7 dB | 0.05 dB | 0.07 dB (ss_cold) | model against extracted |
-| EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -32.4 dB | -29.5 dB (ss_cold) | model |
+| Output P1dB over mismatch | at least -3 dBm | +3.7 dBm lowest | | extracted, 16 samples |
+| Peak VDS, VGS, VDG or VSB up to -6 dBm in (project row) | at most 1.95 V | 1.75 V | 1.94 V (ff_cold) | extracted |
+| Peak VDB or VGB up to -6 dBm in (project row) | at most 3.9 V | 2.51 V | 2.87 V (ff_cold) | extracted |
+| Peak VBS up to -6 dBm in (project row) | at most 0.3 V | 0.001 V | 0.004 V (ff_cold) | extracted |
+| Peak VDS, VGS, VDG or VSB in a 10 ns power-up (project row) | at most 1.95 V | 1.64 V | 1.72 V (ff_cold) | extracted |
+| Peak VDB or VGB in a 10 ns power-up (project row) | at most 3.9 V | 1.80 V | 1.98 V (ff_cold) | extracted |
+| Output ring-down after a kick | at most 1 mV | 0.00001 mV | 0.00001 mV (ff_hot) | extracted |
+| K with the integration model | above 1 | 3.71 | 3.53 (ff_cold) | extracted |
+| abs(delta) with the integration model | below 1 | 0.92 | 0.93 (ss_hot) | extracted |
+| S21 / S11 / S22 with the integration model (project rows) | 9 / -6 / -4 dB | 13.8 / -10.7 / -8.3 dB | 11.4 / -10.0 / -7.0 dB | extracted |
+| Ring-down with the integration model | at most 1 mV | 0.00001 mV | 0.00001 mV (ff_hot) | extracted |
+| Ground tolerance (stretch 100 pH) | at least 50 pH | 300 pH or more | 230 pH (ff_cold) | extracted |
+| Ground return, metal from each degeneration resistor or replica to its pin (project row) | at most 0.5 ohm | 0.38 ohm | | drawn layout, resistance extraction |
+| Model S21 at 3.96 GHz against a -25 dBm tone | within 0.7 dB | 0.04 dB | 0.05 dB (ss_cold) | model against extracted |
+| EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -34.6 dB | -32.1 dB (ss_cold) | model |
+| EVM of one band alone at -14.0 dBm (TFC 5 to 7, printed) | | -32.3 dB | -28.8 dB (ss_cold, TFC 7) | model |
+
+The largest input that the datasheet allows is -6 dBm of available power at 3.96 GHz. Up to it
+every terminal pair of M1, M2 and M3 stays within the ratings that the SkyWater SKY130 PDK
+documentation gives for nfet_01v8 (section Device Details, 1.8V NMOS FET: VDS and VGS of 0 to
+1.95 V, VBS of +0.3 to -1.95 V). The kit gives no rating of its own for VDG, VDB or VGB. VDG is
+held to 1.95 V like the gate oxide's other pairs, and VDB and VGB to the 3.9 V that the
+documented VDS and VBS ranges span together. M1's drain at ff_cold sets the largest input, with
+1.94 V at -6 dBm and 2.16 V at +2 dBm.
+
+The ground return row comes from `signoff run signoff/core.toml`, which runs Magic's resistance
+extraction of vss1 and vss2 on the drawn core. The worst return is the stage-2 replica's, and
+each Rs1 and Rs2 leg sees 0.06 ohm.
 
 The ground tolerance is the largest single inductance from the joined grounds to board ground,
 with both ports on board ground and the 1 nH supply branch kept, at which K stays above 1 and
@@ -77,9 +96,9 @@ abs(delta) below 1 from 0.1 to 20 GHz. The sweep stops at 300 pH, so 300 pH mean
 failed. The first cut, stable only with an ideal ground, reached 45 pH at ff_cold.
 
 The mismatch of the bias mirrors shows as a spread of the drain currents. Over the 16 samples at
-tt, M1 runs at 4.85 to 5.29 mA (sigma 3.0 %) and M2 at 8.91 to 10.07 mA (sigma 2.7 %), and the
-DC power spans 26.4 to 28.4 mW (`signoff sim signoff/driver.toml power --corner tt --samples 16`,
-extracted). The power bench prints these currents as id1_ma and id2_ma.
+tt, M1 runs at 4.76 to 5.34 mA (sigma 4.0 %) and M2 at 8.99 to 9.83 mA (sigma 3.0 %), and the
+DC power spans 26.3 to 28.4 mW (`signoff sim signoff/driver.toml power --corner tt --samples 16`,
+extracted, with dummy fingers beside every replica and RF device). The power bench prints these currents as id1_ma and id2_ma.
 
 Outside CI, `make crossings` ran sparam and power at the eight corner crossings that the five
 corners leave out (doc/crossings.md), `make cw` recorded the steady CW P1dB at tt and ss_hot (doc/cw.md), and
@@ -132,9 +151,18 @@ no antennas and checks density only on a cell marked as a finished tile, which t
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| S21 in band | at least 9 dB | 13.7 dB | 11.4 dB | 15.4 dB | extracted, signoff run signoff/core.toml |
+| S21 in band | at least 9 dB | 13.7 dB | 11.1 dB | 15.8 dB | extracted, signoff run signoff/core.toml |
+| Ground return (project row) | at most 0.5 ohm | 0.38 ohm | | drawn layout, signoff run signoff/core.toml |
 
-The core is 372 by 189 um (70,308 um2) and carries 5.0 pF of extracted wiring capacitance. About
+vss1 is one metal5 plate over stage 1, the bias block and stage 2, with its pin in the middle
+over the bias block, and every degeneration resistor, replica resistor and Cdec1 stacked up into
+it. vss2 is a metal4 plate over the Rs2 legs that carries its pin, with metal straps to Cg3's
+plate (Rcm and the snubber) and to the decoupling. Every RF device and replica has a dummy finger
+at each end of its diffusion. Each feedback capacitor sits at its gate with its bottom plate
+there, and Cc's bottom plate is on g2.
+
+The core is 372 by 189 um (70,308 um2) and carries 5.2 pF of extracted wiring capacitance (the
+sum of the extracted capacitors in the netlist of that run). About
 3 pF of that is metal4 over metal3 inside the MIM capacitors, which the extraction counts beside
 each MIM device, so each MIM reads about 4 % high.
 

@@ -30,7 +30,7 @@ runs). Each also names its run.
              |      Rs1       |      |      Rs2          Cm           Rsnub
              |       |        |      |       |           Rcm          Csnub
              |     vss1       |      |     vss2          vss2         vss2
-             +--Rf1--Cf1------+      +--Rf2--Cf2---------+
+             +--Cf1--Rf1------+      +--Cf2--Rf2---------+
              |                       |
             vb1 <--- bias (iref) ---> vb2
 ```
@@ -54,9 +54,9 @@ L1, L2 and Lm are not part of the core. Everything else is.
 
 | Inductor | Between | Value | Loss |
 |---|---|---|---|
-| L1 | vdd1 and ld1 | 5.5 nH | Q of 10 at 4 GHz, 13.8 ohm series |
-| L2 | vdd and ld2 | 7 nH | Q of 10 at 4 GHz, 17.6 ohm series |
-| Lm | ld2 and lm | 2.7 nH | Q of 10 at 4 GHz, 6.8 ohm series |
+| L1 | vdd1 and ld1 | 5 nH | Q of 10 at 4 GHz, 12.6 ohm series |
+| L2 | vdd and ld2 | 5 nH | Q of 10 at 4 GHz, 12.6 ohm series |
+| Lm | ld2 and lm | 2.2 nH | Q of 10 at 4 GHz, 5.5 ohm series |
 
 Every figure here was simulated with these lumped models (an ideal inductor with a series
 resistor of 2.51 ohm per nH). A real inductor with a different Q or self-resonance moves the
@@ -97,6 +97,8 @@ simulates at every corner:
 | on-chip strap, vss2 to the die ground | 20 pH + 0.05 ohm | |
 | down-bonds, die ground to board ground | 0.3 nH + 0.1 ohm | the output load is referred to board ground |
 | supply, board to vdd | 1 nH + 0.2 ohm | iref is fed from the board supply |
+| pad on rfin and on rfout | 150 fF to the die ground | at the core's pin |
+| bond on rfin and on rfout | 0.8 nH + 0.1 ohm | from the pad to the port |
 
 With it, K stays above 1 and abs(delta) below 1 from 0.1 to 20 GHz, and S21, S11 and S22 meet
 their limits in band, at every corner (the package rows of the table below). We recommend
@@ -240,7 +242,8 @@ a -25 dBm transient tone on the extracted core within the model agreement row ab
 
 The same driver is built a second time in IHP SG13G2 for band group 3 (bands 7 to 9, centred at
 6.600, 7.128 and 7.656 GHz, spanning 6.336 to 7.920 GHz). It keeps the topology, the pins, the
-two grounds and the integration model, and runs from the kit's 1.2 V core supply. Its core is
+two grounds and the integration model (so far without the bond and pad on the RF pins), and runs
+from the kit's 1.2 V core supply. Its core is
 not drawn yet, so every figure below is from the schematic with estimated wire and
 bottom-plate loads, or from the model fitted to that schematic.
 

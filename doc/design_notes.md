@@ -322,3 +322,13 @@ extraction. It is now two runs of the same edge: a 10 ps run to 50 ns that resol
 the drain ringing, and a 100 ps run to 1 us for the gates' recovery, checked against each other
 where they meet. Every figure at tt and ff_cold agreed to four digits with the single run, and
 the bench takes about 100 s a corner.
+
+## CI time with the sweep to +2 dBm
+
+With the compression sweep running from -30 to +2 dBm in 1 dB steps, `.ci/run` on a clean clone
+took 40.4 minutes on 8 cores and 216 CPU-minutes (commit 27f6002, /usr/bin/time -v). The
+compression bench took 7,229 s of it over its 21 runs, about 12 s a step with every core busy
+against 4 s a step alone. The sweep now takes 4 dB steps up to -18 dBm and 1 dB steps from
+-14 to -2 dBm, 18 steps in place of 33. Every corner's P1dB lies between -14 and -8 dBm of
+input and the largest allowed input is -6 dBm, so op1db and the device voltages read the same
+(+4.04 dBm and 1.75 V at tt, `signoff sim signoff/driver.toml compression --corner tt`).
