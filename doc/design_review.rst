@@ -216,8 +216,10 @@ signoff/driver.toml`` on the extracted core at the five corners.
        serve. A command bench ``ground_return`` in ``signoff/core.toml`` extracts the
        resistance of both ground nets and prints the resistance from each degeneration resistor
        and replica to its pin.
-     - Row ``ground_return`` of ``signoff run signoff/core.toml`` (at most 0.5 ohm), and every
-       row on the redrawn extraction.
+     - Row ``ground_return`` of ``signoff run signoff/core.toml`` (at most 0.5 ohm): 0.38 ohm
+       at worst (the stage-2 replica) and 0.06 ohm from Rs1 and Rs2, against 8.6 ohm from Rs1 and
+       52 ohm from the stage-2 replica on the first drawn core. Every row on the redrawn
+       extraction, all met (``.ci/run`` at commit 27f6002).
    * - X2
      - At ff_cold M1's VDS passes the 1.95 V rating at inputs below the datasheet's largest
        (+2 dBm at 3.96 GHz). The device-voltage row read only the first step past P1dB and took
@@ -225,7 +227,10 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - high
      - The device voltages are read as magnitudes on every terminal pair, the body included, up
        to the datasheet's largest input at every corner.
-     - Project rows ``device_voltage``, a body-pair row and a forward-bias row at every corner.
+     - Project rows ``device_voltage``, ``device_voltage_body`` and ``body_forward_bias`` at every
+       corner, and their power-up twins. The datasheet's largest input came down from +2 to
+       -6 dBm, where M1's VDS reads 1.94 V at ff_cold (2.16 V at +2 dBm). ``.ci/run`` at commit
+       27f6002.
    * - X3
      - Band group 3. M3's body is on vss1, so its drain-to-body voltage is VDS2 + VDS3, which
        passes the 1.6 V safe-operating-area limit of the SG13G2 model library near P1dB. The
@@ -249,8 +254,9 @@ signoff/driver.toml`` on the extracted core at the five corners.
        Magic writes no sa or sb, so no extracted run can show it.
      - medium
      - Dummy fingers on continuous diffusion at both ends of every replica and RF device.
-     - The drain currents ``id1_ma`` and ``id2_ma`` that the power bench prints, and
-       doc/plots/core_layout.png.
+     - The drain currents ``id1_ma`` and ``id2_ma`` that the power bench prints (M1 4.76 to
+       5.34 mA and M2 8.99 to 9.83 mA over 16 samples at tt), and doc/plots/core_layout.png.
+       No extracted run shows the stress effect itself, because Magic writes no sa or sb.
    * - X6
      - The bottom plates of Cf1 and Cc sit on D1 and that of Cf2 on D2. From schematic to
        extraction S21 falls at the high band edge, S22 rises, and the ripple within band 3
@@ -259,7 +265,10 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - Each feedback branch is reversed so that its capacitor sits at the gate (G1, Cf1, Rf1, D1
        and G2, Cf2, Rf2, D2). The plates of Cc and Cf2 on the interstage node are counted when
        L1 is tuned, and L1, L2 and Lm are re-centred on the extraction.
-     - The ripple ``flatness_db`` that the sparam bench prints at every corner.
+     - The ripple ``flatness_db`` that the sparam bench prints at every corner, with one figure
+       for each band: 0.72 dB at tt, met at tt, ss_hot and ff_hot, and 1.08 dB at ss_cold after
+       fourteen inductor sets were tried (doc/design_notes.md). Not met at every corner, so it
+       has no row.
    * - Y5
      - The first fix for X6 moved the bottom plates of Cf1 and Cf2 off the drains. At RF a 5 to
        6 pF capacitor ties its two plates together, so the move hardly changes the drain's load.
@@ -273,7 +282,8 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - A bond and a pad on each RF pin in the package bench, which the datasheet states.
      - The package rows at every corner (``package_s21_min``, ``package_s11_max``,
        ``package_s22_max``, ``package_k_min``, ``package_delta_max`` and
-       ``package_quiet_output``).
+       ``package_quiet_output``): S21 11.4 dB and K 3.53 at worst (``.ci/run`` at commit
+       27f6002). Band group 3 has no bond or pad yet (pending row band-group-3-rf-pins).
    * - X8
      - 13 of 43 slips in the measurement and model code passed every test. The serious ones were
        a dropped conjugate on a complex residue in the S21 fit, S12 read as S21 by the model

@@ -103,6 +103,8 @@ extracted, with dummy fingers beside every replica and RF device). The power ben
 Outside CI, `make crossings` ran sparam and power at the eight corner crossings that the five
 corners leave out (doc/crossings.md), `make cw` recorded the steady CW P1dB at tt and ss_hot (doc/cw.md), and
 `make evm` drove a hopping 128-tone OFDM signal through the model of every corner (doc/evm.md).
+These three records were made on the first drawn core and name the commit they ran at. They
+have not been rerun on the redrawn core, whose own figures are in the tables above.
 The main curves at every corner are in doc/plots/sparam_corners.png and
 doc/plots/compression_corners.png, drawn by `make plots` from the folder of a `signoff run`.
 
@@ -129,14 +131,18 @@ or 1.32 V with the kit's bcs or wcs passives) and 16 mismatch samples at tt.
 | DC power at 1.2 V, 27 C | at most 45 mW | 32.3 mW | | schematic |
 | Gain at the three band centres, -25 dBm | at least 9 dB | 16.0 dB | 12.1 dB (ss_hot) | schematic |
 | S21 / P1dB over mismatch | 9 dB / -3 dBm | 15.8 dB / +3.7 dBm lowest | | schematic, 16 samples |
-| Peak VDS or VDG at P1dB and in a 10 ns power-up (project rows) | at most 1.6 V | 1.25 / 1.15 V | 1.38 / 1.24 V (ff_cold) | schematic |
-| Package rows, K and S21 (project rows) | above 1 / 9 dB | 3.55 / 15.4 dB | 3.15 (ff_cold) / 11.6 dB (ss_hot) | schematic |
+| Peak VDS, VGS, VDG or VSB up to -6 dBm in and in a 10 ns power-up (project rows) | at most 1.6 V | 1.42 / 1.14 V | 1.59 / 1.22 V (ff_cold) | schematic |
+| Peak VDB or VGB up to -6 dBm in (project row, listed in signoff/pending) | at most 1.6 V | 2.20 V | 2.52 V (ff_cold) | schematic |
+| Package rows, K and S21 (RF pins without bond and pad) | above 1 / 9 dB | 3.55 / 15.4 dB | 3.15 (ff_cold) / 11.6 dB (ss_hot) | schematic |
 | Ground tolerance (project row, stretch 100 pH) | at least 50 pH | 140 pH | 100 pH (ff_cold) | schematic |
 | Model S21 at 7.128 GHz against a -25 dBm tone | within 0.7 dB | 0.07 dB | 0.12 dB (ss_cold) | model against schematic |
 | EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -42.8 dB | -40.8 dB (ss_hot) | model |
 
 The 1.6 V device-voltage limit is the safe operating area that the SG13G2 model library sets for
-sg13_lv_nmos. doc/datasheet.md has the full table. `make crossings` also runs this version at
+sg13_lv_nmos, on every terminal pair. Up to the largest allowed input of -6 dBm the rated pairs
+hold at every corner. M3's drain-to-body voltage does not, because its body sits on vss1, and
+it stays in signoff/pending until the cascode is rearranged with the drawn core. The RF pins of
+this version's integration model have no bond or pad yet. doc/datasheet.md has the full table. `make crossings` also runs this version at
 the eight crossings (doc/crossings.md).
 
 ## Drawn core

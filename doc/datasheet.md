@@ -4,8 +4,8 @@ chroma-span is a wideband transmit driver for MB-OFDM band group 1 (bands 1 to 3
 4.752 GHz) in SKY130 at 1.8 V. It takes a 50 ohm mixer output and drives a 50 ohm antenna
 filter with at least 9 dB of gain over the whole group, at every corner, with no trim. It is
 built for linear margin at the emission mask's level rather than for power: at the mask's
--14.0 dBm per band its EVM is -29.5 dB or better at every corner, and its output P1dB is
-+2.5 dBm or more.
+-14.0 dBm per band its EVM is -32.1 dB or better at every corner, and its output P1dB is
++1.9 dBm or more.
 
 Two class-A stages with series R-C shunt feedback match both ports across the group. Stage 1
 is a common source at 5.0 mA and stage 2 a cascode at 9.4 mA, each with source degeneration,
@@ -83,8 +83,16 @@ The five corners are each paired with the supply and passive corner that make th
 | ff_hot | ff | 1.62 V | 105 C | low |
 
 The supply ramp of 10 ns is the fastest one simulated, and the power bench's power-up run
-records the device voltages during it, which stay within the 1.95 V rating. The power bench's
-1 us ramp records no device voltage, so no slower ramp has been checked for them.
+records the device voltages during it, which stay within the 1.95 V rating (1.72 V at ff_cold).
+The bench's 1 us ramp records them too, with 1.40 V on the rated pairs and 1.98 V from gate or
+drain to body at ff_cold (the signoff run of the electrical table). No other ramp has been run.
+
+The largest input of -6 dBm is set by M1's drain-to-source voltage at ff_cold, which reads
+1.94 V there and passes 1.95 V at -5 dBm. Up to it every terminal pair of M1, M2 and M3 stays
+within the ratings that the SkyWater SKY130 PDK documentation gives for nfet_01v8 (section
+Device Details, 1.8V NMOS FET: VDS and VGS of 0 to 1.95 V, VBS of +0.3 to -1.95 V). The kit
+gives no rating of its own for VDG, VDB or VGB. VDG is held to 1.95 V, and VDB and VGB to the
+3.9 V that the documented VDS and VBS ranges span together.
 
 ## Connecting the driver
 
@@ -108,7 +116,7 @@ A connection in which both ports are referred to board ground and the two ground
 inductance to it is harder, because the output current then flows in the input's ground. The
 ground tolerance in the table is the largest such inductance at which K stays above 1 and
 abs(delta) below 1, with the 1 nH supply branch kept. The sweep stops at 300 pH, so 300 pH
-means that no step failed. Keep the shared inductance below the least figure, 220 pH at
+means that no step failed. Keep the shared inductance below the least figure, 230 pH at
 ff_cold.
 
 ## Electrical characteristics
@@ -121,48 +129,54 @@ the least and greatest of 16 fixed-seed samples at tt.
 
 | Figure | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| S21, lowest from 3.168 to 4.752 GHz | at least 9 | 11.4 | 13.7 | 15.4 | dB | extracted, signoff run |
-| S21, lowest in band, over mismatch at tt | at least 9 | 13.5 |  | 13.9 | dB | extracted, signoff run, 16 samples |
-| S21 peak to peak within any one band |  | 0.75 | 1.17 | 1.65 | dB | extracted, signoff run |
-| S11, highest in band | at most -6 | -9.7 | -9.3 | -8.8 | dB | extracted, signoff run |
-| S22, highest in band | at most -4 | -9.7 | -8.2 | -7.0 | dB | extracted, signoff run |
-| S12, highest in band | at most -25 (stretch) | -35.9 | -34.0 | -32.1 | dB | extracted, signoff run |
-| Rollett K, lowest from 0.1 to 20 GHz | at least 1 | 3.25 | 3.39 | 3.65 |  | extracted, signoff run |
-| abs(delta), highest from 0.1 to 20 GHz | at most 1 | 0.84 | 0.87 | 0.90 |  | extracted, signoff run |
-| Transducer gain at the three band centres, lowest | at least 9 | 11.9 | 14.3 | 16.2 | dB | extracted, signoff run |
-| Output P1dB at 3.96 GHz | at least -3 | 2.6 | 4.3 | 5.0 | dBm | extracted, signoff run |
-| Output P1dB at 3.96 GHz, over mismatch at tt | at least -3 | 4.0 |  | 4.6 | dBm | extracted, signoff run, 16 samples |
-| Largest VDS or VDG of M1 to M3 at the output P1dB | at most 1.95 | 1.45 | 1.65 | 1.74 | V | extracted, signoff run |
+| S21, lowest from 3.168 to 4.752 GHz | at least 9 | 11.1 | 13.7 | 15.8 | dB | extracted, signoff run |
+| S21, lowest in band, over mismatch at tt | at least 9 | 13.5 |  | 13.8 | dB | extracted, signoff run, 16 samples |
+| S21 peak to peak within any one band |  | 0.53 | 0.72 | 1.08 | dB | extracted, signoff run |
+| S11, highest in band | at most -6 | -8.8 | -8.5 | -7.9 | dB | extracted, signoff run |
+| S22, highest in band | at most -4 | -7.5 | -6.5 | -5.7 | dB | extracted, signoff run |
+| S12, highest in band | at most -25 (stretch) | -36.0 | -34.3 | -32.6 | dB | extracted, signoff run |
+| Rollett K, lowest from 0.1 to 20 GHz | at least 1 | 3.35 | 3.53 | 3.84 |  | extracted, signoff run |
+| abs(delta), highest from 0.1 to 20 GHz | at most 1 | 0.85 | 0.88 | 0.91 |  | extracted, signoff run |
+| Transducer gain at the three band centres, lowest | at least 9 | 11.3 | 14.1 | 16.2 | dB | extracted, signoff run |
+| Output P1dB at 3.96 GHz | at least -3 | 1.9 | 4.0 | 5.2 | dBm | extracted, signoff run |
+| Output P1dB at 3.96 GHz, over mismatch at tt | at least -3 | 3.7 |  | 4.3 | dBm | extracted, signoff run, 16 samples |
+| Largest VDS, VGS, VDG or VSB of M1 to M3 up to the largest input | at most 1.95 | 1.56 | 1.75 | 1.94 | V | extracted, signoff run |
+| Largest VDB or VGB of M1 to M3 up to the largest input | at most 3.9 | 2.13 | 2.51 | 2.87 | V | extracted, signoff run |
 | DC power at 1.8 V, reference branch included | at most 45 |  | 27.4 |  | mW | extracted, signoff run |
-| Drain current of M1 |  | 4.38 | 5.00 | 5.39 | mA | extracted, signoff run |
-| Drain current of M2 |  | 8.19 | 9.43 | 10.35 | mA | extracted, signoff run |
-| Largest VDS or VDG of M1 to M3 in a 10 ns power-up | at most 1.95 | 1.49 | 1.65 | 1.73 | V | extracted, signoff run |
-| Peak supply current in a 10 ns power-up |  | 18.8 | 27.1 | 36.0 | mA | extracted, signoff run |
-| Output excursion 80 to 100 ns after a 100 ps input kick | at most 1 | 1.1e-05 | 1.4e-05 | 1.8e-05 | mV | extracted, signoff run |
-| S21 with the integration model, lowest in band | at least 9 | 11.3 | 13.5 | 15.2 | dB | extracted, signoff run |
-| S11 with the integration model, highest in band | at most -6 | -9.8 | -9.4 | -8.9 | dB | extracted, signoff run |
-| S22 with the integration model, highest in band | at most -4 | -9.5 | -8.9 | -7.5 | dB | extracted, signoff run |
-| Rollett K with the integration model, lowest from 0.1 to 20 GHz | at least 1 | 3.42 | 3.55 | 3.81 |  | extracted, signoff run |
-| abs(delta) with the integration model, highest from 0.1 to 20 GHz | at most 1 | 0.84 | 0.87 | 0.90 |  | extracted, signoff run |
-| Output excursion after a kick, integration model | at most 1 | 1.1e-05 | 1.4e-05 | 1.8e-05 | mV | extracted, signoff run |
-| Common ground inductance that keeps K above 1 and abs(delta) below 1 | at least 50 | 220 | 300 | 300 | pH | extracted, signoff run |
-| Model S21 at 3.96 GHz, difference from the transistors | at most 0.7 | 0.04 | 0.05 | 0.07 | dB | model, signoff run |
-| Output P1dB at 3.96 GHz, model |  | 2.5 | 4.3 | 4.8 | dBm | model, signoff run |
-| Output P1dB, model less transistors |  | -0.21 | -0.04 | -0.00 | dB | model, signoff run |
-| Noise figure at 290 K, highest in band (.noise) |  | 4.8 | 6.5 | 8.6 | dB | extracted, signoff run |
-| Output noise density added, highest in band (.noise) |  | -154.2 | -153.4 | -153.0 | dBm/Hz | extracted, signoff run |
-| EVM of a hopping 128-subcarrier OFDM signal | at most -27 | -35.5 | -32.4 | -29.5 | dB | model, signoff run |
+| Drain current of M1 |  | 4.39 | 5.01 | 5.40 | mA | extracted, signoff run |
+| Drain current of M2 |  | 8.20 | 9.43 | 10.34 | mA | extracted, signoff run |
+| Largest VDS, VGS, VDG or VSB of M1 to M3 in a 10 ns power-up | at most 1.95 | 1.49 | 1.64 | 1.72 | V | extracted, signoff run |
+| Largest VDB or VGB of M1 to M3 in a 10 ns power-up | at most 3.9 | 1.62 | 1.80 | 1.98 | V | extracted, signoff run |
+| Peak supply current in a 10 ns power-up |  | 19.6 | 28.5 | 38.2 | mA | extracted, signoff run |
+| Output excursion 80 to 100 ns after a 100 ps input kick | at most 1 | 8.7e-06 | 1.1e-05 | 1.4e-05 | mV | extracted, signoff run |
+| S21 with the integration model, lowest in band | at least 9 | 11.4 | 13.8 | 15.6 | dB | extracted, signoff run |
+| S11 with the integration model, highest in band | at most -6 | -11.1 | -10.7 | -10.0 | dB | extracted, signoff run |
+| S22 with the integration model, highest in band | at most -4 | -9.8 | -8.3 | -7.0 | dB | extracted, signoff run |
+| Rollett K with the integration model, lowest from 0.1 to 20 GHz | at least 1 | 3.53 | 3.71 | 4.02 |  | extracted, signoff run |
+| abs(delta) with the integration model, highest from 0.1 to 20 GHz | at most 1 | 0.91 | 0.92 | 0.93 |  | extracted, signoff run |
+| Output excursion after a kick, integration model | at most 1 | 8.8e-06 | 1.1e-05 | 1.5e-05 | mV | extracted, signoff run |
+| Common ground inductance that keeps K above 1 and abs(delta) below 1 | at least 50 | 230 | 300 | 300 | pH | extracted, signoff run |
+| Model S21 at 3.96 GHz, difference from the transistors | at most 0.7 | 0.04 | 0.04 | 0.05 | dB | model, signoff run |
+| Output P1dB at 3.96 GHz, model |  | 1.9 | 4.0 | 5.1 | dBm | model, signoff run |
+| Output P1dB, model less transistors |  | -0.11 | +0.00 | +0.02 | dB | model, signoff run |
+| Noise figure at 290 K, highest in band (.noise) |  | 4.9 | 6.6 | 8.8 | dB | extracted, signoff run |
+| Output noise density added, highest in band (.noise) |  | -154.7 | -153.9 | -153.6 | dBm/Hz | extracted, signoff run |
+| EVM of a hopping 128-subcarrier OFDM signal | at most -27 | -36.2 | -34.6 | -32.1 | dB | model, signoff run |
+| EVM in the lowest band alone (TFC 5) |  | -39.8 | -36.4 | -34.2 | dB | model, signoff run |
+| EVM in the middle band alone (TFC 6) |  | -46.5 | -40.7 | -35.3 | dB | model, signoff run |
+| EVM in the highest band alone (TFC 7) |  | -36.6 | -32.3 | -28.8 | dB | model, signoff run |
 
-These figures come from the run in `build/signoff/driver` (driver, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit 7517fd7.
+These figures come from `signoff run signoff/driver.toml` in `.ci/run` on a clean clone at commit 27f6002 (driver, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit 57d19fb.
 
 <!-- end of electrical table -->
 
 The figures that need a word more:
 
-- The gain is flattest in bands 1 and 2. Within band 3 it falls towards the top edge, so the
-  peak-to-peak figure above comes from band 3 at every corner. The error budget gives the
-  ripple 0.78 dB within any one band, which band 3 meets only at ff_hot. The EVM row holds all
-  the same, because the three bands add as a root sum of squares (see below).
+- Within band 3 the gain falls towards the top edge at the cold corners, so the peak-to-peak
+  figure above comes from band 3 at tt, ss_cold and ff_cold (1.08 dB at ss_cold). The error
+  budget gives the ripple 0.78 dB within any one band, which is met at tt, ss_hot and ff_hot.
+  The EVM of each band alone still meets the driver's -27 dB share at every corner, with
+  -28.8 dB for band 3 at ss_cold.
 - The output P1dB above is read 30 cycles after a tone starts, before the stage-2 gate has
   recovered from the tone's own pull through Cc. That is the fast-envelope figure that an OFDM
   signal sees, and it is the conservative one. The steady CW figure is higher: +5.17 dBm at tt
@@ -182,7 +196,10 @@ the order of time-frequency code 1 (200 symbols, fixed seeds), through the model
 corner. The receiver removes one delay for the whole record and one complex gain per band, as
 the error budget assumes, with no tone-by-tone equalisation. Every figure in this section is
 model, from doc/evm.md (`make evm` on the parameter files that `make model` fitted to the model
-bench's runs on the extracted core, netlist/ and layout/ at commit c4ffcfc).
+bench's runs on the extracted core, netlist/ and layout/ at commit c4ffcfc). That was the first
+drawn core, before the feedback branches were reversed and the inductors re-centred. On the
+redrawn core the model bench of the sign-off run gives the hopping and per-band figures of the
+electrical table above.
 
 | Corner | EVM at -14.0 dBm (dB) | Band 1 / 2 / 3 (dB) | EVM at -8 dBm (dB) | EVM at -4 dBm (dB) |
 |---|---|---|---|---|
@@ -232,8 +249,8 @@ a -25 dBm transient tone on the extracted core within the model agreement row ab
 
 | Plot | Shows | Run |
 |---|---|---|
-| doc/plots/sparam_corners.png | S21, S11 and S22 against frequency at every corner | extracted, signoff run, drawn by `make plots` |
-| doc/plots/compression_corners.png | gain and phase of a 3.96 GHz tone against input power at every corner | extracted, signoff run, drawn by `make plots` |
+| doc/plots/sparam_corners.png | S21, S11 and S22 against frequency at every corner | extracted, the signoff run of the electrical table, drawn by `make plots` |
+| doc/plots/compression_corners.png | gain and phase of a 3.96 GHz tone against input power at every corner | extracted, the signoff run of the electrical table, drawn by `make plots` |
 | doc/plots/evm_corners.png | EVM against average output power at every corner | model, `make evm` |
 | doc/plots/spectrum_worst.png | output spectrum and the mask at -14.0 dBm, at the corner with the least neighbouring-band margin | model, `make evm` |
 | doc/plots/core_layout.png | the drawn core | `make layout-plot` |
@@ -278,7 +295,7 @@ pending list until the cascode is rearranged with the drawn core.
 |---|---|---|---|---|---|---|
 | S21, lowest from 6.336 to 7.92 GHz | at least 9 | 11.9 | 15.8 | 18.3 | dB | schematic, signoff run |
 | S21, lowest in band, over mismatch at tt | at least 9 | 15.8 |  | 16.0 | dB | schematic, signoff run, 16 samples |
-| S21 peak to peak within any one band |  | 0.27 | 0.27 | 0.36 | dB | schematic, signoff run |
+| S21 peak to peak within any one band |  | 0.28 | 0.28 | 0.36 | dB | schematic, signoff run |
 | S11, highest in band | at most -6 | -11.6 | -11.4 | -11.3 | dB | schematic, signoff run |
 | S22, highest in band | at most -4 | -8.3 | -7.4 | -6.5 | dB | schematic, signoff run |
 | S12, highest in band | at most -25 (stretch) | -35.7 | -34.3 | -32.5 | dB | schematic, signoff run |
@@ -287,11 +304,13 @@ pending list until the cascode is rearranged with the drawn core.
 | Transducer gain at the three band centres, lowest | at least 9 | 12.1 | 16.0 | 18.4 | dB | schematic, signoff run |
 | Output P1dB at 7.128 GHz | at least -3 | 1.3 | 3.8 | 4.9 | dBm | schematic, signoff run |
 | Output P1dB at 7.128 GHz, over mismatch at tt | at least -3 | 3.7 |  | 3.8 | dBm | schematic, signoff run, 16 samples |
-| Largest VDS or VDG of M1 to M3 at the output P1dB | at most 1.6 | 1.06 | 1.25 | 1.38 | V | schematic, signoff run |
+| Largest VDS, VGS, VDG or VSB of M1 to M3 up to the largest input | at most 1.6 | 1.18 | 1.42 | 1.59 | V | schematic, signoff run |
+| Largest VDB or VGB of M1 to M3 up to the largest input | at most 1.6 | 1.79 | 2.20 | 2.52 | V | schematic, signoff run |
 | DC power at 1.2 V, reference branch included | at most 45 |  | 32.3 |  | mW | schematic, signoff run |
 | Drain current of M1 |  | 9.30 | 11.36 | 12.85 | mA | schematic, signoff run |
 | Drain current of M2 |  | 11.58 | 14.70 | 17.20 | mA | schematic, signoff run |
-| Largest VDS or VDG of M1 to M3 in a 10 ns power-up | at most 1.6 | 1.01 | 1.15 | 1.24 | V | schematic, signoff run |
+| Largest VDS, VGS, VDG or VSB of M1 to M3 in a 10 ns power-up | at most 1.6 | 0.99 | 1.14 | 1.22 | V | schematic, signoff run |
+| Largest VDB or VGB of M1 to M3 in a 10 ns power-up | at most 1.6 | 1.08 | 1.20 | 1.32 | V | schematic, signoff run |
 | Peak supply current in a 10 ns power-up |  | 21.6 | 33.1 | 48.2 | mA | schematic, signoff run |
 | Output excursion 80 to 100 ns after a 100 ps input kick | at most 1 | 2.1e-06 | 8.0e-06 | 8.1e-06 | mV | schematic, signoff run |
 | S21 with the integration model, lowest in band | at least 9 | 11.6 | 15.4 | 18.0 | dB | schematic, signoff run |
@@ -307,8 +326,11 @@ pending list until the cascode is rearranged with the drawn core.
 | Noise figure at 290 K, highest in band (.noise) |  | 3.2 | 4.4 | 6.2 | dB | schematic, signoff run |
 | Output noise density added, highest in band (.noise) |  | -156.9 | -155.3 | -155.0 | dBm/Hz | schematic, signoff run |
 | EVM of a hopping 128-subcarrier OFDM signal | at most -27 | -42.8 | -42.8 | -40.8 | dB | model, signoff run |
+| EVM in the lowest band alone (TFC 5) |  | -42.9 | -40.1 | -37.8 | dB | model, signoff run |
+| EVM in the middle band alone (TFC 6) |  | -47.6 | -46.7 | -42.2 | dB | model, signoff run |
+| EVM in the highest band alone (TFC 7) |  | -46.5 | -44.4 | -39.3 | dB | model, signoff run |
 
-These figures come from the run in `build/signoff/driver_bg3` (driver_bg3, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit 7517fd7.
+These figures come from `signoff run signoff/driver_bg3.toml` in `.ci/run` on a clean clone at commit 27f6002 (driver_bg3, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit 57d19fb.
 
 <!-- end of band-group-3 electrical table -->
 

@@ -332,3 +332,9 @@ against 4 s a step alone. The sweep now takes 4 dB steps up to -18 dBm and 1 dB 
 -14 to -2 dBm, 18 steps in place of 33. Every corner's P1dB lies between -14 and -8 dBm of
 input and the largest allowed input is -6 dBm, so op1db and the device voltages read the same
 (+4.04 dBm and 1.75 V at tt, `signoff sim signoff/driver.toml compression --corner tt`).
+With the 18-step sweep, `.ci/run` on a clean clone at commit 427a19f took 28.9 minutes on
+8 cores and 160 CPU-minutes (user plus system, /usr/bin/time -v), with 1,012 s in the
+driver's rows and 417 s in its faults. That is inside the 30-minute aim of the specification
+but over the 25 minutes that the project keeps for a later 2-core machine. The model bench
+(about 350 s a corner with every core busy) and the compression bench's 16 mismatch samples
+are the next places to shorten.
