@@ -12,8 +12,8 @@ xcin g1 rfin sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xstage1 g1 ld1 vss1 s1 stage1
 
 * stage 1 supply drop
-* Four 305 ohm legs give 76 ohm, so M1's drain idles near 1.35 V, under the 1.95 V rating at
-* ff_cold too.
+* Four 305 ohm legs give 76 ohm, so M1's drain idles near 1.35 V (1.44 V VDS at ff_cold). Its
+* swing on top of that sets the largest allowed input of -6 dBm.
 xr1s_a vdd vdd1 vss1 sky130_fd_pr__res_high_po w=5.73 l=4.1
 xr1s_b vdd vdd1 vss1 sky130_fd_pr__res_high_po w=5.73 l=4.1
 xr1s_c vdd vdd1 vss1 sky130_fd_pr__res_high_po w=5.73 l=4.1
