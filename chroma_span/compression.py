@@ -21,11 +21,11 @@ class Step:
     peaks: devices.Peaks = None
 
 
-def measure_step(path, frequency):
+def measure_step(path, frequency, isolated=()):
     table = read_waves(path, required=("out", *devices.NODES))
     tone = fundamental(table, "out", frequency)
     window = table.time >= tone.start
-    return dbm(tone.amplitude), devices.peaks(table, window)
+    return dbm(tone.amplitude), devices.peaks(table, window, isolated)
 
 
 def compression_point(steps):
@@ -97,7 +97,7 @@ def write_table(path, steps):
     path.write_text("\n".join(lines) + "\n")
 
 
-def measure(directory, tone_hz, max_input, rating):
+def measure(directory, tone_hz, max_input, rating, isolated=()):
     if not rating > 0:
         raise MeasurementError(f"rating {rating:g} V must be positive")
     runs = read_runs(directory / "steps.txt", ("index", "pin_dbm", "freq_hz"))
@@ -110,7 +110,7 @@ def measure(directory, tone_hz, max_input, rating):
 
     steps = []
     for row in runs:
-        pout, peaks = measure_step(directory / f"comp_{int(row['index'])}.txt", row["freq_hz"])
+        pout, peaks = measure_step(directory / f"comp_{int(row['index'])}.txt", row["freq_hz"], isolated)
         steps.append(Step(row["pin_dbm"], pout - row["pin_dbm"], peaks))
     op1db, small_signal, _ = compression_point(steps)
 
@@ -137,6 +137,7 @@ def parse_options(argv):
     def add_limits(parser):
         parser.add_argument("--max-input", type=options.finite, required=True, metavar="DBM", help="largest allowed available input")
         parser.add_argument("--rating", type=options.finite, required=True, metavar="V", help="rating of the rated pairs")
+        options.add_isolated(parser)
 
     return options.parse("chroma_span.compression", argv, options.add_tone, add_limits)
 
@@ -144,7 +145,7 @@ def parse_options(argv):
 def main(argv=None):
     def measure_from_options():
         given = parse_options(argv)
-        return measure(signoff_dir(), given.tone, given.max_input, given.rating)
+        return measure(signoff_dir(), given.tone, given.max_input, given.rating, given.isolated)
 
     return run("chroma_span.compression", measure_from_options)
 

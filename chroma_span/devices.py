@@ -6,7 +6,8 @@ import numpy as np
 
 from . import MeasurementError
 
-# drain, gate and source nodes of each device; every body is on vss1, the benches' ground
+# drain, gate and source nodes of each device. Every body is on vss1, the benches' ground,
+# unless the device sits in an isolated p-well tied to its own source.
 DEVICES = {
     "m1": ("ld1", "g1", "s1"),
     "m2": ("casc", "g2", "s2"),
@@ -40,26 +41,36 @@ class Peaks:
         return max(self.forward.values())
 
 
-def pair_waves(table, rows=slice(None)):
-    """Signed voltage of every pair, and VBS, of each device over the given rows."""
+def check_isolated(isolated):
+    unknown = sorted(set(isolated) - set(DEVICES))
+    if unknown:
+        raise MeasurementError(f"isolated body on {', '.join(unknown)}: no such device (have {', '.join(DEVICES)})")
+    return tuple(isolated)
+
+
+def pair_waves(table, rows=slice(None), isolated=()):
+    """Signed voltage of every pair, and VBS, of each device over the given rows. A device named in
+    isolated has its body on its own source, the others on vss1."""
+    isolated = check_isolated(isolated)
     nodes = {name: table.column(name)[rows] for name in NODES}
     waves = {}
     for device, (drain, gate, source) in DEVICES.items():
         d, g, s = nodes[drain], nodes[gate], nodes[source]
+        b = s if device in isolated else np.zeros_like(s)
         waves[device] = {
             "vds": d - s,
             "vgs": g - s,
             "vdg": d - g,
-            "vdb": d,
-            "vsb": s,
-            "vgb": g,
-            "vbs": -s,
+            "vdb": d - b,
+            "vsb": s - b,
+            "vgb": g - b,
+            "vbs": b - s,
         }
     return waves
 
 
-def peaks(table, rows=slice(None)):
-    waves = pair_waves(table, rows)
+def peaks(table, rows=slice(None), isolated=()):
+    waves = pair_waves(table, rows, isolated)
     if not all(wave.size for wave in waves["m1"].values()):
         raise MeasurementError(f"{table.path}: no samples to read device voltages from")
     return Peaks(

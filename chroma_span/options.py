@@ -71,3 +71,22 @@ def check_inside(option, values, band):
     if outside:
         listed = ", ".join(f"{value / 1e9:g}" for value in outside)
         raise MeasurementError(f"{option} gives {listed} GHz, outside the band from {low / 1e9:g} to {high / 1e9:g} GHz")
+
+
+def device_names(text):
+    from .devices import check_isolated
+
+    names = tuple(field.strip() for field in text.split(","))
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of device names, with commas between them")
+    try:
+        return check_isolated(names)
+    except MeasurementError as error:
+        raise argparse.ArgumentTypeError(str(error)) from error
+
+
+def add_isolated(parser):
+    parser.add_argument(
+        "--isolated", type=device_names, default=(), metavar="M3,...",
+        help="devices whose body sits in an isolated p-well tied to their own source",
+    )

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import Figures, MeasurementError, devices, run, signoff_dir
-from .options import Parser
+from .options import Parser, add_isolated
 from .waves import read_waves, uniform_step, window_mean
 
 DRIFT_LIMIT = 0.01
@@ -39,6 +39,7 @@ def parse_options(argv):
         "--power-up", action="store_true",
         help="also read the fast power-up in powerup.txt and settle.txt, and the device voltages of the ramp",
     )
+    add_isolated(parser)
     options = parser.parse_args(argv)
     if not options.window > 0:
         raise MeasurementError(f"--window {options.window:g} must be positive")
@@ -169,7 +170,7 @@ def check_seam(edge, settle, time):
             )
 
 
-def power_up(edge_path, settle_path):
+def power_up(edge_path, settle_path, isolated=()):
     columns = ("ivdd", "vdd", *devices.NODES)
     edge = read_waves(edge_path, required=columns)
     settle = read_waves(settle_path, required=columns)
@@ -189,12 +190,12 @@ def power_up(edge_path, settle_path):
     check_seam(edge, settle, end)
 
     later = settle.time > end
-    peaks = devices.combine(devices.peaks(edge), devices.peaks(settle, later))
+    peaks = devices.combine(devices.peaks(edge, isolated=isolated), devices.peaks(settle, later, isolated))
     current = max(float(np.max(edge.column("ivdd"))), float(np.max(settle.column("ivdd")[later])))
     return peaks, current
 
 
-def measure(directory, window=50e-9, kick=1e-9, drains=False, powerup=False):
+def measure(directory, window=50e-9, kick=1e-9, drains=False, powerup=False, isolated=()):
     power, current, current_peak, drain_currents = supply(directory / "ramp.txt", window, drains)
     kick_peak, ringing = kick_response(directory / "kick.txt", kick)
 
@@ -208,12 +209,12 @@ def measure(directory, window=50e-9, kick=1e-9, drains=False, powerup=False):
         figures["id1_ma"] = drain_currents[0] * 1e3
         figures["id2_ma"] = drain_currents[1] * 1e3
     if powerup:
-        ramp = devices.peaks(read_waves(directory / "ramp.txt", required=devices.NODES))
+        ramp = devices.peaks(read_waves(directory / "ramp.txt", required=devices.NODES), isolated=isolated)
         figures["ramp_vdev_max_v"] = ramp.worst(devices.RATED)[0]
         figures["ramp_vbody_max_v"] = ramp.worst(devices.BODY)[0]
         figures["ramp_vbs_max_v"] = ramp.forward_max
 
-        peaks, supply_peak = power_up(directory / "powerup.txt", directory / "settle.txt")
+        peaks, supply_peak = power_up(directory / "powerup.txt", directory / "settle.txt", isolated)
         for pair in devices.PAIRS:
             figures[f"powerup_{pair}_v"] = peaks.pair_peak(pair)
         figures["powerup_vdev_max_v"] = peaks.worst(devices.RATED)[0]
@@ -226,7 +227,7 @@ def measure(directory, window=50e-9, kick=1e-9, drains=False, powerup=False):
 def main(argv=None):
     def measure_from_options():
         options = parse_options(argv)
-        return measure(signoff_dir(), options.window, options.kick, options.drains, options.power_up)
+        return measure(signoff_dir(), options.window, options.kick, options.drains, options.power_up, options.isolated)
 
     return run("chroma_span.power", measure_from_options)
 

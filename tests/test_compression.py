@@ -422,3 +422,32 @@ def test_configurations_pass_the_largest_input_and_rating(config, rating, tone_g
     given = compression.parse_options(argv)
     assert (given.max_input, given.rating) == (datasheet_largest_input(tone_ghz), rating)
     assert "vbs_max_v" in bench["as_printed"]
+
+
+def test_pairs_of_an_isolated_body():
+    # M3 in its own p-well tied to casc: its body pairs follow casc, while M1 and M2 stay on vss1
+    time = np.arange(4) * 1e-12
+    nodes = {"ld1": 1.2, "g1": 2.0, "s1": -0.25, "casc": 0.9, "g2": 0.6, "s2": 0.1, "ld2": -0.4, "g3": 1.1}
+    table = Table(Path("known.txt"), ["time", *nodes], np.column_stack([time, *[np.full(4, value) for value in nodes.values()]]))
+    peaks = devices.peaks(table, isolated=("m3",))
+    assert peaks.pairs["m3"] == pytest.approx({"vds": 1.3, "vgs": 0.2, "vdg": 1.5, "vdb": 1.3, "vsb": 0.0, "vgb": 0.2})
+    assert peaks.pairs["m2"] == pytest.approx({"vds": 0.8, "vgs": 0.5, "vdg": 0.3, "vdb": 0.9, "vsb": 0.1, "vgb": 0.6})
+    assert peaks.forward == pytest.approx({"m1": 0.25, "m2": -0.1, "m3": 0.0})
+
+
+def test_isolated_cascode_lowers_only_its_body_pairs(tmp_path):
+    # idle M3 has VDB 1.80 V on vss1 and 0.95 V (its VDS) in its own well, and M1's 1.35 V VDB
+    # is then the worst body pair
+    directory = write_sweep(tmp_path)
+    grounded = measure(directory)
+    isolated = compression.measure(directory, FREQUENCY, MAX_INPUT, RATING, ("m3",))
+    assert grounded["vbody_max_v"] == pytest.approx(1.80, abs=1e-9)
+    assert isolated["vbody_max_v"] == pytest.approx(1.35, abs=1e-9)
+    assert isolated["peak_vsb_v"] == pytest.approx(0.05, abs=1e-9)
+    assert isolated["vdev_max_v"] == grounded["vdev_max_v"]
+
+
+@pytest.mark.parametrize("names", ["m4", "m3,", ""])
+def test_isolated_needs_known_devices(names):
+    with pytest.raises(MeasurementError):
+        compression.parse_options(["--tone", "3.96e9", "--max-input", "-6", "--rating", "1.95", "--isolated", names])

@@ -314,3 +314,14 @@ def test_entry_point_fails_without_power_up_file(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "powerup.txt: missing" in result.stderr
+
+
+def test_isolated_cascode_in_the_power_up(tmp_path):
+    # With M3's body on casc its 2.30 V drain peak reads 1.50 V to the body, so M1's drain
+    # (1.65 V at 11 ns, 1.35 V idle) sets the body pairs
+    figures = power.measure(full_case(tmp_path), drains=True, powerup=True, isolated=("m3",))
+    assert figures["powerup_vdb_v"] == pytest.approx(1.65, abs=1e-6)
+    assert figures["powerup_vbody_max_v"] == pytest.approx(1.65, abs=1e-6)
+    assert figures["ramp_vbody_max_v"] == pytest.approx(1.35, abs=1e-6)
+    assert figures["powerup_vdev_max_v"] == pytest.approx(1.60, abs=1e-6)
+    assert power.parse_options(["--isolated", "m3"]).isolated == ("m3",)

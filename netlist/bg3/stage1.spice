@@ -9,9 +9,10 @@
 xm1 d g source vss sg13_lv_nmos w=120u l=0.13u ng=60
 
 * source degeneration
-* Two 7.1 ohm legs give 3.6 ohm, 41 mV at tt, so gm Rs is about 0.23.
-xrs1_a source vss vss rppd w=20u l=0.3u
-xrs1_b source vss vss rppd w=20u l=0.3u
+* Two 7.4 ohm legs give 3.7 ohm, 42 mV at tt, so gm Rs is about 0.23. The kit's shortest rppd
+* is 0.5 um, so the legs are widened to 27 um rather than shortened.
+xrs1_a source vss vss rppd w=27u l=0.5u
+xrs1_b source vss vss rppd w=27u l=0.5u
 
 * feedback, Rin = Rf1/(1 + Av1)
 * 200 ohm at typical (body 168 + contacts 32)
