@@ -1,6 +1,7 @@
 """Metal resistance of the ground returns, from Magic's resistance extraction of the drawn core."""
 
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -13,8 +14,22 @@ from .options import Parser
 
 GROUNDS = ("vss1", "vss2")
 SOURCES = {"s1": "rs1", "s2": "rs2"}
-REPLICA_LENGTH = 0.15
 MAGIC_TIMEOUT_S = 300
+
+
+@dataclass(frozen=True)
+class Kit:
+    rcfile: str
+    resistors: tuple
+    nmos: str
+    replica_length: float
+
+
+# the replicas are the diode-connected nmos at the RF devices' length (um)
+KITS = {
+    "sky130": Kit("sky130A/libs.tech/magic/sky130A.magicrc", ("res_",), "nfet", 0.15),
+    "ihp-sg13g2": Kit("ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc", ("rppd", "rhigh", "rsil"), "sg13_lv_nmos", 0.13),
+}
 
 # extresist works on a flat copy, and ext2spice then names every piece of a net NET.tN or NET.nN,
 # with the bare name left on the piece that carries the pin's label
@@ -41,6 +56,18 @@ class Device:
     terminals: list
     model: str
     params: dict
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SCALED = re.compile(r"(.*?)(meg|[tgkmunpf])", re.IGNORECASE)
+
+
+def spice_number(text, where):
+    """A number as SPICE writes it, with an optional scale suffix (2u, 0.68p)."""
+    scaled = SCALED.fullmatch(text)
+    if scaled and scaled.group(1):
+        return parse_number(scaled.group(1), where) * SCALES[scaled.group(2).lower()]
+    return parse_number(text, where)
 
 
 def net_of(node):
@@ -79,7 +106,7 @@ def read_netlist(path, resistors_needed=True):
             for field in fields[1:]:
                 if "=" in field:
                     key, _, text = field.partition("=")
-                    params[key.lower()] = parse_number(text, where)
+                    params[key.lower()] = spice_number(text, where)
                 else:
                     nodes.append(field)
             if len(nodes) < 2:
@@ -129,8 +156,8 @@ def resistance(resistors, net, node, pin):
     return float(voltage[row])
 
 
-def is_resistor(device):
-    return "res_" in device.model
+def is_resistor(device, kit=KITS["sky130"]):
+    return any(name in device.model for name in kit.resistors)
 
 
 def head(resistors, terminal):
@@ -158,20 +185,26 @@ def ground_end(device, far_net):
     return other if net_of(other) in GROUNDS else None
 
 
-def replica_sources(devices):
-    """Source nets of the diode-connected RF-length nfets, which are the two replicas."""
+def length_um(device):
+    """Drawn length in um, whether the netlist writes it in um (sky130) or in metres with a suffix."""
+    length = device.params.get("l", 0.0)
+    return length * 1e6 if 0 < length < 1e-3 else length
+
+
+def replica_sources(devices, kit=KITS["sky130"]):
+    """Source nets of the diode-connected RF-length nmos, which are the two replicas."""
     sources = []
     for device in devices:
-        if "nfet" not in device.model or len(device.terminals) < 4:
+        if kit.nmos not in device.model or len(device.terminals) < 4:
             continue
         drain, gate, source = (net_of(node) for node in device.terminals[:3])
         # a dummy finger has its gate, drain and source on one net
-        if drain == gate != source and abs(device.params.get("l", 0) - REPLICA_LENGTH) < 1e-6:
+        if drain == gate != source and abs(length_um(device) - kit.replica_length) < 1e-6:
             sources.append(source)
     return sorted(set(sources))
 
 
-def returns(resistors, devices, from_head=True):
+def returns(resistors, devices, from_head=True, kit=KITS["sky130"]):
     """Resistance from each degeneration resistor's ground end to its pin, by group."""
     groups = {}
 
@@ -181,20 +214,20 @@ def returns(resistors, devices, from_head=True):
 
     for source, label in SOURCES.items():
         for device in devices:
-            if is_resistor(device):
+            if is_resistor(device, kit):
                 end = ground_end(device, source)
                 if end is not None:
                     groups.setdefault(label, []).append(to_pin(end))
         if label not in groups:
             raise MeasurementError(f"no resistor from {source} to vss1 or vss2: the {label} legs are missing")
 
-    replicas = replica_sources(devices)
+    replicas = replica_sources(devices, kit)
     if len(replicas) != 2:
         raise MeasurementError(f"{len(replicas)} diode-connected replicas found, expected 2")
     for number, source in enumerate(replicas, 1):
         values = []
         for device in devices:
-            if is_resistor(device):
+            if is_resistor(device, kit):
                 end = ground_end(device, source)
                 if end is not None:
                     values.append(to_pin(end))
@@ -228,38 +261,39 @@ def extract(layout, work, rcfile):
     return netlist
 
 
-def degeneration_legs(devices):
-    """Width and length of every resistor from s1 or s2 to a ground, sorted."""
+def degeneration_legs(devices, kit=KITS["sky130"]):
+    """Width and length (um) of every resistor from s1 or s2 to a ground, sorted."""
     legs = []
     for device in devices:
-        if is_resistor(device) and any(ground_end(device, source) for source in SOURCES):
-            legs.append((device.params.get("w", 0.0), device.params.get("l", 0.0)))
+        if is_resistor(device, kit) and any(ground_end(device, source) for source in SOURCES):
+            width = device.params.get("w", 0.0)
+            legs.append((round(width * 1e6 if 0 < width < 1e-3 else width, 4), round(length_um(device), 4)))
     return sorted(legs)
 
 
-def check_same_core(devices, judged):
+def check_same_core(devices, judged, kit=KITS["sky130"]):
     """The resistance extraction must be of the core that the rows judge."""
     _, judged_devices = read_netlist(judged, resistors_needed=False)
-    ours, theirs = degeneration_legs(devices), degeneration_legs(judged_devices)
+    ours, theirs = degeneration_legs(devices, kit), degeneration_legs(judged_devices, kit)
     if ours != theirs:
         raise MeasurementError(
             f"{judged} has degeneration legs {theirs}, the resistance extraction {ours}: not the same core"
         )
-    if len(replica_sources(judged_devices)) != len(replica_sources(devices)):
+    if len(replica_sources(judged_devices, kit)) != len(replica_sources(devices, kit)):
         raise MeasurementError(f"{judged} and the resistance extraction differ in their replicas")
 
 
-def measure(netlist, judged=None):
+def measure(netlist, judged=None, kit=KITS["sky130"]):
     resistors, devices = read_netlist(netlist)
     if judged is not None:
-        check_same_core(devices, judged)
+        check_same_core(devices, judged, kit)
     figures = Figures()
     worst = 0.0
-    for label, values in sorted(returns(resistors, devices).items()):
+    for label, values in sorted(returns(resistors, devices, kit=kit).items()):
         figures[f"{label}_return_ohm"] = max(values)
         worst = max(worst, max(values))
     figures["ground_return_ohm"] = worst
-    terminal = returns(resistors, devices, from_head=False)
+    terminal = returns(resistors, devices, from_head=False, kit=kit)
     figures["ground_return_terminal_ohm"] = max(max(values) for values in terminal.values())
     return figures
 
@@ -269,17 +303,19 @@ def main(argv=None):
         parser = Parser(prog="chroma_span.ground_return")
         parser.add_argument("--layout", default="build/layout", help="folder of core.mag and its cells")
         parser.add_argument("--netlist", type=Path, help="read this resistance netlist instead of extracting")
+        parser.add_argument("--kit", choices=sorted(KITS), default="sky130")
         given = parser.parse_args(argv)
+        kit = KITS[given.kit]
         if given.netlist is not None:
-            return measure(given.netlist)
+            return measure(given.netlist, kit=kit)
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        rcfile = Path(pdk) / "sky130A/libs.tech/magic/sky130A.magicrc"
+        rcfile = Path(pdk) / kit.rcfile
         if not rcfile.is_file():
             raise MeasurementError(f"{rcfile} is missing")
         judged = os.environ.get("SIGNOFF_NETLIST")
         if not judged:
             raise MeasurementError("SIGNOFF_NETLIST is not set")
-        return measure(extract(given.layout, signoff_dir() / "resistance", rcfile), Path(judged))
+        return measure(extract(given.layout, signoff_dir() / "resistance", rcfile), Path(judged), kit)
 
     return run("chroma_span.ground_return", measure_from_options)
 

@@ -92,3 +92,41 @@ def test_judged_netlist_of_another_core(tmp_path):
                    "judged.spice")
     with pytest.raises(MeasurementError, match="not the same core"):
         measure(CASE, judged)
+
+
+def sg13_case(tmp_path):
+    # the same network as SG13G2's extraction writes it, sizes in metres with scale suffixes
+    text = CASE.read_text().replace("sky130_fd_pr__res_high_po", "rppd").replace("sky130_fd_pr__nfet_01v8", "sg13_lv_nmos")
+    text = text.replace("sky130_fd_pr__cap_mim_m3_1 l=27 w=27", "cap_cmim l=27u w=27u")
+    text = text.replace("l=0.15", "l=0.13u").replace("l=0.51", "l=0.5u").replace("l=1\n", "l=1u\n")
+    text = text.replace("ad=0.3 pd=2 as=0.3 ps=2", "ad=0.3p pd=2u as=0.3p ps=2u")
+    return write(tmp_path, text)
+
+
+def test_sg13_known_answer(tmp_path):
+    from chroma_span.ground_return import KITS
+
+    figures = measure(sg13_case(tmp_path), kit=KITS["ihp-sg13g2"])
+    assert figures["rs1_return_ohm"] == pytest.approx(0.35)
+    assert figures["replica1_return_ohm"] == pytest.approx(1.2)
+    assert figures["replica2_return_ohm"] == pytest.approx(0.55)
+    assert figures["ground_return_ohm"] == pytest.approx(1.2)
+
+
+def test_sg13_netlist_read_as_sky130_fails(tmp_path):
+    # neither rppd nor sg13_lv_nmos is a sky130 device, so no leg or replica is found
+    with pytest.raises(MeasurementError, match="legs are missing"):
+        measure(sg13_case(tmp_path))
+
+
+def test_scale_suffixes():
+    from chroma_span.ground_return import spice_number
+
+    assert spice_number("0.13u", "here") == pytest.approx(1.3e-7)
+    assert spice_number("2meg", "here") == pytest.approx(2e6)
+    assert spice_number("0.68p", "here") == pytest.approx(6.8e-13)
+    assert spice_number("15", "here") == 15
+    with pytest.raises(MeasurementError):
+        spice_number("u", "here")
+    with pytest.raises(MeasurementError):
+        spice_number("1.2x", "here")
