@@ -312,8 +312,8 @@ body is on vss1, reads 2.87 V at -6 dBm at ff_cold against the 3.9 V that the do
 and VBS ranges span.
 
 Band group 3 holds its 1.6 V on the rated pairs up to -6 dBm at every corner on the schematic
-(M1's drain sets it at ff_cold), so its largest input is -6 dBm too. M3's drain-to-body voltage
-passes 1.6 V from about -21 dBm at ff_cold and stays listed until its cascode is rearranged.
+(M1's drain sets it at ff_cold), so its largest input is -6 dBm too. Its body pairs are in the
+next note.
 
 ## The power bench's fast power-up
 
@@ -338,3 +338,44 @@ driver's rows and 417 s in its faults. That is inside the 30-minute aim of the s
 but over the 25 minutes that the project keeps for a later 2-core machine. The model bench
 (about 350 s a corner with every core busy) and the compression bench's 16 mismatch samples
 are the next places to shorten.
+
+## Band group 3: M3's drain-to-body voltage
+
+M3's body sat on vss1 with every other body, so its drain-to-body voltage was the whole D2
+voltage. On the schematic it read 2.52 V at ff_cold and -6 dBm in, against the 1.6 V that the
+SG13G2 model library sets for sg13_lv_nmos on every terminal pair, and it passed 1.6 V from
+about -21 dBm in. Three ways were open. The kit's process specification (SG13G2 Process
+Specification, Rev. 1.2, section 2.1, NMOS) gives a junction breakdown BVNPW of 12 V as a
+target, but only as a process-control figure and not as an operating rating, so it does not
+replace the model library's 1.6 V. A lower D2 swing would have set the datasheet's largest
+input near -21 dBm, about 9 dB under the input at P1dB. The kit does offer an isolated NMOS
+(section 2.3 of the same document, iNMOS), a p-well over nBuLay inside an n-well ring, which
+Magic's SG13G2 technology extracts as its own net. We took that. M3 now sits in its own well
+with its body on casc and the ring on vdd, so its drain-to-body voltage is its VDS.
+
+A trial cell of one isolated sg13_lv_nmos passed signoff's LVS, and its KLayout DRC found only
+the known M2.d gate-pad spacing. The well's junction to nBuLay (about 0.8 fF/um2 at 0.5 V and
+0.44 fF/um of edge, the kit's isolbox model) loads casc and is not in the capacitance
+extraction. On the schematic it was estimated with the kit's isolbox model over 27 by 15 um.
+
+The cost, on the schematic with the raised wire loads of the next note (`signoff run
+signoff/driver_bg3.toml` at ec40a32): S21 at ss_hot 11.67 dB against 11.9 dB before the two
+repairs, OP1dB at ss_hot +1.22 dBm against +1.3 dBm. Headroom improved, because M3 lost its
+body effect: VGS3 at ss_cold fell to 0.73 V and M2 keeps 0.37 V against 0.31 V before. Up to
+-6 dBm the worst pair of any kind is 1.45 V (M3's VDS and VDB at ff_cold), so the largest input
+stays at -6 dBm.
+
+## Band group 3: resistor legs and wire loads before drawing
+
+Six rppd legs were shorter than the kit's 0.50 um minimum (Rppd.e): Rs1 at l = 0.3 um and Rs2
+at l = 0.2 um. They simulated, but could not be drawn. At l = 0.5 um the contact heads still
+carry most of a few ohms, so the legs were widened instead, to 27 um for Rs1 (7.4 ohm a leg)
+and 32.8 um for Rs2 (6.0 ohm a leg), from a DC run of the kit's rppd at tt. The replicas'
+resistors were already 0.6 um long and kept their values, so the mirror ratios hold.
+
+The estimated wire loads of the schematic (20 fF on the RF nodes, none at the cascode node)
+were about half of what band group 1's extraction shows on devices of the same size. They were
+raised to 60 fF on g1, ld1 and g2, 85 fF on ld2, 40 fF on lm and 100 fF at casc. With both
+repairs and M3's well, every row of signoff/driver_bg3.toml held on the schematic at the five
+corners and over 16 samples (S21 11.67 dB, S11 -10.3 dB and S22 -6.16 dB at ss_hot, K 3.21 at
+ff_cold, ground tolerance 120 pH at ff_cold).
