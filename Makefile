@@ -99,15 +99,19 @@ crossings: setup layout
 	  --group "Band group 1, SKY130" build/outside/crossings $(OUTSIDE) $(CROSSINGS) \
 	  --group "Band group 3, SG13G2" build/outside/crossings_bg3 $(OUTSIDE_BG3) $(CROSSINGS_BG3)
 
-# Behavioural model: the model bench at the five corners on the extraction, its fitted
-# parameters copied into model/, then the hopping OFDM signal through each corner's model
+# Behavioural model: the model bench at the five corners of each band group, on the netlists
+# that its configuration simulates, with the fitted parameters copied into model/ (band group 1)
+# and model/bg3/, then the hopping OFDM signal of each group through each corner's model
 model: setup layout
 	-OPENBLAS_NUM_THREADS=1 signoff sim signoff/driver.toml model --corner $(MODEL_CORNERS) \
 	  --samples 0 --seed 1 -j 5 --out build/model > build/model.log 2>&1
+	-OPENBLAS_NUM_THREADS=1 signoff sim signoff/driver_bg3.toml model --corner $(MODEL_CORNERS) \
+	  --samples 0 --seed 1 -j 5 --out build/model_bg3 > build/model_bg3.log 2>&1
 	$(PY) -m chroma_span.model_files build/model signoff/driver.toml model --corners $(MODEL_CORNERS)
+	$(PY) -m chroma_span.model_files build/model_bg3 signoff/driver_bg3.toml model/bg3 --corners $(MODEL_CORNERS)
 
 evm: setup
-	OPENBLAS_NUM_THREADS=1 $(PY) -m chroma_span.evm model doc/evm.md doc/plots --group 1
+	OPENBLAS_NUM_THREADS=1 $(PY) -m chroma_span.evm doc/evm.md doc/plots --group 1 model --group 3 model/bg3
 
 # electrical tables of doc/datasheet.md, from the folders of the sign-off runs
 SIGNOFF_RUN_BG3 ?= build/signoff/driver_bg3

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,6 +31,13 @@ PLOT_GRID_HZ = 0.4e9
 
 SWEEP_DBM = np.arange(-20.0, -3.5, 1.0)
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+
+# Band group 1 keeps the plot names that it had before band group 3 was added.
+PLOT_SUFFIX = {1: "", 3: "_bg3"}
+
+# the provenance lines that chroma_span.model_files writes into each header
+FITTED_LINE = re.compile(r"Fitted by the model bench of `signoff sim (\S+)` on the (.+?) netlist of (.+),")
+STATE_LINE = re.compile(r"with .+, in \S+\.")
 
 
 @dataclass
@@ -78,9 +86,49 @@ class CornerResult:
     margins: ofdm.Margins
 
 
+@dataclass
+class Source:
+    config: str
+    kind: str
+
+
+@dataclass
+class GroupResult:
+    group: ofdm.BandGroup
+    model_dir: str
+    results: list
+    source: Source
+    plots: tuple
+
+
 def model_header(path):
     lines = Path(path).read_text().splitlines()
     return [line[2:] for line in lines if line.startswith("# ")]
+
+
+def provenance(result):
+    """The header's two lines that name the run, and the configuration and netlist kind in them."""
+    fitted = [line for line in result.header if line.startswith("Fitted by")]
+    state = [line for line in result.header if line.startswith("with ")]
+    if len(fitted) != 1 or len(state) != 1:
+        raise MeasurementError(f"model of {result.corner}: its header does not name the run it was fitted from")
+    match = FITTED_LINE.fullmatch(fitted[0])
+    if not match or not STATE_LINE.fullmatch(state[0]):
+        raise MeasurementError(f"model of {result.corner}: unreadable run in its header ('{fitted[0]} {state[0]}')")
+    return fitted[0], state[0], Source(match.group(1), match.group(2))
+
+
+def group_source(results, model_dir):
+    # every corner of a folder must come from one configuration and one kind of netlist
+    sources = {result.corner: provenance(result)[2] for result in results}
+    first = sources[results[0].corner]
+    for corner, source in sources.items():
+        if source != first:
+            raise MeasurementError(
+                f"{model_dir}: {corner} was fitted by {source.config} on the {source.kind} netlist, "
+                f"{results[0].corner} by {first.config} on the {first.kind} netlist"
+            )
+    return first
 
 
 def sweep_corner(model, group):
@@ -95,13 +143,15 @@ def sweep_corner(model, group):
 
 def run_corner(path, group):
     model = behavioural.load(path)
+    if model.corner != Path(path).stem:
+        raise MeasurementError(f"{path}: holds the model of corner {model.corner}")
     operating = evm_at_output(model, OPERATING_DBM, group)
     long_record = evm_at_output(model, OPERATING_DBM, group, symbols=SPECTRUM_SYMBOLS)
     margins = ofdm.spectrum_margins(long_record.sent, long_record.output)
     return CornerResult(model.corner, model_header(path), sweep_corner(model, group), operating, margins)
 
 
-def evm_plot(results, output):
+def evm_plot(results, output, group, kind):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -116,7 +166,7 @@ def evm_plot(results, output):
     axis.axvline(OPERATING_DBM, color="0.5", linestyle=":", linewidth=1)
     axis.set_xlabel("average output power (dBm)")
     axis.set_ylabel("EVM (dB)")
-    axis.set_title("128-tone TFC-1 OFDM through the model of the extracted core")
+    axis.set_title(f"128-tone TFC-1 OFDM in band group {group.number} through the model of the {kind} core")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper left")
     figure.tight_layout()
@@ -142,7 +192,7 @@ def spectrum_plot(result, output, group):
     axis.set_ylim(-110, -30)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("in-slot PSD (dBm/MHz)")
-    axis.set_title(f"Output spectrum at {OPERATING_DBM:g} dBm, {result.corner} (1 MHz resolution)")
+    axis.set_title(f"Output spectrum at {OPERATING_DBM:g} dBm, band group {group.number}, {result.corner} (1 MHz resolution)")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="lower center")
     figure.tight_layout()
@@ -171,28 +221,59 @@ def step_words(step):
     return f"{limit:g} dBm/MHz {where}"
 
 
-def document(results, model_dir, group):
-    first, second, third = group.bands
-    lines = [
+def run_group(number, model_dir, plot_dir):
+    group = ofdm.band_group(number)
+    results = [run_corner(Path(model_dir) / f"{corner}.txt", group) for corner in CORNERS]
+    source = group_source(results, model_dir)
+    suffix = PLOT_SUFFIX[group.number]
+    plots = (Path(plot_dir) / f"evm_corners{suffix}.png", Path(plot_dir) / f"spectrum_worst{suffix}.png")
+    evm_plot(results, plots[0], group, source.kind)
+    worst = min(results, key=lambda result: result.margins.output.neighbour.margin_db)
+    spectrum_plot(worst, plots[1], group)
+    return GroupResult(group, model_dir, results, source, plots)
+
+
+def introduction():
+    return [
         "# EVM and spectrum of the hopping OFDM signal",
         "",
         "Generated by chroma_span.evm through `make evm`. Edit the generator, not this file.",
-        f"Every figure comes from the behavioural model in {model_dir}/, one file a corner, which `make model` fitted to the",
-        "model bench's runs on the extracted core. The runs are named in each file's header:",
         "",
-    ]
-    for result in results:
-        fitted = next((line for line in result.header if line.startswith("Fitted by")), "")
-        state = next((line for line in result.header if line.startswith("with ")), "")
-        lines.append(f"- {result.corner}: {fitted} {state}".rstrip())
-    lines += [
-        "",
-        f"The signal is MB-OFDM with QPSK on all 128 tones, hopping over bands {first}, {second} and {third} in the order of",
+        "The signal is MB-OFDM with QPSK on all 128 tones, hopping over the three bands of a group in the order of",
         f"time-frequency code 1, {SYMBOLS} symbols from seed {SIGNAL_SEED}, with the model's noise drawn from seed {NOISE_SEED}.",
         "The receiver overlap-adds each symbol's zero suffix, removes one delay for the whole record and fits",
         "one complex gain per band, so the gain ripple and its phase within a band count as error.",
         "",
-        "## EVM against average output power",
+        f"At the operating point of {OPERATING_DBM:g} dBm the EVM row of the model bench holds each corner to {EVM_LIMIT_DB:g} dB. The spectrum",
+        f"is the Welch PSD of a record of {SPECTRUM_SYMBOLS} symbols from the same seeds, with a 1 MHz resolution, raised by 10 log10 3 to",
+        "refer it to one band's own slot, because no credit is taken for hopping. The mask is the indoor mask",
+        "of 47 CFR 15.517(c), and a margin is the mask less the PSD where that is least. The input column gives",
+        "the same figure for the clean signal at the output's power, so the difference is regrowth in the driver.",
+        "",
+        f"{OPERATING_DBM:g} dBm is the mask's own level spread evenly over one band, so the margin in the group",
+        "can only be near zero. A negative margin means that some 1 MHz bins rise above the mask. The input",
+        "column shows the part that is the estimate's own scatter, and the rest is the driver's gain ripple and",
+        "tilt, which lift some bands and tones above the average.",
+    ]
+
+
+def section(found):
+    group, results = found.group, found.results
+    first, second, third = group.bands
+    lines = [
+        f"## Band group {group.number}",
+        "",
+        f"The signal hops over bands {first}, {second} and {third}. Every figure in this section comes from the behavioural model",
+        f"in {found.model_dir}/, one file a corner, which `make model` fitted to the model bench's runs on the {found.source.kind}",
+        "netlist. The runs are named in each file's header:",
+        "",
+    ]
+    for result in results:
+        fitted, state, _ = provenance(result)
+        lines.append(f"- {result.corner}: {fitted} {state}")
+    lines += [
+        "",
+        "### EVM against average output power",
         "",
     ]
     header = ["Output (dBm)"] + [result.corner for result in results]
@@ -220,20 +301,14 @@ def document(results, model_dir, group):
     lower, upper = group.lower_neighbour_hz, group.upper_neighbour_hz
     steps = mask_steps(lower[0], upper[1])
     lines += [
-        f"## At the operating point, {OPERATING_DBM:g} dBm",
+        f"### At the operating point, {OPERATING_DBM:g} dBm",
         "",
-        f"The EVM row of the model bench holds each corner to {EVM_LIMIT_DB:g} dB. The spectrum is the Welch PSD",
-        f"of a record of {SPECTRUM_SYMBOLS} symbols from the same seeds, with a 1 MHz resolution, raised by 10 log10 3 to refer it to one band's own slot,",
-        "because no credit is taken for hopping. The mask is the indoor mask of 47 CFR 15.517(c), with",
-        f"{' and '.join(step_words(step) for step in steps)}. The neighbouring bands",
-        f"are {lower[0] / 1e9:.3f} to {lower[1] / 1e9:.3f} GHz and {upper[0] / 1e9:.3f} to {upper[1] / 1e9:.3f} GHz, "
-        "and a margin is the mask less the PSD where that is",
-        "least. The input column gives the same figure for the clean signal at the output's power, so the",
-        "difference is regrowth in the driver.",
+        f"The mask over the group and its neighbours is {' and '.join(step_words(step) for step in steps)}. The neighbouring bands",
+        f"are {lower[0] / 1e9:.3f} to {lower[1] / 1e9:.3f} GHz and {upper[0] / 1e9:.3f} to {upper[1] / 1e9:.3f} GHz.",
         "",
     ]
     header = [
-        "Corner", "Input (dBm)", "EVM (dB)", "Band 1 / 2 / 3 (dB)", "Peak PSD in group (dBm/MHz)",
+        "Corner", "Input (dBm)", "EVM (dB)", f"Band {first} / {second} / {third} (dB)", "Peak PSD in group (dBm/MHz)",
         "Margin in group, output / input (dB)", "Lower neighbour margin, output / input (dB)",
         "Upper neighbour margin, output / input (dB)",
     ]
@@ -251,48 +326,48 @@ def document(results, model_dir, group):
             f"{signed(output.upper.margin_db)} / {signed(clean.upper.margin_db)}",
         ])
     lines.append(markdown_table(header, rows))
-    lines += [
-        "",
-        f"{OPERATING_DBM:g} dBm is the mask's own level spread evenly over one band, so the margin in the group",
-        "can only be near zero. A negative margin means that some 1 MHz bins rise above the mask. The input",
-        "column shows the part that is the estimate's own scatter, and the rest is the driver's gain ripple and",
-        "tilt, which lift some bands and tones above the average.",
-    ]
+    lines.append("")
 
     # a lower neighbour that reaches a tighter step of the mask than the group's
     tightest = min(mask_steps(*lower))
     if tightest[0] < min(mask_steps(*group.edges_hz))[0]:
-        lines[-1] += " In the lower neighbouring band the margin is"
         lines.append(
-            f"set by the signal's own sidelobes against the {tightest[1] / 1e9:g} to {tightest[2] / 1e9:g} GHz limit, "
-            "with or without the driver."
+            f"In the lower neighbouring band the margin is set by the signal's own sidelobes against the "
+            f"{tightest[1] / 1e9:g} to {tightest[2] / 1e9:g} GHz limit, with or without the driver."
         )
+        lines.append("")
+    evm_file, spectrum_file = found.plots
     lines += [
-        "",
-        "The plots are doc/plots/evm_corners.png and doc/plots/spectrum_worst.png, the latter at the corner with",
+        f"The plots are {evm_file} and {spectrum_file}, the latter at the corner with",
         "the least neighbouring-band margin.",
     ]
     return lines
 
 
+def document(groups):
+    lines = introduction()
+    for found in groups:
+        lines += [""] + section(found)
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chroma_span.evm")
-    parser.add_argument("model_dir", help="folder of the model parameter files, one CORNER.txt a corner")
     parser.add_argument("document")
     parser.add_argument("plot_dir")
-    parser.add_argument("--group", type=int, required=True, help="band group of the models (1 or 3)")
+    parser.add_argument("--group", nargs=2, action="append", required=True, metavar=("NUMBER", "MODEL_DIR"),
+                        help="a band group (1 or 3) and the folder of its parameter files, one CORNER.txt a corner")
     options = parser.parse_args(argv)
     try:
-        group = ofdm.band_group(options.group)
-        results = []
-        for corner in CORNERS:
-            path = Path(options.model_dir) / f"{corner}.txt"
-            results.append(run_corner(path, group))
-        plot_dir = Path(options.plot_dir)
-        evm_plot(results, plot_dir / "evm_corners.png")
-        worst = min(results, key=lambda result: result.margins.output.neighbour.margin_db)
-        spectrum_plot(worst, plot_dir / "spectrum_worst.png", group)
-        Path(options.document).write_text("\n".join(document(results, options.model_dir, group)) + "\n")
+        numbers = []
+        for number, _ in options.group:
+            if not re.fullmatch(r"[0-9]+", number):
+                raise MeasurementError(f"band group '{number}' is not a number")
+            numbers.append(int(number))
+        if len(set(numbers)) != len(numbers):
+            raise MeasurementError("a band group is given twice")
+        groups = [run_group(number, model_dir, options.plot_dir) for number, (_, model_dir) in zip(numbers, options.group)]
+        Path(options.document).write_text("\n".join(document(groups)) + "\n")
     except MeasurementError as error:
         print(f"chroma_span.evm: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

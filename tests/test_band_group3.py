@@ -218,19 +218,24 @@ def test_evm_document_of_band_group_3(tmp_path, monkeypatch):
     monkeypatch.setattr(evm, "CORNERS", ("tt",))
     monkeypatch.setattr(evm, "SWEEP_DBM", np.array([-14.0]))
     monkeypatch.setattr(evm, "SPECTRUM_SYMBOLS", 400)
-    behavioural.save(flat_model(TONE3_HZ, model_bench.fit_range(BAND3_HZ)), tmp_path / "tt.txt")
-    assert evm.main([str(tmp_path), str(tmp_path / "evm.md"), str(tmp_path), "--group", "3"]) == 0
+    behavioural.save(flat_model(TONE3_HZ, model_bench.fit_range(BAND3_HZ)), tmp_path / "tt.txt", (
+        "Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the schematic netlist of core,",
+        "with netlist/ and layout/ at commit 0000000, in build/model_bg3/spec/model/tt.",
+    ))
+    assert evm.main([str(tmp_path / "evm.md"), str(tmp_path), "--group", "3", str(tmp_path)]) == 0
     text = (tmp_path / "evm.md").read_text()
-    assert "hopping over bands 7, 8 and 9" in text
+    assert "## Band group 3" in text and "## Band group 1" not in text
+    assert "hops over bands 7, 8 and 9" in text
     assert "-41.25 dBm/MHz from 3.1 to 10.6 GHz. The neighbouring bands" in text
     assert "are 5.808 to 6.336 GHz and 7.920 to 8.448 GHz" in text
     assert "1.99 to 3.1 GHz" not in text
-    assert (tmp_path / "spectrum_worst.png").stat().st_size > 0
+    assert (tmp_path / "spectrum_worst_bg3.png").stat().st_size > 0
+    assert not (tmp_path / "spectrum_worst.png").exists()
 
 
 def test_evm_needs_its_group(tmp_path, capsys):
     with pytest.raises(SystemExit):
-        evm.main([str(tmp_path), str(tmp_path / "evm.md"), str(tmp_path)])
+        evm.main([str(tmp_path / "evm.md"), str(tmp_path)])
     assert "required: --group" in capsys.readouterr().err
 
 

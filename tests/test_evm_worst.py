@@ -24,14 +24,18 @@ def plotted(tmp_path, monkeypatch):
             corner = Path(path).stem
             lower, upper = margins[corner]
             output = spectrum(lower, upper)
-            return evm.CornerResult(corner, [], [], None, ofdm.Margins(output=output, input=spectrum(20.0, 20.0)))
+            header = [
+                "Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core,",
+                f"with netlist/ and layout/ at commit 0000000, in build/model/spec/model/{corner}.",
+            ]
+            return evm.CornerResult(corner, header, [], None, ofdm.Margins(output=output, input=spectrum(20.0, 20.0)))
 
         drawn = []
         monkeypatch.setattr(evm, "run_corner", corner_result)
-        monkeypatch.setattr(evm, "evm_plot", lambda results, output: None)
+        monkeypatch.setattr(evm, "evm_plot", lambda results, output, group, kind: None)
         monkeypatch.setattr(evm, "spectrum_plot", lambda result, output, group: drawn.append(result.corner))
-        monkeypatch.setattr(evm, "document", lambda results, model_dir, group: [])
-        status = evm.main([str(tmp_path), str(tmp_path / "evm.md"), str(tmp_path), "--group", "1"])
+        monkeypatch.setattr(evm, "document", lambda groups: [])
+        status = evm.main([str(tmp_path / "evm.md"), str(tmp_path), "--group", "1", str(tmp_path)])
         assert status == 0
         assert len(drawn) == 1
         return drawn[0]
