@@ -4,6 +4,7 @@ PYTHON ?= /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_BG3 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VENV := .venv
 PY := $(VENV)/bin/python
 BENCHES := sparam compression function power package ground model
@@ -57,18 +58,26 @@ signoff: setup layout
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-# drawn core: build/layout/core.mag with its generated cells, and core.gds
-# Magic exits 0 even when the script stops, so the log and the GDS are checked.
+# drawn cores: build/layout/core.mag with its generated cells and core.gds (band group 1), and
+# the same in build/layout/bg3 (band group 3), whose core.gds is Magic's core_magic.gds with the
+# resistor layers that Magic leaves out
+# Magic exits 0 even when the script stops, so the logs and the GDS files are checked.
 layout:
 	rm -rf build/layout
-	mkdir -p build/layout
+	mkdir -p build/layout/bg3
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
 	@! grep -E "^Error|invalid command|wrong # args" build/layout/magic.log
 	@test -s build/layout/core.gds
+	cd build/layout/bg3 && magic -dnull -noconsole -rcfile $(MAGICRC_BG3) ../../../layout/bg3/core.tcl > magic.log 2>&1
+	@! grep -E "^Error|invalid command|wrong # args|can't" build/layout/bg3/magic.log
+	@test -s build/layout/bg3/core_magic.gds
+	$(PYTHON_EXE) layout/bg3/extblock.py build/layout/bg3/core_magic.gds build/layout/bg3/core.gds
+	@test -s build/layout/bg3/core.gds
 
-# doc/plots/core_layout.png from the GDS
+# doc/plots/core_layout.png and core_bg3_layout.png from the GDS files
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/bg3/plot.py
 
 # sizing tables and the error budget
 tables: setup

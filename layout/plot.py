@@ -26,7 +26,11 @@ LAYERS = [
 ]
 
 
-def main(gds=GDS, png=PNG, width=1200):
+# text purposes of the metal layers that carry the labels
+LABELS = [(layer, 5) for layer in range(68, 73)]
+
+
+def main(gds=GDS, png=PNG, width=1200, layers=LAYERS, labels=LABELS, top_labels=False):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -38,7 +42,7 @@ def main(gds=GDS, png=PNG, width=1200):
     view.load_layout(gds, True)
     view.max_hier()
     view.clear_layers()
-    for (layer, datatype), colour, filled in LAYERS:
+    for (layer, datatype), colour, filled in layers:
         props = lay.LayerProperties()
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = colour
@@ -46,11 +50,11 @@ def main(gds=GDS, png=PNG, width=1200):
         props.dither_pattern = 5 if filled else 1
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
-    for layer in range(68, 73):
-        labels = lay.LayerProperties()
-        labels.source = f"{layer}/5@1"
-        labels.frame_color = 0x000000
-        view.insert_layer(view.end_layers(), labels)
+    for layer, datatype in labels:
+        text = lay.LayerProperties()
+        text.source = f"{layer}/{datatype}@1" + (" #0..1" if top_labels else "")
+        text.frame_color = 0x000000
+        view.insert_layer(view.end_layers(), text)
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(25, 10)
     view.zoom_box(box)
     height = int(width * box.height() / box.width())

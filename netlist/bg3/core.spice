@@ -53,24 +53,4 @@ xcout lm rfout cap_cmim w=45u l=45u
 * bias
 xbias iref g1 g2 vdd vss1 bias
 
-* estimated wire loads, to be removed once the core is drawn
-* band group 1's extraction on devices of the same size
-cw_g1 g1 vss1 60f
-cw_d1 ld1 vss1 60f
-cw_g2 g2 vss1 60f
-cw_d2 ld2 vss1 85f
-cw_lm lm vss1 40f
-cw_casc casc vss1 100f
-
-* MIM bottom plates, Metal5 to the substrate at 7.1 aF/um2 and 27.5 aF/um of edge (the kit's
-* Magic extraction rules), about 19 fF for each 45 um square
-cb_rfin rfin vss1 19f
-cb_d1 ld1 vss1 36f
-cb_d2 ld2 vss1 19f
-cb_rfout rfout vss1 19f
-cb_vss2 vss2 vss1 100f
-
-* M3's isolated p-well, 27 by 15 um over nBuLay with the n-well ring on vdd
-xwell3 casc vdd vss1 isolbox w=27u l=15u
-
 .ends core
