@@ -210,6 +210,12 @@ def returns(resistors, devices, from_head=True, kit=KITS["sky130"]):
 
     def to_pin(end):
         start = head(resistors, end) if from_head else end
+        # A head joined straight to the pin node leaves no metal in the network to measure
+        if from_head and start == net_of(end) != end:
+            raise MeasurementError(
+                f"{end} reaches the {net_of(end)} pin node through its head resistor alone, "
+                f"so the extraction holds none of the metal between them"
+            )
         return resistance(resistors, net_of(end), start, net_of(end))
 
     for source, label in SOURCES.items():

@@ -130,3 +130,10 @@ def test_scale_suffixes():
         spice_number("u", "here")
     with pytest.raises(MeasurementError):
         spice_number("1.2x", "here")
+
+
+def test_head_joined_straight_to_the_pin_fails(tmp_path):
+    # with the head's lumped resistor landing on the pin node itself, no metal is left to measure
+    path = variant(tmp_path, "R13 vss2.t1 vss2.h1 0.5\n", "R13 vss2.t1 vss2 0.5\n")
+    with pytest.raises(MeasurementError, match="head resistor alone"):
+        measure(path)
