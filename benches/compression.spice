@@ -23,9 +23,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 18 steps: -30, -26, -22, -18 and -16 dBm, then 1 dB steps from -14 to -2 dBm, which take in
-* every corner's P1dB and the largest allowed input with 4 dB to spare. Each runs 30 cycles at 40
-* points a cycle: 1,200 output points and at most about 2,400 time steps.
+* 14 steps: -30, -26, -22, -18 and -16 dBm, then 1 dB steps from -14 dBm up to the largest
+* allowed input of -6 dBm. Every corner's gain crosses 1 dB of compression between -12 and -8 dBm
+* of input, and no figure reads a step past -6 dBm, so the sweep stops there. A design whose P1dB
+* input moves past -6 dBm fails op1db with "the sweep stops short of compression" and needs the
+* sweep extended. Each step runs 30 cycles at 40 points a cycle: 1,200 output points and at most
+* about 2,400 time steps.
 * The tone pulls G2 down by about 15 mV through Cc, and Rb2 brings it back only over 100 to
 * 250 ns, so each 30-cycle run reads the fast-envelope compression that an OFDM signal sees,
 * about 1 dB below the steady CW figure.
@@ -35,7 +38,7 @@ let tstop = 30*period
 echo "index pin_dbm freq_hz" > steps.txt
 let index = 0
 let pin = -30
-while pin < -1.5
+while pin < -5.5
   let amp = sqrt(8*50*1e-3*10^(pin/10))
   alterparam amp = $&amp
   reset

@@ -25,8 +25,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Power-up. The gates settle with (Rb + 1/gm) (Cin + Cf + Cgs), 30 to 65 ns, so 600 ns after
-* the ramp is more than seven time constants.
-tran 1n 1.6u 0 1n
+* the ramp is more than seven time constants. Nothing in this run moves faster than the bias, and
+* a 4 ns step gave the same currents and device voltages to five digits as 1 ns in less than
+* half the time.
+tran 4n 1.6u 0 4n
 let ivdd = -i(vdd)
 let vdd = v(vdd)
 let out = v(rfout)

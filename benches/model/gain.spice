@@ -24,10 +24,11 @@ xdut rfin rfout iref vdd 0 0 driver
 set wr_singlescale
 set wr_vecnames
 
-* 60 cycles at 40 points a cycle; the last 70 % are read
+* 30 cycles at 40 points a cycle, the last 70 % read, as in each step of the tones deck. Twice
+* as many cycles moved the gain by less than 0.001 dB.
 let period = 1/tone
 let tstep = period/40
-let tstop = 60*period
+let tstop = 30*period
 tran $&tstep $&tstop 0 $&tstep
 linearize v(rfout)
 let out = v(rfout)

@@ -379,3 +379,66 @@ raised to 60 fF on g1, ld1 and g2, 85 fF on ld2, 40 fF on lm and 100 fF at casc.
 repairs and M3's well, every row of signoff/driver_bg3.toml held on the schematic at the five
 corners and over 16 samples (S21 11.67 dB, S11 -10.3 dB and S22 -6.16 dB at ss_hot, K 3.21 at
 ff_cold, ground tolerance 120 pH at ff_cold).
+
+## CI time with band group 3 drawn
+
+At commit 427a19f `.ci/run` took 28.9 minutes on 8 cores and 160 CPU-minutes, and the drawn
+band-group-3 core adds its own extraction runs to that. We timed one run of each bench of
+signoff/driver.toml at tt on the extraction (`/usr/bin/time -v signoff sim signoff/driver.toml
+BENCH --corner tt --samples 0`, up to four such runs side by side) and counted how often a whole
+`signoff run signoff/driver.toml` runs it. Five corners are run for every bench, sparam and
+compression add 16 mismatch samples, and the faults rerun their row at every corner (three on
+sparam, replica2_double on compression).
+
+| Bench | Wall (s) | CPU (s) | Runs | CPU in a whole run (s) |
+|---|---|---|---|---|
+| sparam | 7.9 | 7.8 | 36 | 281 |
+| compression | 84.2 | 84.2 | 26 | 2,189 |
+| function | 20.5 | 20.3 | 5 | 102 |
+| power | 73.0 | 73.0 | 5 | 365 |
+| package | 44.2 | 44.1 | 5 | 221 |
+| ground | 24.2 | 24.1 | 5 | 121 |
+| model | 154.2 | 154.3 | 5 | 772 |
+
+The compression bench is more than half of the total. Its figures read nothing past the largest
+allowed input: the device voltages stop at -6 dBm, and at every corner the gain crosses 1 dB of
+compression between -12 and -8 dBm of input (-11.1 dBm at ss_cold, -8.8 dBm at ss_hot). The
+sweep now stops at -6 dBm, 14 steps in place of 18. Run side by side at tt, the bench took 76 s
+against 106 s. The low steps stay, because the 4 dB steps at -30 and -26 dBm set the small-signal
+reference and the sweep's start check, and -18 and -16 dBm keep a margin under the lowest crossing.
+
+Two smaller cuts were taken. The power bench's slow ramp runs at a 4 ns step in place of 1 ns,
+which takes the ramp from about 6 s to 2.5 s. The model bench's -25 dBm gain deck runs 30 cycles
+in place of 60, as each step of the tones deck does, which takes it from about 10 s to 5 s.
+
+Every printed figure was compared before and after at tt, ss_hot and ff_cold on band group 1 and
+at tt on band group 3's schematic (`signoff sim CONFIG BENCH --corner C --samples 0`, with
+`--schematic` for signoff/driver_bg3.toml).
+
+| Bench | Figures | Largest move |
+|---|---|---|
+| compression | 14 at each of the four runs | none, every figure identical |
+| power | 20 at each of the four runs | none, every figure identical |
+| model | 14 at each of the four runs | s21_error_db, 0.0003 dB (ss_hot), the rest identical |
+
+The other candidates moved a figure further than it can stand, so they were left as they were.
+
+- Fewer tone steps in the model bench. Refitting the 33 recorded steps on subsets, a 2 dB grid
+  from -30 to +2 dBm moved band group 3's model op1db by +0.22 dB and its EVM by -0.16 dB, and
+  band group 1's op1db at ff_cold by +0.12 dB. Dropping only the five lowest 1 dB steps still
+  moved band group 3's op1db by -0.055 dB. The order-7 polynomials follow the spacing of the
+  steps as well as the curve.
+- Fewer points a cycle in the tones deck. 30 points moved op1db_error_db at tt by +0.08 dB and
+  20 points by +0.11 dB.
+- A shorter power-up settle run. At 800 ns, g1 at ss_cold still moves 2.06 mV in the last 100 ns
+  against the 2 mV check, and 900 ns saves under 2 s a run.
+- A shorter ramp. At 1.4 us the supply power at tt reads 1 % high, because the bias is still
+  settling.
+- The kick run and the 50 ns edge run, whose lengths and 10 ps steps the rows and the checks in
+  chroma_span/power.py set.
+
+Together the cuts take about 690 s of CPU time at single-run speed out of the 4,050 s of a whole
+run of signoff/driver.toml (17 %), almost all of it from the compression bench's 26 runs. Scaled
+to the 1,012 s of the driver's rows and the 417 s of its faults in CI, that is about 4.3 minutes
+of wall time and at least 11.5 CPU-minutes. The cut weighs more on band group 3's extracted
+core, where one compression run took 220 s at tt, 21 runs in every `signoff run`.
