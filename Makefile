@@ -62,8 +62,10 @@ signoff: setup layout
 # the same in build/layout/bg3 (band group 3), whose core.gds is Magic's core_magic.gds with the
 # resistor layers that Magic leaves out
 # Magic exits 0 even when the script stops, so the logs and the GDS files are checked.
-layout:
-	rm -rf build/layout
+# Band group 3's driver rows run on build/extracted/bg3/core_fingers.spice, the extraction with
+# each device's parallel fingers as one instance.
+layout: setup
+	rm -rf build/layout build/extracted/bg3
 	mkdir -p build/layout/bg3
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
 	@! grep -E "^Error|invalid command|wrong # args" build/layout/magic.log
@@ -73,6 +75,8 @@ layout:
 	@test -s build/layout/bg3/core_magic.gds
 	$(PYTHON_EXE) layout/bg3/extblock.py build/layout/bg3/core_magic.gds build/layout/bg3/core.gds
 	@test -s build/layout/bg3/core.gds
+	signoff extract signoff/core_bg3.toml core --to build/extracted/bg3 --out build/signoff/extract_bg3 > build/layout/bg3/extract.log 2>&1
+	$(PY) -m chroma_span.fingers build/extracted/bg3/core.spice build/extracted/bg3/core_fingers.spice
 
 # doc/plots/core_layout.png and core_bg3_layout.png from the GDS files
 layout-plot: layout
