@@ -62,14 +62,16 @@ signoff: setup layout
 # the same in build/layout/bg3 (band group 3), whose core.gds is Magic's core_magic.gds with the
 # resistor layers that Magic leaves out
 # Magic exits 0 even when the script stops, so the logs and the GDS files are checked.
-# Band group 3's driver rows run on build/extracted/bg3/core_fingers.spice, the extraction with
-# each device's parallel fingers as one instance.
+# The driver rows of both band groups run on build/extracted/bg1 and bg3/core_fingers.spice,
+# the extractions with each device's parallel fingers as one instance.
 layout: setup
-	rm -rf build/layout build/extracted/bg3
+	rm -rf build/layout build/extracted/bg1 build/extracted/bg3
 	mkdir -p build/layout/bg3
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
 	@! grep -E "^Error|invalid command|wrong # args" build/layout/magic.log
 	@test -s build/layout/core.gds
+	signoff extract signoff/core.toml core --to build/extracted/bg1 --out build/signoff/extract_bg1 > build/layout/extract.log 2>&1
+	$(PY) -m chroma_span.fingers build/extracted/bg1/core.spice build/extracted/bg1/core_fingers.spice
 	cd build/layout/bg3 && magic -dnull -noconsole -rcfile $(MAGICRC_BG3) ../../../layout/bg3/core.tcl > magic.log 2>&1
 	@! grep -E "^Error|invalid command|wrong # args|can't" build/layout/bg3/magic.log
 	@test -s build/layout/bg3/core_magic.gds

@@ -12,7 +12,13 @@ from . import MeasurementError, read_text
 # parasitics the fingers of one device share their four nets, so they are exactly in parallel,
 # and the kit's subcircuits pass m to the model as its multiplier. Merging them keeps the
 # netlist's meaning and saves the simulator one PSP evaluation a finger.
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+MOS_MODELS = (
+    "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
+    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+)
+# SKY130's subcircuits scale their mismatch by a mult parameter of their own, and leave m to
+# ngspice, which multiplies every element inside the instance
+OWN_MULT = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?")
 
@@ -42,7 +48,10 @@ def normalised(drain, gate, source, body, model, params):
 
 
 def multiplier(params, where):
+    mult = params.pop("mult", None)
     text = params.pop("m", "1")
+    if mult is not None and mult != text:
+        raise MeasurementError(f"{where}: m={text} and mult={mult} differ")
     if not NUMBER.fullmatch(text) or float(text) <= 0 or float(text) != int(float(text)):
         raise MeasurementError(f"{where}: m={text} is not a whole finger count")
     return int(float(text))
@@ -81,7 +90,8 @@ def merge(text, where="netlist"):
             name, count = groups[item]
             drain, gate, source, body, model, params = item
             values = " ".join(f"{key}={value}" for key, value in params)
-            merged.append(f"{name} {drain} {gate} {source} {body} {model} {values} m={count}")
+            scale = f"m={count} mult={count}" if model in OWN_MULT else f"m={count}"
+            merged.append(f"{name} {drain} {gate} {source} {body} {model} {values} {scale}")
         else:
             merged.append(item)
     return "\n".join(merged) + "\n", fingers, len(groups)
