@@ -240,8 +240,8 @@ models, so the bench now writes none and fails if that file is missing.
 
 bg3_replica2_double (the stage-2 replica at twice its width) takes M2 near half its current. S21
 falls by 1.7 dB to 10.26 dB at ss_hot and the output P1dB stays near +0.8 dBm, so no row catches
-it and it stays a listed miss. bg3_rf2_tenth (Rf2 at a tenth of its length) is caught by s21_min
-at every corner and moves the model: its S21 at 7.128 GHz falls from 16.19 to 5.71 dB at tt and
+it and it stays a listed miss. The first Rf2 slip, bg3_rf2_tenth (Rf2 at a tenth of its length),
+was caught by s21_min at every corner and moved the model: its S21 at 7.128 GHz falls from 16.19 to 5.71 dB at tt and
 its op1db from +3.59 to -0.43 dBm (`signoff sim signoff/driver_bg3.toml model --corner
 tt,ss_hot` on a copy with the patch applied). bg3_cin_tenth is caught by s11_max (-2.6 dB at
 ss_hot).
@@ -442,3 +442,83 @@ run of signoff/driver.toml (17 %), almost all of it from the compression bench's
 to the 1,012 s of the driver's rows and the 417 s of its faults in CI, that is about 4.3 minutes
 of wall time and at least 11.5 CPU-minutes. The cut weighs more on band group 3's extracted
 core, where one compression run took 220 s at tt, 21 runs in every `signoff run`.
+
+## Band group 3: drawing the core
+
+The core is 300 by 182 um, drawn by layout/bg3/core.tcl from Magic's SG13G2 generators. M3 is
+five rows of 40 fingers with a dummy at each end of every row, inside one isolated p-well of
+26.96 by 20.42 um (550.5 um2, 94.8 um of edge, measured on the GDS) with its n-well ring on vdd.
+Each failure met on the way, with its cause and fix:
+
+| Check | Cause | Fix |
+|---|---|---|
+| M1.a | The Metal1 tie from a dummy's gate pad to its stripe left a 0.12 um neck. | The tie reaches the pad's far edge. |
+| V1.c1 | Cutting the dummy's pad back left the first finger's via1 with 0.03 um of Metal1. | The cut stops 0.155 um from the finger's centre. |
+| LVS, vss1 and vss2 shorted | The vss1 Metal5 trunk touched the vss2 plate. | The trunk stops 2 um short of it. |
+| Slt.c.M5 | The vss2 Metal5 plates were 34 and 46 um wide, over the 30 um that needs slits. | Each is split into strips under 30 um. |
+| M1.b, M1.e | Metal1 bars on the bias devices' gate pads sat 0.185 um from the guard ring, against 0.22 um. | The bias gates are joined in Metal3, with a via2 on each pad. |
+| M2.b | Metal2 bars across the bias gate pads came 0.105 um from the stripe pads. | The Metal3 bar replaces them. |
+| M2.d | The PMOS gate pads fall under 0.144 um2 once they are not merged. | Each pad is 0.525 um tall. |
+| M3.c1 | The Metal3 gate bar lacked its end cap over the outer via2. | The bar is 0.1 um longer. |
+| M4.b | Comb straps 0.7 um wide on a 0.9 um pitch left 0.2 um gaps. | The straps are 0.68 um wide. |
+| M5.f | The wide vss2 Metal5 came within 0.58 um of the stack on Rcm's head. | That head leaves in Metal3 to a stack beyond the plate. |
+| TM1.a | TopMetal1 links overlapping a MIM top plate corner by 0.8 um formed 1.13 um necks. | They overlap by 2.3 um. |
+| TM1.b | Rf1's TopMetal1 was 1.0 um from Cin's top plate. | Rf1 moved 1 um right. |
+
+`signoff run signoff/core_bg3.toml` then passed its KLayout DRC, LVS (46 devices and 10 ports)
+and the extraction (1,364 fF of wiring), with S21 of 15.53, 11.76 and 17.65 dB at tt, ss_hot
+and ff_cold.
+
+The circuit faults of band group 3 now patch the layout as well as the netlist, as band group
+1's do. Rf2 drawn at l = 0.44 um cannot pass the kit's DRC, so its slip became the width and
+length swapped (w = 4.4 um, l = 2 um, about 130 ohm for 600), which reads 8.49 dB at tt and
+4.59 dB at ss_hot against the 9 dB of s21_min. The patched layouts of the input capacitor and
+the swapped Rf2 passed DRC and LVS (`signoff run signoff/core_bg3.toml --only drc,lvs` on a copy).
+The replica patch passes LVS and leaves one M1.e spacing at the wider replica row, which no row
+of the driver reads. A first build of these copies reused the cells that an earlier build had
+left in the same folder, so Magic placed a stale resistor and LVS found rfin and ld1 shorted.
+The build now starts from an empty folder, as make layout does.
+
+## Band group 3: M3's well junction
+
+Magic's capacitance extraction has no well junctions, so the isolated well's junction to nBuLay
+(casc to vdd) and nBuLay's junction to the substrate (vdd to vss1) are in no extracted row. The
+well bench of signoff/driver_bg3.toml adds the kit's isolbox model, sized to the drawn well
+(w = 29.06 um and l = 22.52 um give its 550.5 um2 and 94.8 um of edge), to the extracted core
+and reruns the S-parameters. It costs about 0.5 dB of S21 at the top band edge: 15.53 to
+15.04 dB at tt and 11.76 to 11.40 dB at ss_hot (`signoff sim signoff/driver_bg3.toml well` and
+`sparam`). Its rows hold S21, S11, S22, K and abs(delta) to the specification's limits.
+
+## Band group 3: the ground return
+
+Magic's resistance extraction of the SG13G2 core (the same commands as band group 1's, with the
+kit's own Magic setup) joins every degeneration resistor's and replica's head straight to the
+bare vss1 or vss2 node through one lumped resistor of about 5/w ohm, with none of the Metal5
+between them. The figure then read 0 ohm for every return, which is not the metal, so
+chroma_span.ground_return now stops when a head's only resistor lands on the pin node. A finer
+tolerance (extresist tolerance 0.01) gave the same network. From the rectangles of
+layout/bg3/core.tcl, Rs1's return is a 58 by 16 um Metal5 riser and about 56 um of the 8 um
+Metal5 trunk to the pin, about 10.6 squares or 0.93 ohm at the kit's 88 mohm/sq. That would miss
+the 0.5 ohm row and adds a quarter to Rs1's 3.7 ohm. The row stays pending with this estimate,
+and the remedy is the one band group 1 took: a wider trunk, or the vss1 pin beside Rs1.
+
+## Extracted runs with the fingers merged
+
+Magic writes every finger of a device as its own instance: 435 in the band-group-3 core, of which
+200 are M3's, and 427 in band group 1's. On SG13G2 each is a PSP evaluation, so one compression
+run on the extraction took about 200 s against 10 s on the schematic, and the 21 compression runs
+of a sign-off alone would have taken about 70 CPU-minutes. With capacitance-only parasitics the
+fingers of one device share their four nets, so they are exactly in parallel. chroma_span.fingers
+merges them into one instance with m set to their count (and SKY130's own mult, which scales its
+mismatch), and both driver configurations sign off on that netlist through signoff's extracted
+key. The merged band-group-3 core has 32 instances, and band group 1's 27.
+
+The figures are the same. On band group 1 at tt, every figure that compression, sparam and power
+print was identical to four or five digits, and the runs took 10, 7 and 11 s against 74, 10 and
+72 s (`signoff sim signoff/driver.toml BENCH --corner tt --samples 0`, three at a time). On band
+group 3 the node voltages of six compression steps agreed to 1 mV, and op1db at ss_hot read
++1.31 dBm against +1.30 dBm. Both kits scale a device's mismatch by 1/sqrt(w l m) (SKY130 by its
+mult), so one draw for the merged device has the spread of the sum of its fingers. Over 16
+samples of the power bench at tt, M1's current read 4.86 mA mean with a 0.19 mA spread merged
+and 5.03 mA with 0.21 mA over 14 samples unmerged, and M2's 9.35 with 0.21 mA against 9.43 with
+0.28 mA. The samples draw different numbers in the two netlists, so only the spreads compare.
