@@ -236,18 +236,22 @@ signoff/driver.toml`` on the extracted core at the five corners.
        passes the 1.6 V safe-operating-area limit of the SG13G2 model library near P1dB. The
        row watched VDS and VDG only.
      - high
-     - Repaired when the band-group-3 core is drawn, with the body pairs of X2 and a cascode
-       arranged to hold them (a documented junction rating, an isolated body, or a lower D2
-       swing that then sets the datasheet's largest input). A thick-oxide cascode does not help,
-       since sg13_hv_nmos has the same drain-to-body limit.
-     - The pending row band-group-3-core until then, and the band-group-3 device-voltage rows.
+     - M3 sits in an isolated p-well over nBuLay (the kit's isolated NMOS) with its body on casc,
+       so its drain-to-body voltage is its VDS. The kit's process specification gives the n+ to
+       p-well breakdown only as a 12 V process-control target, which does not replace the 1.6 V.
+       The well's junctions, which the capacitance extraction leaves out, are added by the well
+       bench from the kit's isolbox model.
+     - Project rows ``device_voltage_body`` and ``powerup_device_voltage_body`` of
+       signoff/driver_bg3.toml on the extraction at every corner, up to -6 dBm (1.42 V at
+       ff_cold in ``signoff sim``), and the well rows.
    * - X4
      - Band group 3. The rppd legs of Rs1 and Rs2 are shorter than the kit's 0.50 um minimum
        (Rppd.e), so the core cannot be drawn as simulated.
      - high
-     - Repaired when the band-group-3 core is drawn, with legs of 0.5 um widened to keep the
-       values, the replicas rescaled and ss_cold rechecked.
-     - The pending row band-group-3-core until then, and DRC of the drawn band-group-3 core.
+     - Legs of l = 0.5 um widened to 27 um (Rs1) and 32.8 um (Rs2) to keep their values. The
+       replicas' resistors were already 0.6 um long. Every row rechecked on the schematic at
+       five corners and 16 samples before drawing.
+     - DRC of signoff/core_bg3.toml on the drawn core.
    * - X5
      - The replicas sit alone in their own rings with no dummy fingers, so their stress differs
        from that of the RF devices and the drain currents move away from the mirror ratios.
@@ -318,7 +322,6 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - Band group 3. The estimated wire loads on the RF nodes are about half of what the
        band-group-1 extraction shows on devices of the same size, with none at the cascode node.
      - low
-     - Repaired when the band-group-3 core is drawn, with its extraction in place of the
-       estimates.
-     - The pending row band-group-3-extracted-rows until then, and the band-group-3 rows on the
-       extraction.
+     - Raised to 60 to 100 fF before drawing and every row rechecked on the schematic, then
+       replaced by the extraction of the drawn core.
+     - Every row of signoff/driver_bg3.toml on the extraction.
