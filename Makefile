@@ -130,10 +130,15 @@ evm: setup
 
 # electrical tables of doc/datasheet.md, from the folders of the sign-off runs
 SIGNOFF_RUN_BG3 ?= build/signoff/driver_bg3
+# RUN_WORDS, when given, names the runs in place of their folders, for example
+# RUN_WORDS="the .ci/run of a clean clone at commit abc1234"
+RUN_WORDS ?=
 datasheet: setup
-	$(PY) -m chroma_span.datasheet $(SIGNOFF_RUN) doc/datasheet.md --config signoff/driver.toml
+	$(PY) -m chroma_span.datasheet $(SIGNOFF_RUN) doc/datasheet.md --config signoff/driver.toml \
+	  $(if $(RUN_WORDS),--run "\`signoff run signoff/driver.toml\` in $(RUN_WORDS)")
 	$(PY) -m chroma_span.datasheet $(SIGNOFF_RUN_BG3) doc/datasheet.md --config signoff/driver_bg3.toml \
-	  --table "band-group-3 electrical table"
+	  --table "band-group-3 electrical table" \
+	  $(if $(RUN_WORDS),--run "\`signoff run signoff/driver_bg3.toml\` in $(RUN_WORDS)")
 
 clean:
 	rm -rf build spec

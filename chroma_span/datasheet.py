@@ -242,7 +242,7 @@ def table_line(entry, spec, corner_names, values, logs, source, band):
     return [entry.words.format(**band), limit, *cells, entry.unit, source]
 
 
-def run_sentence(run_dir, report, skipped):
+def run_sentence(run_dir, report, skipped, described=None):
     details = []
     if "name" in report:
         details.append(str(report["name"]))
@@ -250,7 +250,7 @@ def run_sentence(run_dir, report, skipped):
         details.append(f"signoff {report['version']}")
     if "verdict" in report:
         details.append(f"verdict SIGNOFF {report['verdict']}")
-    sentence = f"These figures come from the run in `{run_dir}`"
+    sentence = f"These figures come from {described}" if described else f"These figures come from the run in `{run_dir}`"
     if details:
         sentence += f" ({', '.join(details)})"
     sentence += f", with {netlist_state()}"
@@ -276,7 +276,7 @@ def band_words(config_path, typical):
     return words
 
 
-def electrical_table(run_dir, config_path, entries=None, skip=()):
+def electrical_table(run_dir, config_path, entries=None, skip=(), described=None):
     entries = ENTRIES if entries is None else entries
     run_dir = Path(run_dir)
     if not run_dir.is_dir():
@@ -319,7 +319,7 @@ def electrical_table(run_dir, config_path, entries=None, skip=()):
     if problems:
         raise MeasurementError(f"{len(problems)} of {len(kept)} figures cannot be filled in: " + "; ".join(problems))
 
-    return ["", markdown_table(HEADER, rows), "", run_sentence(run_dir, report, skipped), ""]
+    return ["", markdown_table(HEADER, rows), "", run_sentence(run_dir, report, skipped, described), ""]
 
 
 # document
@@ -360,10 +360,11 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/driver.toml", help="configuration of the run, for corners and limits")
     parser.add_argument("--skip", default="", help="figures, benches or the source model to leave out, with commas between them")
     parser.add_argument("--table", default=TABLE, help="name of the table in its marker lines")
+    parser.add_argument("--run", default=None, help="words naming the run, in place of its folder")
     options = parser.parse_args(sys.argv[1:] if argv is None else argv)
     skip = [word for word in options.skip.split(",") if word]
     try:
-        splice(options.document, electrical_table(options.run_dir, options.config, skip=skip), options.table)
+        splice(options.document, electrical_table(options.run_dir, options.config, skip=skip, described=options.run), options.table)
     except MeasurementError as error:
         print(f"chroma_span.datasheet: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

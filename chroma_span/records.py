@@ -12,7 +12,8 @@ from . import MeasurementError, parse_number, read_text
 
 FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
 NETLIST_FILE = re.compile(r"([a-z0-9_]+)(?:\.([a-z]+))?\.spice")
-EXTRACTED_HEADER = "extracted by Magic"
+# signoff's first line of an extraction, Magic's own or the project's (its extracted key)
+EXTRACTED_HEADERS = ("extracted by Magic", "extracted by the project")
 
 
 @dataclass
@@ -62,7 +63,7 @@ def netlist_kind(out):
     for path, match in zip(files, matches):
         if match.group(2):
             kinds.add(match.group(2))
-        elif EXTRACTED_HEADER in path.read_text(errors="replace").split("\n", 1)[0]:
+        elif any(header in path.read_text(errors="replace").split("\n", 1)[0] for header in EXTRACTED_HEADERS):
             kinds.add("extracted")
         else:
             raise MeasurementError(f"{path}: neither a CELL.KIND.spice name nor an extraction header")

@@ -359,3 +359,11 @@ def test_second_table_has_its_own_markers(tmp_path):
     text = document.read_text()
     assert "stale table" in text
     assert text.split(second_begin)[1] == f"\nnew\n{second_end}\n"
+
+
+def test_run_named_in_words():
+    from chroma_span.datasheet import run_sentence
+
+    sentence = run_sentence("build/x", {"name": "driver"}, [], "`signoff run signoff/driver.toml` in `.ci/run`")
+    assert sentence.startswith("These figures come from `signoff run signoff/driver.toml` in `.ci/run` (driver)")
+    assert "build/x" not in sentence

@@ -152,6 +152,13 @@ def test_netlist_kind_extracted(tmp_path):
     assert records.netlist_kind(tmp_path) == ("extracted", "core")
 
 
+def test_netlist_kind_extracted_by_the_project(tmp_path):
+    # signoff's header for a netlist given through the extracted key (the merged fingers)
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "core.spice").write_text("* core, extracted by the project\n* core\n.subckt core a b\n")
+    assert records.netlist_kind(tmp_path) == ("extracted", "core")
+
+
 def test_netlist_kind_unknown_plain_name(tmp_path):
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists" / "core.spice").write_text("* core\n")

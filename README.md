@@ -39,8 +39,11 @@ stages.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/driver.toml`, simulated on the core extracted
-from the drawn layout (capacitance only, with the lumped inductors around it), at five corners.
+Every figure below comes from `signoff run signoff/driver.toml` in the `.ci/run` of a clean clone
+at commit c5ae095, simulated on the core extracted from the drawn layout (capacitance only, with
+the lumped inductors around it), at five corners. The extraction is simulated with each device's
+parallel fingers merged into one instance (chroma_span.fingers), which is the same circuit and
+runs about seven times faster.
 tt is the typical corner at 1.8 V and 27 C. ss_hot runs the ss models at 1.62 V and 105 C with
 low resistors and capacitors, and ss_cold runs them at 1.62 V and -40 C with high ones. ff_cold
 runs the ff models at 1.98 V and -40 C with high passives, and ff_hot runs them at 1.62 V and
@@ -60,8 +63,8 @@ with minimum, typical and maximum, the pins, the operating conditions and the ma
 | Output P1dB at 3.96 GHz | at least -3 dBm | +4.0 dBm | +1.9 dBm (ss_hot) | extracted |
 | DC power at 1.8 V, 27 C | at most 45 mW | 27.4 mW | | extracted |
 | Gain at the three band centres, -25 dBm | at least 9 dB | 14.1 dB | 11.3 dB (ss_hot) | extracted |
-| S21 over mismatch | at least 9 dB | 13.5 dB lowest | | extracted, 16 samples |
-| Output P1dB over mismatch | at least -3 dBm | +3.7 dBm lowest | | extracted, 16 samples |
+| S21 over mismatch | at least 9 dB | 13.4 dB lowest | | extracted, 16 samples |
+| Output P1dB over mismatch | at least -3 dBm | +3.6 dBm lowest | | extracted, 16 samples |
 | Peak VDS, VGS, VDG or VSB up to -6 dBm in (project row) | at most 1.95 V | 1.75 V | 1.94 V (ff_cold) | extracted |
 | Peak VDB or VGB up to -6 dBm in (project row) | at most 3.9 V | 2.51 V | 2.87 V (ff_cold) | extracted |
 | Peak VBS up to -6 dBm in (project row) | at most 0.3 V | 0.001 V | 0.004 V (ff_cold) | extracted |
@@ -74,7 +77,7 @@ with minimum, typical and maximum, the pins, the operating conditions and the ma
 | Ring-down with the integration model | at most 1 mV | 0.00001 mV | 0.00001 mV (ff_hot) | extracted |
 | Ground tolerance (stretch 100 pH) | at least 50 pH | 300 pH or more | 230 pH (ff_cold) | extracted |
 | Ground return, metal from each degeneration resistor or replica to its pin (project row) | at most 0.5 ohm | 0.38 ohm | | drawn layout, resistance extraction |
-| Model S21 at 3.96 GHz against a -25 dBm tone | within 0.7 dB | 0.04 dB | 0.05 dB (ss_cold) | model against extracted |
+| Model S21 at 3.96 GHz against a -25 dBm tone | within 0.7 dB | 0.04 dB | 0.05 dB (ss_hot) | model against extracted |
 | EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -34.6 dB | -32.1 dB (ss_cold) | model |
 | EVM of one band alone at -14.0 dBm (TFC 5 to 7, printed) | | -32.3 dB | -28.8 dB (ss_cold, TFC 7) | model |
 
@@ -96,9 +99,10 @@ abs(delta) below 1 from 0.1 to 20 GHz. The sweep stops at 300 pH, so 300 pH mean
 failed. The first cut, stable only with an ideal ground, reached 45 pH at ff_cold.
 
 The mismatch of the bias mirrors shows as a spread of the drain currents. Over the 16 samples at
-tt, M1 runs at 4.76 to 5.34 mA (sigma 4.0 %) and M2 at 8.99 to 9.83 mA (sigma 3.0 %), and the
-DC power spans 26.3 to 28.4 mW (`signoff sim signoff/driver.toml power --corner tt --samples 16`,
-extracted, with dummy fingers beside every replica and RF device). The power bench prints these currents as id1_ma and id2_ma.
+tt, M1 runs at 4.54 to 5.14 mA (sigma 3.9 %) and M2 at 8.97 to 9.70 mA (sigma 2.3 %), and the
+DC power spans 26.1 to 27.5 mW (`signoff sim signoff/driver.toml power --corner tt --samples 16`,
+extracted with the fingers merged, with dummy fingers beside every replica and RF device). The
+power bench prints these currents as id1_ma and id2_ma.
 
 Outside CI, `make crossings` ran sparam and power at the eight corner crossings that the five
 corners leave out (doc/crossings.md), and `make cw` recorded the steady CW P1dB at tt and ss_hot (doc/cw.md).
@@ -109,8 +113,9 @@ groups (doc/evm.md), and each model file names the run that it was fitted from.
 The main curves at every corner are in doc/plots/sparam_corners.png and
 doc/plots/compression_corners.png, drawn by `make plots` from the folder of a `signoff run`.
 
-What is still unmet or not built (the faults that are listed misses and the band-group-3
-core's layout) is listed in signoff/pending, which CI prints on every run.
+What is still unmet or not built (the faults that are listed misses, band group 3's ground
+return and RF pins, and the records not yet rerun) is listed in signoff/pending, which CI prints
+on every run.
 
 ## Band-group-3 version
 
@@ -118,33 +123,46 @@ The same driver is built a second time in IHP SG13G2 for band group 3 (bands 7 t
 7.920 GHz), from the kit's 1.2 V core supply (1.08 to 1.32 V) over -40 to 105 C. It keeps the
 topology, the block split, the two grounds and the integration model, and netlist/bg3/ holds
 its blocks under the same names and ports. The benches are shared: each configuration names its
-band group and driver files. The core is not drawn yet, so every figure comes from `signoff run
-signoff/driver_bg3.toml` on the schematic with estimated wire and bottom-plate loads, at the five
+band group and driver files. Its core is drawn too (layout/bg3/core.tcl), and every figure below
+comes from `signoff run signoff/driver_bg3.toml` on its capacitance-only extraction, at the five
 corners (tt at 1.2 V and 27 C; ss_hot, ss_cold, ff_cold and ff_hot as for band group 1, at 1.08
-or 1.32 V with the kit's bcs or wcs passives) and 16 mismatch samples at tt.
+or 1.32 V with the kit's bcs or wcs passives) and 16 mismatch samples at tt, in the `.ci/run` of
+a clean clone at commit c5ae095.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 in band | at least 9 dB | 15.8 dB | 11.9 dB (ss_hot) | schematic |
-| S11 / S22 in band | -6 / -4 dB | -11.4 / -7.4 dB | -11.3 / -6.5 dB | schematic |
-| K / abs(delta), 0.1 to 40 GHz | above 1 / below 1 | 3.42 / 0.98 | 3.05 (ff_cold) / 0.98 (ff_hot) | schematic |
-| Output P1dB at 7.128 GHz | at least -3 dBm | +3.8 dBm | +1.3 dBm (ss_hot) | schematic |
-| DC power at 1.2 V, 27 C | at most 45 mW | 32.3 mW | | schematic |
-| Gain at the three band centres, -25 dBm | at least 9 dB | 16.0 dB | 12.1 dB (ss_hot) | schematic |
-| S21 / P1dB over mismatch | 9 dB / -3 dBm | 15.8 dB / +3.7 dBm lowest | | schematic, 16 samples |
-| Peak VDS, VGS, VDG or VSB up to -6 dBm in and in a 10 ns power-up (project rows) | at most 1.6 V | 1.42 / 1.14 V | 1.59 / 1.22 V (ff_cold) | schematic |
-| Peak VDB or VGB up to -6 dBm in (project row, listed in signoff/pending) | at most 1.6 V | 2.20 V | 2.52 V (ff_cold) | schematic |
-| Package rows, K and S21 (RF pins without bond and pad) | above 1 / 9 dB | 3.55 / 15.4 dB | 3.15 (ff_cold) / 11.6 dB (ss_hot) | schematic |
-| Ground tolerance (project row, stretch 100 pH) | at least 50 pH | 140 pH | 100 pH (ff_cold) | schematic |
-| Model S21 at 7.128 GHz against a -25 dBm tone | within 0.7 dB | 0.07 dB | 0.12 dB (ss_cold) | model against schematic |
-| EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -42.8 dB | -40.8 dB (ss_hot) | model |
+| S21 in band | at least 9 dB | 15.5 dB | 11.8 dB (ss_hot) | extracted |
+| S11 / S22 in band | -6 / -4 dB | -10.7 / -6.8 dB | -10.2 / -5.8 dB (ss_hot) | extracted |
+| K / abs(delta), 0.1 to 40 GHz | above 1 / below 1 | 3.70 / 0.98 | 3.30 (ff_cold) / 0.98 (ff_hot) | extracted |
+| S21 / S11 / S22 / K with M3's well junctions (project rows) | 9 / -6 / -4 dB / 1 | 15.0 / -10.5 / -7.6 dB / 3.40 | 11.4 / -10.3 / -6.6 dB / 3.08 | extracted, with the kit's isolbox model |
+| Output P1dB at 7.128 GHz | at least -3 dBm | +3.4 dBm | +1.3 dBm (ss_hot) | extracted |
+| DC power at 1.2 V, 27 C | at most 45 mW | 32.6 mW | | extracted |
+| Gain at the three band centres, -25 dBm | at least 9 dB | 15.6 dB | 11.9 dB (ss_hot) | extracted |
+| S21 / P1dB over mismatch | 9 dB / -3 dBm | 15.3 dB / +3.3 dBm lowest | | extracted, 16 samples |
+| Peak VDS, VGS, VDG or VSB up to -6 dBm in / in a 10 ns power-up (project rows) | at most 1.6 V | 1.28 / 1.14 V | 1.38 / 1.22 V (ff_cold) | extracted |
+| Peak VDB or VGB up to -6 dBm in / in a 10 ns power-up (project rows) | at most 1.6 V | 1.31 / 1.15 V | 1.42 / 1.24 V (ff_cold) | extracted |
+| Package rows, K and S21 (RF pins without bond and pad) | above 1 / 9 dB | 3.59 / 14.9 dB | 3.18 (ff_cold) / 11.1 dB (ss_hot) | extracted |
+| Ground tolerance (project row, stretch 100 pH) | at least 50 pH | 175 pH | 120 pH (ff_cold) | extracted |
+| Model S21 at 7.128 GHz against a -25 dBm tone | within 0.7 dB | 0.08 dB | 0.13 dB (ss_cold) | model against extracted |
+| EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -40.3 dB | -37.5 dB (ss_cold) | model |
 
 The 1.6 V device-voltage limit is the safe operating area that the SG13G2 model library sets for
-sg13_lv_nmos, on every terminal pair. Up to the largest allowed input of -6 dBm the rated pairs
-hold at every corner. M3's drain-to-body voltage does not, because its body sits on vss1, and
-it stays in signoff/pending until the cascode is rearranged with the drawn core. The RF pins of
-this version's integration model have no bond or pad yet. doc/datasheet.md has the full table. `make crossings` also runs this version at
-the eight crossings (doc/crossings.md).
+sg13_lv_nmos, on every terminal pair. M3 sits in an isolated p-well over nBuLay (the kit's
+isolated NMOS) with its body on its own source, so its drain-to-body voltage is its VDS, and every
+pair of every device holds up to the largest allowed input of -6 dBm at every corner. With its
+body on vss1, M3's drain-to-body voltage had read 2.52 V at ff_cold. The extraction has no well
+junctions, so the well bench adds the kit's isolbox model for the drawn well to the extraction,
+and its rows hold S21, S11, S22, K and abs(delta) to the specification's limits with it.
+
+signoff/core_bg3.toml checks the drawn core on its own (KLayout DRC with the kit's decks, LVS
+in netgen, S21 of the driver around the extraction at three corners) and ends SIGNOFF OPEN: its
+ground-return row is listed in signoff/pending, because Magic's resistance extraction of this
+layout joins every resistor head straight to the pin node and holds none of the metal between.
+A count of the drawn Metal5 gives about 0.9 ohm from Rs1 to the vss1 pin, over the 0.5 ohm row.
+The core is 300 by 182 um (doc/plots/core_bg3_layout.png) and carries 1.36 pF of extracted
+wiring capacitance. The RF pins of this version's integration model have no bond or pad yet.
+doc/datasheet.md has the full table. doc/crossings.md still holds the schematic's crossings from
+before the drawn core, and is listed in signoff/pending.
 
 ## Drawn core
 
@@ -185,8 +203,8 @@ each MIM device, so each MIM reads about 4 % high.
 | `make evm` | drives each band group's hopping OFDM signal through each corner's model, writes doc/evm.md with a section for each group and two plots for each (about 1.5 minutes) |
 | `make plots` | draws the S-parameter and compression plots at every corner from build/signoff/driver, the folder that `signoff run signoff/driver.toml` leaves |
 | `make datasheet` | rewrites the electrical table of doc/datasheet.md from the same folder |
-| `make layout` | draws the core into build/layout (core.mag and core.gds) |
-| `make layout-plot` | draws doc/plots/core_layout.png from the GDS with KLayout's Python module |
+| `make layout` | draws both cores into build/layout (core.mag and core.gds) and build/layout/bg3 (core.gds with the resistor layers that layout/bg3/extblock.py adds), extracts each with `signoff extract` and writes build/extracted/bg1 and bg3/core_fingers.spice, the extractions with each device's fingers merged, which the driver configurations simulate (about 20 s) |
+| `make layout-plot` | draws doc/plots/core_layout.png and core_bg3_layout.png from the GDS files with KLayout's Python module |
 
 `make tables` writes the gm/ID and fT tables of nfet_01v8 and pfet_01v8 into build/tables and
 draws doc/plots/gmid_ft.png. For the band-group-3 version it also sweeps the IHP SG13G2 devices
@@ -209,10 +227,10 @@ pending list. CI runs `.ci/run`, which installs what it uses and calls `make tes
 | Path | Contents |
 |---|---|
 | netlist/ | one block a file: stage1, stage2, bias, core, inductor, driver; netlist/bg3/ holds the band-group-3 blocks |
-| layout/ | the Magic script that draws the core, and its plot script |
+| layout/ | the Magic script that draws the core, and its plot script; layout/bg3/ holds band group 3's script, the KLayout script that adds EXTBlock and nSD to its GDS, and its plot script |
 | benches/ | ngspice decks: sparam, compression, function, power, package, ground, cw, the four decks of the model bench in benches/model, and the band-group parameter files that a configuration includes (band_group1.spice, band_group3.spice) |
-| chroma_span/ | measurement code run after each deck, the behavioural model and its bench, the OFDM signal and EVM, sizing tables, error budget, plots and the datasheet table |
+| chroma_span/ | measurement code run after each deck, the behavioural model and its bench, the OFDM signal and EVM, the well-junction bench, the finger merge of the extractions, sizing tables, error budget, plots and the datasheet table |
 | model/ | the behavioural model's fitted parameters at each corner, generated by `make model`, with band group 3's in model/bg3/ |
-| signoff/ | driver.toml, core.toml and driver_bg3.toml, their locked limits and the pending list; outside/ holds the configurations of the runs outside CI |
+| signoff/ | driver.toml, core.toml, driver_bg3.toml and core_bg3.toml, their locked limits and the pending list; outside/ holds the configurations of the runs outside CI |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet, error budget, design review table, design notes, crossings, CW and EVM records, plots |
