@@ -105,9 +105,9 @@ extracted with the fingers merged, with dummy fingers beside every replica and R
 power bench prints these currents as id1_ma and id2_ma.
 
 Outside CI, `make crossings` ran sparam and power at the eight corner crossings that the five
-corners leave out (doc/crossings.md), and `make cw` recorded the steady CW P1dB at tt and ss_hot (doc/cw.md).
-These two records were made on the first drawn core and name the commit they ran at. They
-have not been rerun on the redrawn core, whose own figures are in the tables above.
+corners leave out, for both band groups on their extracted cores, and every small-signal row
+held there (doc/crossings.md, with netlist/ and layout/ at commit 0790fd2). `make cw` recorded
+the steady CW P1dB at tt and ss_hot on the schematic (doc/cw.md), and names the commit it ran at.
 `make evm` drives a hopping 128-tone OFDM signal through the model of every corner of both band
 groups (doc/evm.md), and each model file names the run that it was fitted from.
 The main curves at every corner are in doc/plots/sparam_corners.png and
@@ -161,8 +161,7 @@ layout joins every resistor head straight to the pin node and holds none of the 
 A count of the drawn Metal5 gives about 0.9 ohm from Rs1 to the vss1 pin, over the 0.5 ohm row.
 The core is 300 by 182 um (doc/plots/core_bg3_layout.png) and carries 1.36 pF of extracted
 wiring capacitance. The RF pins of this version's integration model have no bond or pad yet.
-doc/datasheet.md has the full table. doc/crossings.md still holds the schematic's crossings from
-before the drawn core, and is listed in signoff/pending.
+doc/datasheet.md has the full table, and doc/crossings.md the eight crossings of this version.
 
 ## Drawn core
 
@@ -198,7 +197,7 @@ each MIM device, so each MIM reads about 4 % high.
 | `make` | sets up the Python environment, draws the core, runs every bench at tt on the extraction side by side (`signoff sim` without mismatch samples), prints each bench's result line as it ends and the results table at the end (540 s on a clean clone with 8 shared cores, most of it the power bench) |
 | `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
 | `make cw` | steady CW compression at 3.96 GHz at tt and ss_hot, outside CI, recorded in doc/cw.md (about 4 minutes) |
-| `make crossings` | sparam and power at the corner crossings that CI leaves out, for both band groups, recorded in doc/crossings.md (about 12 minutes on 8 cores) |
+| `make crossings` | sparam and power at the corner crossings that CI leaves out, for both band groups, recorded in doc/crossings.md (about 70 s on 8 cores) |
 | `make model` | runs the model bench at the five corners of both band groups, on the netlists that each configuration simulates, and writes each corner's fitted parameters to model/ (band group 1) and model/bg3/ (about 3.5 minutes) |
 | `make evm` | drives each band group's hopping OFDM signal through each corner's model, writes doc/evm.md with a section for each group and two plots for each (about 1.5 minutes) |
 | `make plots` | draws the S-parameter and compression plots at every corner from build/signoff/driver, the folder that `signoff run signoff/driver.toml` leaves |
