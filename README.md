@@ -194,7 +194,7 @@ each MIM device, so each MIM reads about 4 % high.
 
 | Command | What it does |
 |---|---|
-| `make` | sets up the Python environment, draws the core, runs every bench at tt on the extraction side by side (`signoff sim` without mismatch samples), prints each bench's result line as it ends and the results table at the end (about 30 s on 8 cores after the layout, most of it the model bench) |
+| `make` | sets up the Python environment, draws the core, runs every bench at tt on the extraction side by side (`signoff sim` without mismatch samples), prints each bench's result line as it ends and the results table at the end (29 s on 8 cores, the layout included) |
 | `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
 | `make cw` | steady CW compression at 3.96 GHz at tt and ss_hot, outside CI, recorded in doc/cw.md (about 4 minutes) |
 | `make crossings` | sparam and power at the corner crossings that CI leaves out, for both band groups, recorded in doc/crossings.md (about 70 s on 8 cores) |
