@@ -307,14 +307,16 @@ pin vdd 8 metal6 120 0 130 3
 # ---------------------------------------------------------------------------
 # vss1
 # One Metal5 trunk under the bias row joins Cdec1's bottom plate, the bias
-# returns, both filter capacitors and a riser to the Rs1 plate. The riser is
-# 16 um wide because it carries stage 1's whole current about 60 um to the pin.
+# returns, both filter capacitors and a 16 um riser to the Rs1 plate. The pin
+# sits on that plate over the Rs1 legs, since stage 1's whole current returns
+# there. About 15 squares of Metal5 (1.3 ohm) lie between the pin and the trunk,
+# which the replicas' 110 and 73 ohm resistors and Cdec1 see instead.
 
 rect metal5 2 48 48 51
 rect metal5 2 50 156 58
 rect metal5 36 58 52 116.2
 rect metal5 47 112 82 116.2
-pin vss1 9 metal5 100 51 115 57
+pin vss1 9 metal5 56 112.5 68 115.7
 
 # ---------------------------------------------------------------------------
 # R1s legs, vdd1 on the outer bands and vdd on the middle one

@@ -158,7 +158,7 @@ signoff/core_bg3.toml checks the drawn core on its own (KLayout DRC with the kit
 in netgen, S21 of the driver around the extraction at three corners) and ends SIGNOFF OPEN: its
 ground-return row is listed in signoff/pending, because Magic's resistance extraction of this
 layout joins every resistor head straight to the pin node and holds none of the metal between.
-A count of the drawn Metal5 gives about 0.9 ohm from Rs1 to the vss1 pin, over the 0.5 ohm row.
+A count of the drawn Metal5 gives about 1.3 ohm from Rs1 to the vss1 pin, over the 0.5 ohm row.
 The core is 300 by 182 um (doc/plots/core_bg3_layout.png) and carries 1.36 pF of extracted
 wiring capacitance. The RF pins of this version's integration model have no bond or pad yet.
 doc/datasheet.md has the full table, and doc/crossings.md the eight crossings of this version.

@@ -496,10 +496,12 @@ kit's own Magic setup) joins every degeneration resistor's and replica's head st
 bare vss1 or vss2 node through one lumped resistor of about 5/w ohm, with none of the Metal5
 between them. The figure then read 0 ohm for every return, which is not the metal, so
 chroma_span.ground_return now stops when a head's only resistor lands on the pin node. A finer
-tolerance (extresist tolerance 0.01) gave the same network. From the rectangles of
-layout/bg3/core.tcl, Rs1's return is a 58 by 16 um Metal5 riser and about 56 um of the 8 um
-Metal5 trunk to the pin, about 10.6 squares or 0.93 ohm at the kit's 88 mohm/sq. That would miss
-the 0.5 ohm row and adds a quarter to Rs1's 3.7 ohm. The row stays pending with this estimate,
+tolerance (extresist tolerance 0.01), extresist simplify off, and a copy with every substrate tap
+erased (so that the substrate node no longer joins the guard rings to the pin) each gave the same
+network, so the cause is in the extraction of this layout and not in the taps. The drawn path is
+longer than the first count: Rs1's heads reach the pin through about 18 um of the 4.2 um Metal5
+plate over the legs, the 58 by 16 um riser and about 56 um of the 8 um trunk, about 15 squares or
+1.3 ohm at 88 mohm/sq, plus the via4 arrays under the heads at 9 ohm a cut. That would miss the 0.5 ohm row by a wide margin and adds about a third to Rs1's 3.7 ohm. The row stays pending with this estimate,
 and the remedy is the one band group 1 took: a wider trunk, or the vss1 pin beside Rs1.
 
 ## Extracted runs with the fingers merged
