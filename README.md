@@ -106,7 +106,7 @@ power bench prints these currents as id1_ma and id2_ma.
 
 Outside CI, `make crossings` ran sparam and power at the eight corner crossings that the five
 corners leave out, for both band groups on their extracted cores, and every small-signal row
-held there (doc/crossings.md, with netlist/ and layout/ at commit 0790fd2). `make cw` recorded
+held there (doc/crossings.md, with netlist/ and layout/ at commit 94b0706). `make cw` recorded
 the steady CW P1dB at tt and ss_hot on the schematic (doc/cw.md), and names the commit it ran at.
 `make evm` drives a hopping 128-tone OFDM signal through the model of every corner of both band
 groups (doc/evm.md), and each model file names the run that it was fitted from.

@@ -196,7 +196,7 @@ the group in the order of time-frequency code 1 (200 symbols, fixed seeds), thro
 each corner. The receiver removes one delay for the whole record and one complex gain per band, as
 the error budget assumes, with no tone-by-tone equalisation. Every figure in this section is
 model, from doc/evm.md (`make evm` on the parameter files that `make model` fitted to the model
-bench's runs on the extracted cores of both band groups, netlist/ and layout/ at commit 0790fd2).
+bench's runs on the extracted cores of both band groups, netlist/ and layout/ at commit 94b0706).
 
 | Corner | EVM at -14.0 dBm (dB) | Band 1 / 2 / 3 (dB) | EVM at -8 dBm (dB) | EVM at -4 dBm (dB) |
 |---|---|---|---|---|

@@ -24,11 +24,11 @@ The signal hops over bands 1, 2 and 3. Every figure in this section comes from t
 in model/, one file a corner, which `make model` fitted to the model bench's runs on the extracted
 netlist. The runs are named in each file's header:
 
-- tt: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model/spec/model/tt.
-- ss_hot: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model/spec/model/ss_hot.
-- ss_cold: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model/spec/model/ss_cold.
-- ff_cold: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model/spec/model/ff_cold.
-- ff_hot: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model/spec/model/ff_hot.
+- tt: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/tt.
+- ss_hot: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/ss_hot.
+- ss_cold: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/ss_cold.
+- ff_cold: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/ff_cold.
+- ff_hot: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/ff_hot.
 
 ### EVM against average output power
 
@@ -76,11 +76,11 @@ The signal hops over bands 7, 8 and 9. Every figure in this section comes from t
 in model/bg3/, one file a corner, which `make model` fitted to the model bench's runs on the extracted
 netlist. The runs are named in each file's header:
 
-- tt: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model_bg3/spec/model/tt.
-- ss_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model_bg3/spec/model/ss_hot.
-- ss_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model_bg3/spec/model/ss_cold.
-- ff_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model_bg3/spec/model/ff_cold.
-- ff_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 0790fd2, in build/model_bg3/spec/model/ff_hot.
+- tt: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/tt.
+- ss_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/ss_hot.
+- ss_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/ss_cold.
+- ff_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/ff_cold.
+- ff_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/ff_hot.
 
 ### EVM against average output power
 
