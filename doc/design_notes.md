@@ -524,3 +524,10 @@ mult), so one draw for the merged device has the spread of the sum of its finger
 samples of the power bench at tt, M1's current read 4.86 mA mean with a 0.19 mA spread merged
 and 5.03 mA with 0.21 mA over 14 samples unmerged, and M2's 9.35 with 0.21 mA against 9.43 with
 0.28 mA. The samples draw different numbers in the two netlists, so only the spreads compare.
+
+## CI time with the fingers merged
+
+With both driver configurations on the merged extractions, `.ci/run` on a clean clone with an
+empty HOME and ../shared beside it took 6 minutes 18 s on 8 cores and 22 CPU-minutes (1,258 s
+user and 65 s system, /usr/bin/time -v, commit 8c07e4f), against 28.9 minutes and 160
+CPU-minutes at commit 427a19f with band group 3 still on its schematic. pytest took 78 s of it.
