@@ -498,7 +498,10 @@ between them. The figure then read 0 ohm for every return, which is not the meta
 chroma_span.ground_return now stops when a head's only resistor lands on the pin node. A finer
 tolerance (extresist tolerance 0.01), extresist simplify off, and a copy with every substrate tap
 erased (so that the substrate node no longer joins the guard rings to the pin) each gave the same
-network, so the cause is in the extraction of this layout and not in the taps. The drawn path is
+network, so the cause is not in the taps. A test cell settles it: one rppd whose head reaches a pin
+through a via2, via3 and via4 stack and a 60 by 8 um Metal5 strip extracted as the head's lumped
+1.36 ohm alone, where the strip is about 0.66 ohm and each single via 9 ohm. extresist in this
+Magic and SG13G2 setup stops at the device terminal. The drawn path is
 longer than the first count: Rs1's heads reach the pin through about 18 um of the 4.2 um Metal5
 plate over the legs, the 58 by 16 um riser and about 56 um of the 8 um trunk, about 15 squares or
 1.3 ohm at 88 mohm/sq, plus the via4 arrays under the heads at 9 ohm a cut. That would miss the 0.5 ohm row by a wide margin and adds about a third to Rs1's 3.7 ohm. The row stays pending with this estimate,
