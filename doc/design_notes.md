@@ -501,11 +501,19 @@ erased (so that the substrate node no longer joins the guard rings to the pin) e
 network, so the cause is not in the taps. A test cell settles it: one rppd whose head reaches a pin
 through a via2, via3 and via4 stack and a 60 by 8 um Metal5 strip extracted as the head's lumped
 1.36 ohm alone, where the strip is about 0.66 ohm and each single via 9 ohm. extresist in this
-Magic and SG13G2 setup stops at the device terminal. The drawn path is
-longer than the first count: Rs1's heads reach the pin through about 18 um of the 4.2 um Metal5
-plate over the legs, the 58 by 16 um riser and about 56 um of the 8 um trunk, about 15 squares or
-1.3 ohm at 88 mohm/sq, plus the via4 arrays under the heads at 9 ohm a cut. That would miss the 0.5 ohm row by a wide margin and adds about a third to Rs1's 3.7 ohm. The row stays pending with this estimate,
-and the remedy is the one band group 1 took: a wider trunk, or the vss1 pin beside Rs1.
+Magic and SG13G2 setup stops at the device terminal.
+
+A count of the drawn metal stands in. With the vss1 pin first placed on the trunk under the bias
+block, Rs1's heads reached it through about 18 um of the 4.2 um Metal5 plate over the legs, the
+58 by 16 um riser and about 56 um of the 8 um trunk, about 15 squares or 1.3 ohm at 88 mohm/sq
+before the via4 arrays, a third of Rs1's 3.7 ohm. On the schematic, 1.3 ohm in series with the
+Rs1 legs took S21 from 15.74 to 15.22 dB at tt and from 11.78 to 11.31 dB at ss_hot (`signoff
+sim signoff/driver_bg3.toml sparam --schematic` on a scratch copy). The pin now sits on the Rs1
+plate over the legs, so stage 1's current returns there, and the same 15 squares now lie between
+the pin and the replicas (110 and 73 ohm of their own) and Cdec1. The capacitance extraction is
+identical with the pin in either place (the two netlists of make layout compared line by line),
+so no row moved. The row stays pending, since neither place meets 0.5 ohm for every return and
+no extraction gives the figure.
 
 ## Extracted runs with the fingers merged
 
