@@ -40,7 +40,7 @@ stages.
 ## Results
 
 Every figure below comes from `signoff run signoff/driver.toml` in the `.ci/run` of a clean clone
-at commit c5ae095, simulated on the core extracted from the drawn layout (capacitance only, with
+at commit c5592ba, simulated on the core extracted from the drawn layout (capacitance only, with
 the lumped inductors around it), at five corners. The extraction is simulated with each device's
 parallel fingers merged into one instance (chroma_span.fingers), which is the same circuit and
 runs about seven times faster.
@@ -127,7 +127,7 @@ band group and driver files. Its core is drawn too (layout/bg3/core.tcl), and ev
 comes from `signoff run signoff/driver_bg3.toml` on its capacitance-only extraction, at the five
 corners (tt at 1.2 V and 27 C; ss_hot, ss_cold, ff_cold and ff_hot as for band group 1, at 1.08
 or 1.32 V with the kit's bcs or wcs passives) and 16 mismatch samples at tt, in the `.ci/run` of
-a clean clone at commit c5ae095.
+a clean clone at commit c5592ba.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|

@@ -166,7 +166,7 @@ the least and greatest of 16 fixed-seed samples at tt.
 | EVM in the middle band alone (TFC 6) |  | -46.5 | -40.7 | -35.3 | dB | model, signoff run |
 | EVM in the highest band alone (TFC 7) |  | -36.6 | -32.3 | -28.8 | dB | model, signoff run |
 
-These figures come from `signoff run signoff/driver.toml` in the .ci/run of a clean clone at commit c5ae095 (driver, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit 0790fd2.
+These figures come from `signoff run signoff/driver.toml` in the .ci/run of a clean clone at commit c5592ba (driver, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit 94b0706.
 
 <!-- end of electrical table -->
 
@@ -353,7 +353,7 @@ listed in signoff/pending.
 | EVM in the middle band alone (TFC 6) |  | -47.6 | -47.6 | -43.2 | dB | model, signoff run |
 | EVM in the highest band alone (TFC 7) |  | -42.5 | -38.4 | -33.7 | dB | model, signoff run |
 
-These figures come from `signoff run signoff/driver_bg3.toml` in the .ci/run of a clean clone at commit c5ae095 (driver_bg3, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit 0790fd2.
+These figures come from `signoff run signoff/driver_bg3.toml` in the .ci/run of a clean clone at commit c5592ba (driver_bg3, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit 94b0706.
 
 <!-- end of band-group-3 electrical table -->
 
