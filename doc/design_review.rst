@@ -243,7 +243,8 @@ signoff/driver.toml`` on the extracted core at the five corners.
        bench from the kit's isolbox model.
      - Project rows ``device_voltage_body`` and ``powerup_device_voltage_body`` of
        signoff/driver_bg3.toml on the extraction at every corner, up to -6 dBm (1.42 V at
-       ff_cold in ``signoff sim``), and the well rows.
+       ff_cold, M1's drain to body, with M3's at 1.24 V, ``.ci/run`` at commit c5592ba), and the
+       well rows.
    * - X4
      - Band group 3. The rppd legs of Rs1 and Rs2 are shorter than the kit's 0.50 um minimum
        (Rppd.e), so the core cannot be drawn as simulated.

@@ -301,7 +301,8 @@ The device-voltage rows hold every terminal pair of M1, M2 and M3 to 1.6 V up to
 available input, the safe-operating-area limit that the SG13G2 model library sets for
 sg13_lv_nmos (its low-voltage MOS parameters), and every pair holds at every corner. M3 sits in
 an isolated p-well over nBuLay, the kit's isolated NMOS, with its body on its own source, so its
-drain-to-body voltage is its VDS (1.42 V at ff_cold and -6 dBm, the worst of any pair). The
+drain-to-body voltage is its VDS (1.24 V at ff_cold and -6 dBm). The worst pair of any device
+there is M1's drain to body, 1.42 V. The
 n-well ring and nBuLay around it sit on vdd. The extraction has no well junctions, so a separate
 bench adds the kit's isolbox model for the drawn well (550 um2) and holds S21, S11, S22, K and
 abs(delta) with it to the same limits. It costs about 0.4 dB of S21 at the top band edge (15.04
