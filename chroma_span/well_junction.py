@@ -1,39 +1,18 @@
 """S-parameters of the extracted core with the junctions of an isolated p-well added."""
 
 import re
+from pathlib import Path
 
 from . import Figures, MeasurementError, options, run, signoff_dir
-from . import sparam
+from . import package, sparam
 from .model_bench import environment, simulate
 
 # Magic's capacitance extraction has no well junctions, so the kit's isolbox model (the p-well
-# to nBuLay and nBuLay to substrate diodes) goes in by hand, sized from the drawn well.
-DECK = """\
-* chroma-span S-parameters with the isolated well's junctions
-
-.include {header}
-.include {netlist}
-
-vdd vdd 0 {{vdd}}
-iref vdd iref 50u
-
-v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-v2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-
-xdut rfin rfout iref vdd 0 0 driver
-
-.control
-set num_threads=1
-sp lin $&band_points $&band_low $&band_high
-let Rbase = 50
-wrs2p band.s2p
-sp dec 50 $&wide_low $&wide_high
-let Rbase = 50
-wrs2p wide.s2p
-.endc
-
-.end
-"""
+# to nBuLay and nBuLay to substrate diodes) goes in by hand, sized from the drawn well, and the
+# sparam or package deck is rerun on that netlist with its own measurement.
+BENCHES = {"sparam": sparam.measure, "package": package.measure}
+DECK_DIR = Path("benches")
+DRIVER_LINE = ".include ../netlist/driver.spice"
 
 SUBCKT = re.compile(r"\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"\.ends\b", re.IGNORECASE)
@@ -72,15 +51,27 @@ def add_well(text, cell, junction):
     return "\n".join(lines[:end] + [instance] + lines[end:]) + "\n"
 
 
-def measure(directory, cell, junction, band_hz, wide_hz, centres_hz):
+def write_deck(bench, header, netlist):
+    """The bench's own deck, reading the corner's header and the given netlist in place of its
+    driver include."""
+    source = DECK_DIR / f"{bench}.spice"
+    lines = source.read_text().splitlines()
+    if lines.count(DRIVER_LINE) != 1:
+        raise MeasurementError(f"{source}: expected one line '{DRIVER_LINE}'")
+    index = lines.index(DRIVER_LINE)
+    lines[index:index + 1] = [f".include {header}", f".include {netlist}"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(directory, cell, junction, band_hz, wide_hz, centres_hz, bench="sparam"):
     header, netlist, _ = environment()
     work = directory / "well"
     work.mkdir(exist_ok=True)
     with_well = work / "cells_with_well.spice"
     with_well.write_text(add_well(netlist.read_text(), cell, junction))
-    (work / "sparam.spice").write_text(DECK.format(header=header, netlist=with_well.resolve()))
-    simulate(work, "sparam")
-    figures = sparam.measure(work, band_hz, wide_hz, centres_hz)
+    (work / f"{bench}.spice").write_text(write_deck(bench, header, with_well.resolve()))
+    simulate(work, bench)
+    figures = BENCHES[bench](work, band_hz, wide_hz, centres_hz)
     return Figures((name, value) for name, value in figures.items() if not name.startswith("flatness"))
 
 
@@ -89,11 +80,12 @@ def main(argv=None):
         def add_well_options(parser):
             parser.add_argument("--cell", default="core")
             parser.add_argument("--well", type=well, required=True, metavar="NODE,NWELL,SUBSTRATE,W,L")
+            parser.add_argument("--bench", choices=sorted(BENCHES), default="sparam")
 
         given = options.parse(
             "chroma_span.well_junction", argv, options.add_band, options.add_wide, options.add_centres, add_well_options
         )
-        return measure(signoff_dir(), given.cell, given.well, given.band, given.wide, given.centres)
+        return measure(signoff_dir(), given.cell, given.well, given.band, given.wide, given.centres, given.bench)
 
     return run("chroma_span.well_junction", measure_from_options)
 

@@ -50,3 +50,26 @@ def test_entry_point_fails_outside_signoff(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     arguments = ["--band", "6.336e9,7.92e9", "--wide", "0.1e9,40e9", "--centres", "7.128e9", "--well", "casc,vdd,vss1,27,15"]
     assert main(arguments) == 1
+
+
+@pytest.mark.parametrize("bench", ["sparam", "package"])
+def test_deck_is_the_bench_with_the_netlist_read_in(bench, monkeypatch):
+    from pathlib import Path
+
+    from chroma_span.well_junction import write_deck
+
+    monkeypatch.chdir(Path(__file__).parent.parent)
+    source = Path("benches") / f"{bench}.spice"
+    deck = write_deck(bench, "/run/header.spice", "/run/cells_with_well.spice")
+    assert ".include ../netlist/driver.spice" not in deck
+    assert ".include /run/header.spice\n.include /run/cells_with_well.spice\n" in deck
+    assert len(deck.splitlines()) == len(source.read_text().splitlines()) + 1
+
+
+def test_deck_without_its_driver_line_fails(tmp_path, monkeypatch):
+    from chroma_span import well_junction
+
+    (tmp_path / "sparam.spice").write_text("* title\n.include driver.spice\n.end\n")
+    monkeypatch.setattr(well_junction, "DECK_DIR", tmp_path)
+    with pytest.raises(MeasurementError, match="expected one line"):
+        well_junction.write_deck("sparam", "h", "c")

@@ -152,7 +152,8 @@ isolated NMOS) with its body on its own source, so its drain-to-body voltage is 
 pair of every device holds up to the largest allowed input of -6 dBm at every corner. With its
 body on vss1, M3's drain-to-body voltage had read 2.52 V at ff_cold. The extraction has no well
 junctions, so the well bench adds the kit's isolbox model for the drawn well to the extraction,
-and its rows hold S21, S11, S22, K and abs(delta) to the specification's limits with it.
+and its rows hold S21, S11, S22, K and abs(delta) to the specification's limits with it, and K,
+abs(delta) and the kick's ring-down with the integration model as well (K 2.99 at ff_cold).
 
 signoff/core_bg3.toml checks the drawn core on its own (KLayout DRC with the kit's decks, LVS
 in netgen, S21 of the driver around the extraction at three corners) and ends SIGNOFF OPEN: its

@@ -305,7 +305,8 @@ drain-to-body voltage is its VDS (1.24 V at ff_cold and -6 dBm). The worst pair 
 there is M1's drain to body, 1.42 V. The
 n-well ring and nBuLay around it sit on vdd. The extraction has no well junctions, so a separate
 bench adds the kit's isolbox model for the drawn well (550 um2) and holds S21, S11, S22, K and
-abs(delta) with it to the same limits. It costs about 0.4 dB of S21 at the top band edge (15.04
+abs(delta) with it to the same limits, and K, abs(delta) and the kick's ring-down with the
+integration model too. It costs about 0.4 dB of S21 at the top band edge (15.04
 against 15.53 dB at tt, 11.40 against 11.76 dB at ss_hot).
 
 The ground return of this core is not a figure yet. Magic's resistance extraction of the SG13G2

@@ -487,7 +487,11 @@ well bench of signoff/driver_bg3.toml adds the kit's isolbox model, sized to the
 (w = 29.06 um and l = 22.52 um give its 550.5 um2 and 94.8 um of edge), to the extracted core
 and reruns the S-parameters. It costs about 0.5 dB of S21 at the top band edge: 15.53 to
 15.04 dB at tt and 11.76 to 11.40 dB at ss_hot (`signoff sim signoff/driver_bg3.toml well` and
-`sparam`). Its rows hold S21, S11, S22, K and abs(delta) to the specification's limits.
+`sparam`). Its rows hold S21, S11, S22, K and abs(delta) to the specification's limits. The well_package
+bench does the same with the integration model of grounds and supply, and holds K, abs(delta) and
+the kick's ring-down (K 2.99 at ff_cold, `signoff sim signoff/driver_bg3.toml well_package`).
+Both build their deck from the bench's own (benches/sparam.spice or package.spice) with the
+netlist read in place of the driver include, so they follow any change to those decks.
 
 ## Band group 3: the ground return
 
