@@ -540,6 +540,11 @@ samples of the power bench at tt, M1's current read 4.86 mA mean with a 0.19 mA 
 and 5.03 mA with 0.21 mA over 14 samples unmerged, and M2's 9.35 with 0.21 mA against 9.43 with
 0.28 mA. The samples draw different numbers in the two netlists, so only the spreads compare.
 
+The first `make model` on the merged netlists stopped in chroma_span.model_files: signoff heads a
+netlist given through the extracted key "extracted by the project", not "extracted by Magic", so
+the records read it as neither schematic nor extraction. chroma_span.records now takes both
+headers.
+
 ## CI time with the fingers merged
 
 With both driver configurations on the merged extractions, `.ci/run` on a clean clone with an
