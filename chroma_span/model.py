@@ -11,9 +11,11 @@ from . import MeasurementError, parse_number, read_text
 
 LOAD_OHM = 50.0
 
-# S21 order: 4 complex pairs and 2 real poles fit the extracted core to 0.001 dB
-POLES_COMPLEX = 4
-POLES_REAL = 2
+# S21 order: the fewest poles, up to 10, that hold the fit within 1e-5 of S21 over the whole
+# range (about 1e-4 dB and 6e-4 degrees). The extracted cores take 8 or 9.
+POLES_MAX = 10
+S21_TOLERANCE = 1e-5
+RELOCATIONS_MAX = 50
 
 # odd powers a to a^15 for AM-AM, even powers a^2 to a^14 for AM-PM
 ORDER = 7
@@ -56,13 +58,7 @@ class Model:
                 f"S21 asked for {low / 1e9:.4g} to {high / 1e9:.4g} GHz, fitted only from "
                 f"{self.fit_low_hz / 1e9:.4g} to {self.fit_high_hz / 1e9:.4g} GHz"
             )
-        s = 2j * np.pi * frequency
-        response = np.full(s.shape, self.constant, dtype=complex)
-        for pole, residue in zip(self.poles, self.residues):
-            response += residue / (s - pole)
-            if pole.imag != 0:
-                response += np.conj(residue) / (s - np.conj(pole))
-        return response
+        return rational(frequency, self.poles, self.residues, self.constant)
 
     # AM-AM: b = amplitude_max * sum c_k x^(2k+1), x = a / amplitude_max
     def _check_amplitude(self, amplitude):
@@ -148,6 +144,16 @@ class Model:
         return amplitude_dbm(point) + float(self.tone_gain_db(point))
 
 
+def rational(frequency, poles, residues, constant):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    response = np.full(s.shape, constant, dtype=complex)
+    for pole, residue in zip(poles, residues):
+        response += residue / (s - pole)
+        if pole.imag != 0:
+            response += np.conj(residue) / (s - np.conj(pole))
+    return response
+
+
 def amplitude_dbm(amplitude):
     return 10 * math.log10(amplitude**2 / 1e-3)
 
@@ -170,24 +176,46 @@ def _even(coefficients):
 
 # fits
 
-def fit_s21(frequency, s21):
-    import skrf
+def fit_order(network, order):
+    """Vector fit from order // 2 complex pairs and order % 2 real poles spread over the range,
+    and whether its pole relocation settled."""
     from skrf.vectorFitting import VectorFitting
+
+    fitter = VectorFitting(network)
+    fitter.max_iterations = RELOCATIONS_MAX
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        fitter.vector_fit(n_poles_real=order % 2, n_poles_cmplx=order // 2, fit_proportional=False)
+    settled = len(fitter.delta_max_history) < RELOCATIONS_MAX
+    poles = np.asarray(fitter.poles, dtype=complex)
+    return poles, np.asarray(fitter.residues[0], dtype=complex), complex(fitter.constant_coeff[0]), settled
+
+
+def fit_s21(frequency, s21):
+    """Poles, residues and constant of the lowest-order rational fit that holds S21 to S21_TOLERANCE.
+
+    The order climbs one pole at a time. Poles beyond what the response holds have nothing to fit.
+    They drift far above the range with residues that cancel, the relocation never settles, and
+    the answer then depends on the rounding of the BLAS kernel.
+    """
+    import skrf
 
     frequency = np.asarray(frequency, dtype=float)
     s21 = np.asarray(s21, dtype=complex)
-    if len(frequency) < 4 * (2 * POLES_COMPLEX + POLES_REAL):
-        raise MeasurementError(f"{len(frequency)} S21 points are too few for a fit of order {2 * POLES_COMPLEX + POLES_REAL}")
+    if len(frequency) < 4 * POLES_MAX:
+        raise MeasurementError(f"{len(frequency)} S21 points are too few for a fit of up to {POLES_MAX} poles")
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s21.reshape(-1, 1, 1), z0=LOAD_OHM)
-    fitter = VectorFitting(network)
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore")
-        fitter.vector_fit(n_poles_real=POLES_REAL, n_poles_cmplx=POLES_COMPLEX, fit_proportional=False)
-    poles = np.asarray(fitter.poles, dtype=complex)
+
+    for order in range(1, POLES_MAX + 1):
+        poles, residues, constant, settled = fit_order(network, order)
+        error = np.abs(rational(frequency, poles, residues, constant) - s21)
+        if settled and np.all(error <= S21_TOLERANCE * np.abs(s21)):
+            break
+    if not settled:
+        raise MeasurementError(f"the S21 fit of {POLES_MAX} poles did not settle in {RELOCATIONS_MAX} relocations")
     if np.any(poles.real >= 0):
         raise MeasurementError("the S21 fit has a pole in the right half-plane")
-    residues = np.asarray(fitter.residues[0], dtype=complex)
-    return poles, residues, complex(fitter.constant_coeff[0])
+    return poles, residues, constant
 
 
 def fit_curves(amplitude, output):

@@ -343,6 +343,16 @@ def test_step_past_the_largest_input_is_ignored(tmp_path):
     assert measure(tmp_path, max_input=3)["vdev_max_v"] == pytest.approx(4.30, abs=2e-3)
 
 
+def test_forward_bias_past_the_largest_input_is_ignored(tmp_path):
+    # S2 dips to 0.05 - 0.4 = -0.35 V at +3 dBm only, beyond the +2 dBm allowed, so the allowed
+    # steps hold VBS at its idle -0.05 V
+    pins = np.arange(-30.0, 4.0, 1.0)
+    nodes = swinging("s2", 0.05, lambda index: 0.4 if index == 33 else 0.0)
+    figures = measure(write_sweep(tmp_path, pins=pins, nodes=nodes))
+    assert figures["vbs_max_v"] == pytest.approx(-0.05, abs=1e-9)
+    assert measure(tmp_path, max_input=3)["vbs_max_v"] == pytest.approx(0.35, abs=2e-3)
+
+
 def test_sweep_short_of_the_largest_input(tmp_path):
     write_sweep(tmp_path, pins=np.arange(-30.0, 2.0, 1.0))
     with pytest.raises(MeasurementError, match="stops at 1 dBm, short of the largest allowed input of 2 dBm"):

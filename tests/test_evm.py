@@ -5,7 +5,7 @@ import pytest
 
 from chroma_span import MeasurementError
 from chroma_span import model as behavioural
-from chroma_span.evm import evm_at_output
+from chroma_span.evm import evm_at_output, sweep_corner
 from chroma_span.ofdm import band_group
 
 GROUP1 = band_group(1)
@@ -52,6 +52,14 @@ def test_level_past_the_fitted_steps_is_refused():
     model = flat_model(cubic=2000.0, amplitude_max=0.012)
     with pytest.raises(behavioural.RangeError, match="does not extrapolate"):
         evm_at_output(model, 0.0, GROUP1, symbols=30)
+
+
+def test_level_that_does_not_settle_fails_the_sweep():
+    # Noise alone puts -11 dBm into the load, 9 dB over the sweep's first level of -20 dBm, so no
+    # input lands there. That fails the run: it is not a level past the fitted tone steps.
+    density = 1e-3 * 10 ** (-11 / 10) / 4.224e9
+    with pytest.raises(MeasurementError, match="did not settle at -20 dBm"):
+        sweep_corner(flat_model(noise_w_hz=density), GROUP1)
 
 
 @pytest.mark.parametrize("code", [5, 6, 7])

@@ -66,6 +66,22 @@ def test_garbled_value(tmp_path):
         measure(variant(tmp_path, "R3 vss1.n1 vss1 0.1", "R3 vss1.n1 vss1 0.1x"))
 
 
+def test_unexpected_line_fails(tmp_path):
+    # an inductor has no place in a resistance netlist, and a skipped line could hide metal
+    with pytest.raises(MeasurementError, match="line 28: unexpected line 'L1 vss1.n1 vss1 1n'"):
+        measure(variant(tmp_path, "C1 vss1 vss2 1f\n", "C1 vss1 vss2 1f\nL1 vss1.n1 vss1 1n\n"))
+
+
+def test_resistor_between_two_nets_is_in_neither_network(tmp_path):
+    # R9 joins vss1.n1 to vss2.h1, so it belongs to neither ground's own network, and the
+    # figures stay those of test_known_answer
+    figures = measure(variant(tmp_path, "R8 s1.t0 s1 0.01\n", "R8 s1.t0 s1 0.01\nR9 vss1.n1 vss2.h1 0.7\n"))
+    assert figures["rs1_return_ohm"] == pytest.approx(0.35)
+    assert figures["rs2_return_ohm"] == pytest.approx(0.4)
+    assert figures["replica1_return_ohm"] == pytest.approx(1.2)
+    assert figures["replica2_return_ohm"] == pytest.approx(0.55)
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         measure(tmp_path / "none.spice")

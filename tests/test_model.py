@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -113,6 +114,15 @@ def test_forward_applies_s21_at_each_frequency():
         tone = 1e-4 * np.exp(2j * np.pi * bin_hz * time)
         output = model.forward(tone, sample_rate, 3.96e9)
         assert np.allclose(output / tone, one_pole(3.96e9 + bin_hz), rtol=1e-6)
+
+
+def test_forward_drive_takes_the_magnitude_of_s21():
+    # S21 of 5 at 2 rad and b = g a (1 - 20 a^2): a tone of 0.1 sqrt(W) at the carrier drives the
+    # curves at 0.1 and leaves 0.8 of its small-signal gain, whatever the phase of S21
+    model = replace(flat_model(gain=5.0, phase=2.0), am_am=np.r_[5.0, -100.0, np.zeros(behavioural.ORDER - 1)])
+    tone = np.full(64, 0.1 + 0j)
+    output = model.forward(tone, 4.224e9, 3.96e9)
+    assert np.allclose(output, 0.8 * 5.0 * np.exp(2j) * tone, rtol=1e-12)
 
 
 def test_forward_noise_has_its_density():

@@ -150,3 +150,15 @@ def test_measure_gives_the_gain_of_its_runs(prepared_run):
     # 1 dB compressed at -10 dBm in
     assert figures["op1db_dbm"] - figures["op1db_error_db"] == pytest.approx(-10 + gain_db - 1, abs=0.1)
     assert abs(figures["op1db_error_db"]) < 0.1
+
+
+def test_measure_s21_error_is_a_magnitude(prepared_run):
+    # S21 1 dB under the gain of the runs, and the gain run at -25 dBm compressed by
+    # 20 log10(1 - c a^2) = -0.0299 dB, so the model reads 0.970 dB under the tone gain
+    low = GAIN * 10 ** (-1 / 20)
+    fit_s2p(prepared_run / "fit.s2p", s21=lambda f: np.full(len(f), low + 0j), s12=lambda f: np.full(len(f), 0.01 + 0j))
+    figures = model_bench.measure(prepared_run, BAND1_HZ, TONE1_HZ)
+    small = math.sqrt(1e-3 * 10 ** (-25 / 10))
+    expected = 1 + 20 * math.log10(1 - CUBIC * small**2)
+    assert figures["s21_model_db"] - figures["tone_gain_db"] == pytest.approx(-expected, abs=1e-3)
+    assert figures["s21_error_db"] == pytest.approx(expected, abs=1e-3)

@@ -171,6 +171,22 @@ def test_symbol_delay_is_exact(signal, delay):
     assert result.evm_db < CLEAN_DB
 
 
+@pytest.mark.parametrize("delay", [-150e-12, -1.3e-9])
+def test_leading_envelope_gives_a_negative_delay(signal, delay):
+    # Every symbol's tones turned by the ramp of a negative delay, each symbol left in its own
+    # slot. The phase ramp repeats every 1 / 4.125 MHz = 242.4 ns, so a delay read 242.4 ns
+    # late would fit as well, and only the sign of the coarse search tells them apart.
+    spectrum = np.zeros((signal.symbols, ACTIVE_SAMPLES), complex)
+    ramp = np.exp(-2j * np.pi * tone_frequencies(signal.bands) * delay)
+    spectrum[np.arange(signal.symbols)[:, None], tone_bins(signal.bands)] = signal.tones * ramp
+    symbols = np.zeros((signal.symbols, SYMBOL_SAMPLES), complex)
+    symbols[:, :ACTIVE_SAMPLES] = np.fft.ifft(spectrum, axis=1) * ACTIVE_SAMPLES * signal.tone_amplitude
+
+    result = evm(signal, symbols.ravel())
+    assert result.delay_s == pytest.approx(delay, abs=1e-20)
+    assert result.evm_db < CLEAN_DB
+
+
 def test_white_noise(signal):
     # Noise of density N0 has N0 x 4.224 GHz per sample. The folded FFT sums
     # 1320 samples of it, the tones 1024 x 1024 / 1320 x P / 128 of signal, so
@@ -309,6 +325,23 @@ def test_margin_where_smallest_not_at_the_peak(quiet):
     assert lower.peak_dbm_per_mhz == pytest.approx(-44.0, abs=0.05)
     assert lower.margin_hz == 3.0e9
     assert lower.margin_db == pytest.approx(-1.3, abs=0.05)
+
+
+def test_lower_neighbour_spans_its_band_and_no_more():
+    assert band_group(1).lower_neighbour_hz == (2.64e9, 3.168e9)
+    assert band_group(3).lower_neighbour_hz == (5.808e9, 6.336e9)
+
+
+def test_lower_neighbour_region_from_its_far_edge_to_the_group(quiet):
+    # -45 at 2.64 GHz, the neighbour's far edge, and -40 on the group's own edge bin at 3.168 GHz,
+    # whose Hann skirt reads -46 at 3.167 GHz. The group's bin is not the neighbour's, so the
+    # neighbour peaks at its far edge, 6.3 dB over the -51.3 mask.
+    output = quiet.envelope + tone(quiet.envelope, -1.32e9, -45.0) + tone(quiet.envelope, -0.792e9, -40.0)
+    lower = spectrum_margins(quiet, output).output.lower
+    assert lower.peak_hz == 2.64e9
+    assert lower.peak_dbm_per_mhz == pytest.approx(-45.0, abs=0.05)
+    assert lower.margin_hz == 2.64e9
+    assert lower.margin_db == pytest.approx(-6.3, abs=0.05)
 
 
 def test_group_spur(quiet):

@@ -97,6 +97,19 @@ def test_mean_weights_uneven_steps(tmp_path):
     assert abs(sample_mean / CURRENT - 1) > 1e-5
 
 
+def test_power_is_the_mean_of_the_product_under_supply_ripple(tmp_path):
+    # vdd = 1.8 + 0.1 cos(wt) and ivdd = I (1 + 0.5 cos(wt)) at 100 MHz, five whole periods to a
+    # window on a uniform grid, average 1.8 I + 0.1 x 0.5 I / 2 = 1.825 I. The record ends on a
+    # crest, where vdd reads 1.9 V.
+    time = printed_times(2e-6, 0.5e-9)
+    ripple = np.cos(2 * np.pi * 100e6 * time)
+    write_wrdata(tmp_path / "ramp.txt", {"time": time, "ivdd": CURRENT * (1 + 0.5 * ripple), "vdd": 1.8 + 0.1 * ripple})
+    write_kick(tmp_path, DECAYING)
+    figures = power.measure(tmp_path)
+    assert figures["idd_ma"] == pytest.approx(CURRENT * 1e3, rel=1e-6)
+    assert figures["pdc_mw"] == pytest.approx(1.825 * CURRENT * 1e3, rel=1e-6)
+
+
 def test_reversed_current_sign(tmp_path):
     time = ramp_times(2e-6)
     write_ramp(tmp_path, time, -settling_current(time, 0.2))
@@ -121,6 +134,43 @@ def test_decaying_kick(tmp_path):
     near_peak = math.sin(2 * math.pi * 0.24)
     assert figures["kick_peak_mv"] == pytest.approx(20 * math.exp(-0.06 / 20) * near_peak, rel=1e-3)
     assert figures["ring_out_mv"] == pytest.approx(20 * math.exp(-89.06 / 20) * near_peak, rel=1e-2)
+
+
+SLOW_RAD_S = 2 * math.pi * 200e6
+
+
+def slow_ring(tau):
+    # 200 MHz from a kick at 0 s, cut off at the zero crossing at 100 ns, so that the last 10 ns
+    # sit at 0.3 V exactly and the final 20 ns open on a zero crossing at 90 ns
+    def shape(time):
+        ringing = 20e-3 * np.exp(-time / tau) * np.sin(SLOW_RAD_S * time)
+        return 0.3 + np.where(time < 100e-9, ringing, 0)
+
+    return shape
+
+
+def crest_mv(tau, number):
+    # the crests of exp(-t / tau) sin(w t) fall atan(w tau) / w after each zero crossing
+    phase = math.atan(SLOW_RAD_S * tau)
+    return 20 * math.exp(-(phase + number * math.pi) / SLOW_RAD_S / tau) * math.sin(phase)
+
+
+def test_slow_ring_measured_over_its_windows(tmp_path):
+    # The first crest is 1.23 ns after the kick. The last 20 ns hold crests 36 (at 91.23 ns,
+    # under a tenth of the first) to 39.
+    settled_case(tmp_path)
+    write_kick(tmp_path, {"out": slow_ring(30e-9)})
+    figures = power.measure(tmp_path, kick=0.0)
+    assert figures["kick_peak_mv"] == pytest.approx(crest_mv(30e-9, 0), rel=1e-6)
+    assert figures["ring_out_mv"] == pytest.approx(crest_mv(30e-9, 36), rel=1e-6)
+
+
+def test_slow_ring_that_decays_too_little_fails(tmp_path):
+    # with 100 ns, 8.03 mV at crest 36 against 19.75 mV at the first
+    settled_case(tmp_path)
+    write_kick(tmp_path, {"out": slow_ring(100e-9)})
+    with pytest.raises(MeasurementError, match=r"out does not decay \(8.03 mV in the last 20 ns against 19.8 mV after the kick\)"):
+        power.measure(tmp_path, kick=0.0)
 
 
 def test_growing_oscillation_fails(tmp_path):

@@ -141,6 +141,14 @@ def test_late_peak_from_the_settling_record(tmp_path):
     assert figures["powerup_vdev_max_v"] == pytest.approx(1.80, abs=1e-6)
 
 
+def test_late_supply_current_from_the_settling_record(tmp_path):
+    # 20 mA more at 150 ns, past the edge record, on the settled 15 mA: 35 mA against the
+    # edge's 27 mA
+    full_case(tmp_path)
+    write_settle(tmp_path, change=bump("ivdd", 20e-3, 150e-9, "settle"))
+    assert measure(tmp_path)["powerup_ipeak_ma"] == pytest.approx(35, abs=1e-6)
+
+
 def test_settling_record_inside_the_edge_record_is_not_read(tmp_path):
     # the coarse record's own view of the edge does not count, the 10 ps record does
     full_case(tmp_path)

@@ -33,3 +33,11 @@ def test_rising_frequency_read_in_port_order(tmp_path):
     assert np.allclose(network.f, frequency)
     assert np.allclose(network.s[:, 1, 0], 3.0)
     assert np.allclose(network.s[:, 0, 1], 0.01)
+
+
+def test_repeated_option_line_refused(tmp_path):
+    path = write_touchstone(tmp_path / "band.s2p", [1e9, 2e9, 3e9], S, option="# Hz S RI R 50\n# Hz S RI R 50")
+    with pytest.raises(MeasurementError, match=r"band.s2p:5: option line out of place"):
+        touchstone.parse(path)
+    with pytest.raises(MeasurementError, match="option line out of place"):
+        touchstone.load(path)

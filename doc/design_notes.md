@@ -553,3 +553,25 @@ user and 65 s system, /usr/bin/time -v, commit 8c07e4f), against 28.9 minutes an
 CPU-minutes at commit 427a19f with band group 3 still on its schematic. pytest took 78 s of it.
 At commit c5592ba, with the records and the pin move, it took 5 minutes 33 s and 20 CPU-minutes
 (1,147 s user and 56 s system).
+
+## The S21 fit and the BLAS kernel
+
+The model's S21 fit always took 4 complex pole pairs and 2 real poles. On the Q = 2 resonance of
+tests/test_model_fit.py, which holds one pole pair, the eight spare poles had nothing to fit. The
+relocation ran its 100 iterations without settling, the spare poles drifted out beyond 3e14 Hz
+with residues that cancelled one another, and the final least-squares solve for the residues had
+a condition number near 1e18. The phase error therefore followed the rounding of numpy's
+OpenBLAS kernel. It read 0.135 degrees on a machine with AVX-512 (SkylakeX), and 0.176, 0.176 and
+0.145 degrees on an AVX2 machine under OPENBLAS_CORETYPE=Prescott, Sandybridge and Nehalem,
+against a 0.1 degree test. Haswell and Zen gave 0.068 degrees.
+
+The fit now raises its order one pole at a time, from 1 up to 10, and keeps the first fit whose
+relocation settles within 50 iterations and which lies within 1e-5 of S21 at every point of the
+range (about 1e-4 dB and 6e-4 degrees). The resonance takes its own two poles and is met to
+1e-13 degrees, with a condition number of 2.2 in the final solve. The model bench's runs behind
+model/ and model/bg3/ take 8 or 9 poles, with condition numbers of 340 to 3,900. Refitted, they
+move S21 at their band centres by at most 4e-6 dB and 2e-5 degrees, and at tt in band group 1
+by less than 1e-7 dB. The refits printed the same figures under Haswell, Prescott, Sandybridge,
+Nehalem and Zen. SkylakeX was not run, since that machine has no AVX-512. The committed model
+files, and the datasheet's account of the model as 4 complex pairs and 2 real poles, keep the
+10-pole fit until the files are next generated.
