@@ -191,6 +191,40 @@ proc rf_straps {x y fingers net y_end} {
     }
 }
 
+# Source plate of an RF device or replica, in metal2 to metal level top from y1
+# up to 2 um under the device's centre line, clear of its ring and bottom gate
+# bar. Each inner source stripe takes a via1 column over its lower 1.1 um and a
+# strap down into the plate, with a via2 column and a metal3 strip on the strap.
+# The plate and the columns stay off the rest of the fingers, because covering
+# them as well put about 8 fF more on casc and 5 fF on D1 and cost 0.03 dB of
+# S21 at ss_hot. An outer stripe only ties its dummy, so it keeps one via1.
+proc rf_source_plate {x y fingers x1 x2 y1 top} {
+    set y2 [expr {$y - 2.0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {[rf_net $fingers $k] != 0} continue
+        set stripe [rf_stripe $x $fingers $k]
+        set left [expr {$stripe - 0.15}]
+        set right [expr {$stripe + 0.15}]
+        if {$k == 0 || $k == $fingers} {
+            stripe_via $stripe [expr {$y - 0.58}]
+            if {$k == 0} {set right [expr {$right + 0.48}]} else {set left [expr {$left - 0.48}]}
+            rect metal2 $left $y1 $right [expr {$y - 0.42}]
+            continue
+        }
+        rect metal1 [expr {$stripe - 0.13}] [expr {$y - 0.93}] [expr {$stripe + 0.13}] [expr {$y + 0.23}]
+        rect via1 [expr {$stripe - 0.13}] [expr {$y - 0.9}] [expr {$stripe + 0.13}] [expr {$y + 0.2}]
+        rect metal2 $left $y1 $right [expr {$y + 0.23}]
+        if {$top > 2} {
+            rect via2 [expr {$stripe - 0.14}] [expr {$y2 - 0.5}] [expr {$stripe + 0.14}] [expr {$y - 1.0}]
+            rect metal3 [expr {$stripe - 0.17}] $y1 [expr {$stripe + 0.17}] [expr {$y - 0.95}]
+        }
+    }
+    rect metal2 $x1 $y1 $x2 $y2
+    if {$top > 2} {
+        stack [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}] 2 $top
+    }
+}
+
 # ---------------------------------------------------------------------------
 # Mirror transistors
 # 5 um fingers at l = 1 on a 1.29 um pitch, with gate pads on top only, so the
@@ -286,6 +320,12 @@ proc mirror_wire {type x y fingers drains buses gate_bus} {
 # plate over the Rs2 legs, with a metal4 strap to Cg3's plate, which carries
 # Rcm and the snubber, and metal3 to the decoupling plates.
 #
+# The sources of M1, M2 and both replicas land on plates under their devices,
+# with vias on every source stripe. The plates of M1 and M2 run in metal2 to
+# metal4 down onto the source heads of the Rs1 and Rs2 legs, with wings beside
+# the outer legs, under the vss1 plate. Rf2's end stacks and the wires onto Cm
+# follow rf2_length and cm_side.
+#
 #   top     Cin    Cf1      Cc     Cf2      Cm, Rcm  Cout
 #   middle  Cdec1  stage 1  bias   stage 2  Cg3      Rdamp, filter2
 #   bottom  R1s    Cdec_a   Cdec_b Cdec_c   Cdec_d   Cdec_e
@@ -295,6 +335,10 @@ set bottom_row 29
 set top_row 159
 set right_edge 372
 set top_edge 189
+
+# sizes that the wiring follows
+set rf2_length 8
+set cm_side 15.7
 
 # ---------------------------------------------------------------------------
 # top row
@@ -405,9 +449,8 @@ rect via3 85.0 122.0 101.0 124.6
 rect metal4 84 121.8 142.0 124.8
 rect metal4 139.98 121.8 142.0 132.0
 
-# sources down to Rs1
-rf_straps 93 118 62 0 115.0
-rect metal2 77.9 115.0 108.1 115.8
+# source plate down to the Rs1 heads
+rf_source_plate 93 118 62 77.9 108.1 114.2 4
 
 # Rs1 legs, sources on the outer terminals
 # The generators offer only the five standard widths, so wmin and wmax are set
@@ -424,6 +467,17 @@ rect metal1 90.23 83.86 95.77 113.98
 rect metal1 91.0 58.7 95.0 84.0
 rect metal1 92.4 113.9 93.6 116.33
 
+# Source heads up to the plate, with metal3 and metal4 wings beside the legs.
+# Each wing's metal3 stops 1.2 um under the plate, because where metal3 over
+# 3 um wide meets the plate, the strips beside the join come within 0.37 um of
+# it (met3.3c).
+stack 87.9 84.1 89.6 115.5 2 4
+stack 96.4 84.1 98.1 115.5 2 4
+stack 70.1 84.1 89.6 112.9 3 4
+stack 96.4 84.1 109.3 112.9 3 4
+rect metal4 70.0 113.0 89.7 115.6
+rect metal4 96.3 113.0 109.4 115.6
+
 # ground ends of both legs straight up to the vss1 plate
 stack 90.5 84.2 95.5 113.6 1 5
 
@@ -434,8 +488,7 @@ stack [expr {$exit - 0.3}] 117.7 [expr {$exit + 0.2}] 118.3 1 2
 rect metal2 [expr {$exit - 0.4}] 117.6 [expr {$exit + 0.3}] 121.0
 rf_straps 111.35 118 5 1 121.0
 rect metal2 110.9 120.2 [expr {$exit + 0.3}] 121.0
-rf_straps 111.35 118 5 0 115.0
-rect metal2 109.9 115.0 111.8 115.8
+rf_source_plate 111.35 118 5 109.9 112.6 111.4 4
 rect metal1 108.3 116.1 109.8 116.33
 rect metal1 108.3 119.67 109.8 119.9
 
@@ -547,19 +600,20 @@ rf_straps 217 115.8 102 1 118.9
 rf_straps 217 121 102 0 118.0
 rect metal2 192.3 118.0 241.7 118.9
 
-# M3 drains, then D2 in metal4 up to Cm and the ld2 pin
+# M3 drains, then D2 in metal4 up to Cm and the ld2 pin. The riser overlaps
+# Cm's top plate, whose left edge lies cm_side/2 + 0.53 um left of its centre,
+# by 0.88 um.
 rf_straps 217 121 102 1 124.0
 rect metal2 192.3 123.2 241.7 124.0
 rect via2 206.2 123.36 239.8 123.84
 rect metal3 200.8 123.26 240 125.8
 rect via3 233.5 124.4 239.5 125.6
 rect metal4 233.0 124.2 251.5 126.0
-rect metal4 247.0 124.2 251.5 $top_edge
+rect metal4 247.0 124.2 [expr {259 - $cm_side / 2.0 + 0.35}] $top_edge
 pin ld2 5 metal4 247.0 187.4 251.5 $top_edge
 
-# M2 sources down to Rs2
-rf_straps 217 115.8 102 0 112.0
-rect metal2 192.3 112.0 241.7 112.8
+# M2's source plate down to the Rs2 heads
+rf_source_plate 217 115.8 102 192.3 241.7 111.5 4
 
 # rings of M2 and M3 joined at both ends, and to the vss1 line
 rect metal1 191.975 117.47 192.275 119.33
@@ -584,6 +638,20 @@ stack 208.4 81.1 213.6 110.8 1 4
 stack 220.4 81.1 225.6 110.8 1 4
 rect metal3 206 56.9 228 81.2
 
+# Source heads in metal3 up to the plate, clear of the vss2 metal3 below, with
+# wings beside the outer legs whose metal3 stops under the plate as at Rs1.
+# The left wing stops short of Rb2's g2 bar, which a wing over it loaded with
+# 3 fF.
+foreach {x1 x2} {205.9 207.6 214.4 219.6 226.4 228.1} {
+    stack $x1 81.9 $x2 111.6 2 3
+}
+stack 201.7 81.9 205.5 110.3 3 4
+rect metal3 205.0 81.8 206.0 110.4
+rect metal4 201.6 110.4 205.6 111.7
+stack 228.5 81.9 237.5 110.3 3 4
+rect metal3 228.0 81.8 229.0 110.4
+rect metal4 228.4 110.4 237.6 111.7
+
 # vss2 plate over the legs, down to Cdec_c's plate, and the strap to Cg3's
 rect metal4 206.0 58.0 228.0 111.0
 rect via3 206.5 60.0 227.5 80.5
@@ -598,8 +666,7 @@ stack [expr {$exit - 0.3}] 115.5 [expr {$exit + 0.3}] 116.1 1 2
 rect metal2 [expr {$exit - 0.4}] 115.4 [expr {$exit + 0.4}] 118.9
 rf_straps 245.19 115.8 6 1 118.9
 rect metal2 244.5 118.0 [expr {$exit + 0.4}] 118.9
-rf_straps 245.19 115.8 6 0 112.0
-rect metal2 243.5 112.0 246.8 112.8
+rf_source_plate 245.19 115.8 6 243.5 246.8 108.9 2
 rect metal1 241.8 113.9 243.4 114.13
 rect metal1 241.8 117.47 243.4 117.7
 
@@ -626,13 +693,15 @@ stack 189.5 106.4 191.1 108.1 2 4
 rect via1 200.0 83.9 201.0 85.6
 rect metal2 199.9 59.7 201.1 85.7
 
-# Rf2 from Cf2's bar down to D2
-device xrf2 res_high_po_2p85 w 2.85 l 8 guard 0
+# Rf2 from Cf2's bar down to D2. The end stacks follow its length, whose head
+# centres sit l/2 + 1 um either side of x = 207.
+device xrf2 res_high_po_2p85 w 2.85 l $rf2_length guard 0
 place xrf2 207 127.6 90
-stack 201.1 126.4 202.9 128.8 1 3
-rect metal3 200.8 123.26 203.1 129.0
-stack 211.1 126.4 212.9 128.8 1 4
-rect metal4 211.0 126.3 213.0 130.0
+set head [expr {$rf2_length / 2.0 + 1.0}]
+stack [expr {207 - $head - 0.9}] 126.4 [expr {207 - $head + 0.9}] 128.8 1 3
+rect metal3 200.8 123.26 [expr {207 - $head + 1.1}] 129.0
+stack [expr {207 + $head - 0.9}] 126.4 [expr {207 + $head + 0.9}] 128.8 1 4
+rect metal4 [expr {207 + $head - 1.0}] 126.3 [expr {207 + $head + 1.0}] 130.0
 
 # Rg3 from vdd to g3, wired in metal2 only, because metal3 here would sit
 # within 1.34 um of Cg3's capm (capm.11). g3 goes up to M3's gate stack and
@@ -656,7 +725,7 @@ rect metal3 266 56.9 292 66.2
 # ---------------------------------------------------------------------------
 # Cm, and the Rcm legs to Cg3's plate
 
-device xcm cap_mim_m3_1 w 15.7 l 15.7
+device xcm cap_mim_m3_1 w $cm_side l $cm_side
 place xcm 259 172
 
 foreach name {xrcm_a xrcm_b xrcm_c} x {275 281 287} {
@@ -675,7 +744,10 @@ rect metal2 272.8 161.8 274.7 163.3
 rect metal2 281.3 161.8 286.7 163.3
 rect metal2 266.0 162.3 286.7 163.3
 rect via2 266.2 162.5 267.4 163.1
-rect metal3 264 162.3 267.78 164.2
+
+# Rcm link onto Cm's bottom plate, whose lower edge lies cm_side/2 + 0.2 um
+# under its centre
+rect metal3 264 162.3 267.78 [expr {172 - $cm_side / 2.0 + 0.05}]
 
 # ---------------------------------------------------------------------------
 # Rdamp legs and filter2

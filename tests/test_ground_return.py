@@ -153,3 +153,123 @@ def test_head_joined_straight_to_the_pin_fails(tmp_path):
     path = variant(tmp_path, "R13 vss2.t1 vss2.h1 0.5\n", "R13 vss2.t1 vss2 0.5\n")
     with pytest.raises(MeasurementError, match="head resistor alone"):
         measure(path)
+
+
+SOURCE_CASE = Path(__file__).parent / "cases" / "source_rc.spice"
+DEGENERATION = {"m1": 10.0, "m2": 5.0, "replica1": 200.0, "replica2": 100.0}
+
+
+def stub_degeneration(legs):
+    assert sorted(legs) == sorted(DEGENERATION)
+    return {label: DEGENERATION[label] for label in legs}
+
+
+def source_variant(tmp_path, old, new, name="source_rc.spice"):
+    text = SOURCE_CASE.read_text()
+    assert old in text
+    return write(tmp_path, text.replace(old, new), name)
+
+
+def sources(kit_netlist, metal_netlist=None):
+    from chroma_span.ground_return import read_netlist, source_figures
+
+    return source_figures(read_netlist(kit_netlist), read_netlist(metal_netlist or kit_netlist),
+                          degeneration=stub_degeneration)
+
+
+# M1's two stripes (2 ohm each) meet 0.1 ohm above two 0.2 ohm head branches. Its dummy and
+# a finger with its gate on s1 sit 0.05 ohm from the meeting point and must not count.
+def test_source_metal_known_answer():
+    figures = sources(SOURCE_CASE)
+    assert figures["m1_source_metal_ohm"] == pytest.approx(1.2)
+    assert figures["m2_source_metal_ohm"] == pytest.approx(3.4)
+    assert figures["replica1_source_metal_ohm"] == pytest.approx(5.0)
+    assert figures["replica2_source_metal_ohm"] == pytest.approx(3.0)
+    assert figures["m1_source_metal_percent"] == pytest.approx(12.0)
+    assert figures["m2_source_metal_percent"] == pytest.approx(68.0)
+    assert figures["replica2_source_metal_percent"] == pytest.approx(3.0)
+    assert figures["source_metal_percent"] == pytest.approx(68.0)
+    assert figures["m1_degeneration_ohm"] == 10.0
+
+
+def test_source_metal_from_the_contact_free_extraction(tmp_path):
+    metal = source_variant(tmp_path, "R3 s1.n1 s1.n3 2.0\nR4 s1.n2 s1.n3 2.0\n",
+                           "R3 s1.n1 s1.n3 0.2\nR4 s1.n2 s1.n3 0.2\n", "metal.spice")
+    figures = sources(SOURCE_CASE, metal)
+    assert figures["m1_source_metal_ohm"] == pytest.approx(0.3)
+    assert figures["m1_source_with_contacts_ohm"] == pytest.approx(1.2)
+    assert figures["source_with_contacts_percent"] == pytest.approx(68.0)
+
+
+def test_source_metal_through_measure():
+    figures = measure(SOURCE_CASE, sources=SOURCE_CASE, degeneration=stub_degeneration)
+    assert figures["ground_return_ohm"] == pytest.approx(0.4)
+    assert figures["source_metal_percent"] == pytest.approx(68.0)
+
+
+def test_missing_source_terminal(tmp_path):
+    with pytest.raises(MeasurementError, match="terminal s1.t2 is not in the resistor network of s1"):
+        sources(source_variant(tmp_path, "R2 s1.t2 s1.n2 9.9\n", ""))
+
+
+def test_missing_rf_device(tmp_path):
+    text = SOURCE_CASE.read_text().replace("X7 s2.t1 g2", "X7 s3.t1 g2").replace("X8 casc g2 s2.t2", "X8 casc g2 s3.t2")
+    with pytest.raises(MeasurementError, match="no conducting finger has its source on s2: m2 is missing"):
+        sources(write(tmp_path, text, "no_m2.spice"))
+
+
+def test_missing_degeneration_resistor(tmp_path):
+    with pytest.raises(MeasurementError, match="the degeneration of m2 is missing"):
+        sources(source_variant(tmp_path, "X9 s2.t3 vss2.t1", "X9 s3.t3 vss2.t1"))
+
+
+def test_metal_netlist_of_another_core(tmp_path):
+    text = SOURCE_CASE.read_text().replace("rep2 rep2 rsrc2", "rep2 rep2 rsrc3")
+    metal = write(tmp_path, text, "metal.spice")
+    with pytest.raises(MeasurementError, match="name the replica sources differently"):
+        sources(SOURCE_CASE, metal)
+
+
+def test_source_and_head_on_one_node(tmp_path):
+    path = source_variant(tmp_path, "R21 rsrc1.t2 rsrc1.h1 5.3", "R21 rsrc1.t2 rsrc1.n1 5.3")
+    with pytest.raises(MeasurementError, match="share a node"):
+        sources(path)
+
+
+def test_sources_option_needs_the_metal_netlist(capsys):
+    from chroma_span.ground_return import main
+
+    assert main(["--netlist", str(SOURCE_CASE), "--sources"]) == 1
+    assert "needs --source-netlist" in capsys.readouterr().err
+    assert main(["--netlist", str(SOURCE_CASE), "--sources", "--kit", "ihp-sg13g2"]) == 1
+    assert "no Magic tech file or models for ihp-sg13g2" in capsys.readouterr().err
+
+
+def test_contact_free_tech(tmp_path):
+    from chroma_span.ground_return import contact_free_tech
+
+    tech = write(tmp_path, "extract\n style ngspice\n contact ndc,nsc\t\t185000\n contact mcon\t9300\nend\n", "kit.tech")
+    text = contact_free_tech(tech)
+    assert " contact ndc,nsc\t\t0\n" in text
+    assert " contact mcon\t9300\n" in text
+    with pytest.raises(MeasurementError, match="no 'contact ndc' line"):
+        contact_free_tech(write(tmp_path, "extract\n contact mcon 9300\nend\n", "other.tech"))
+
+
+def test_degeneration_without_the_kit_library(tmp_path, monkeypatch):
+    from chroma_span.ground_return import kit_degeneration, read_netlist
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    _, devices = read_netlist(SOURCE_CASE)
+    with pytest.raises(MeasurementError, match="sky130.lib.spice is missing"):
+        kit_degeneration({"m1": [devices[4], devices[5]]}, work=tmp_path)
+
+
+# the kit's head and body terms at tt, against 9.8 and 190 ohm in the schematic's notes
+def test_degeneration_from_the_kit(tmp_path):
+    from chroma_span.ground_return import kit_degeneration, read_netlist
+
+    _, devices = read_netlist(SOURCE_CASE)
+    values = kit_degeneration({"m1": [devices[4], devices[5]], "replica1": [devices[10]]}, work=tmp_path)
+    assert values["m1"] == pytest.approx(9.69, rel=0.01)
+    assert values["replica1"] == pytest.approx(188.5, rel=0.01)

@@ -77,6 +77,7 @@ with minimum, typical and maximum, the pins, the operating conditions and the ma
 | Ring-down with the integration model | at most 1 mV | 0.00001 mV | 0.00001 mV (ff_hot) | extracted |
 | Ground tolerance (stretch 100 pH) | at least 50 pH | 300 pH or more | 230 pH (ff_cold) | extracted |
 | Ground return, metal from each degeneration resistor or replica to its pin (project row) | at most 0.5 ohm | 0.38 ohm | | drawn layout, resistance extraction |
+| Source metal of M1, M2 or a replica against its degeneration (project row) | at most 5 % | 2.8 % (M2) | | drawn layout, resistance extraction |
 | Model S21 at 3.96 GHz against a -25 dBm tone | within 0.7 dB | 0.04 dB | 0.05 dB (ss_hot) | model against extracted |
 | EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -34.6 dB | -32.1 dB (ss_cold) | model |
 | EVM of one band alone at -14.0 dBm (TFC 5 to 7, printed) | | -32.3 dB | -28.8 dB (ss_cold, TFC 7) | model |
@@ -91,7 +92,10 @@ documented VDS and VBS ranges span together. M1's drain at ff_cold sets the larg
 
 The ground return row comes from `signoff run signoff/core.toml`, which runs Magic's resistance
 extraction of vss1 and vss2 on the drawn core. The worst return is the stage-2 replica's, and
-each Rs1 and Rs2 leg sees 0.06 ohm.
+each Rs1 and Rs2 leg sees 0.06 ohm. The same run gives the source metal row, the metal from each
+RF device's or replica's source terminals to its degeneration resistor, taken from an extraction
+with the n-diffusion contacts at 0 ohm, since those belong to the transistor's model. It reads
+2.0 % for M1 and 2.8 % for M2 (0.20 and 0.13 ohm).
 
 The ground tolerance is the largest single inductance from the joined grounds to board ground,
 with both ports on board ground and the 1 nH supply branch kept, at which K stays above 1 and
@@ -176,17 +180,19 @@ no antennas and checks density only on a cell marked as a finished tile, which t
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| S21 in band | at least 9 dB | 13.7 dB | 11.1 dB | 15.8 dB | extracted, signoff run signoff/core.toml |
+| S21 in band | at least 9 dB | 13.7 dB | 11.1 dB | 15.7 dB | extracted, signoff run signoff/core.toml |
 | Ground return (project row) | at most 0.5 ohm | 0.38 ohm | | drawn layout, signoff run signoff/core.toml |
+| Source metal against the degeneration (project row) | at most 5 % | 2.8 % | | | drawn layout, signoff run signoff/core.toml |
 
 vss1 is one metal5 plate over stage 1, the bias block and stage 2, with its pin in the middle
 over the bias block, and every degeneration resistor, replica resistor and Cdec1 stacked up into
 it. vss2 is a metal4 plate over the Rs2 legs that carries its pin, with metal straps to Cg3's
-plate (Rcm and the snubber) and to the decoupling. Every RF device and replica has a dummy finger
-at each end of its diffusion. Each feedback capacitor sits at its gate with its bottom plate
-there, and Cc's bottom plate is on g2.
+plate (Rcm and the snubber) and to the decoupling. The sources of M1, M2 and both replicas land
+on plates with vias on every source stripe, which run onto the heads of their degeneration
+resistors. Every RF device and replica has a dummy finger at each end of its diffusion. Each
+feedback capacitor sits at its gate with its bottom plate there, and Cc's bottom plate is on g2.
 
-The core is 372 by 189 um (70,308 um2) and carries 5.2 pF of extracted wiring capacitance (the
+The core is 372 by 189 um (70,308 um2) and carries 5.4 pF of extracted wiring capacitance (the
 sum of the extracted capacitors in the netlist of that run). About
 3 pF of that is metal4 over metal3 inside the MIM capacitors, which the extraction counts beside
 each MIM device, so each MIM reads about 4 % high.

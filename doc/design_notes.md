@@ -575,3 +575,61 @@ by less than 1e-7 dB. The refits printed the same figures under Haswell, Prescot
 Nehalem and Zen. SkylakeX was not run, since that machine has no AVX-512. The committed model
 files, and the datasheet's account of the model as 4 complex pairs and 2 real poles, keep the
 10-pole fit until the files are next generated.
+
+## Source plates and what the source figure counts
+
+Each source stripe of M1, M2 and the two replicas reached a 0.8 um metal2 bar through one via1,
+and the bar also fed the degeneration heads. Magic's resistance extraction, with the lumped
+resistor at each end left out and the source terminals tied, put 1.32 ohm between M1's sources and
+Rs1, 0.86 ohm on M2 and 19.0 and 10.4 ohm on the replicas. Most of that is not metal. Magic counts
+185 ohm for each n-diffusion contact, 30.8 ohm on a 2 um stripe, and extresist lumps it with the
+via and strap above into one resistor from the stripe's diffusion to the metal, so the stripes
+alone floor M1 at 1.0 ohm whatever is drawn above them. Those contacts are the transistor's own.
+The kit's nfet model carries 66 ohm um of source and drain resistance together, fitted on
+contacted devices, while Magic's contact value alone would put 123 ohm um on each side, so adding
+it again would count it twice, as the resistor heads would.
+
+chroma_span.ground_return therefore extracts the core a second time with `--sources`, from a copy
+of the kit's tech file with the n-diffusion contacts at 0 ohm, and gives for each device the metal
+from its source terminals, tied, to the source-side heads of its legs, tied, with extresist's
+lumped resistor at both ends left out. It divides that by the legs' resistance from an ngspice
+operating point with the kit's models at tt (9.69, 4.84, 188.5 and 126.9 ohm). The figure from the
+kit's own extraction, contacts included, is printed beside it. The largest percentage is the
+source_metal row of signoff/core.toml, held to 5 %.
+
+The sources now land on plates under each device. Every inner source stripe has a via1 column and
+a strap down to a plate that stays under the ring, in metal2 to metal4 with a via2 column and a
+metal3 strip on each strap (metal2 alone at replica 2, beside its metal3 bias line). M1's and M2's
+plates run onto the heads of their legs, with metal3 and metal4 wings beside the outer legs under
+the vss1 plate. The first plate covered the fingers and took the via1 column along the whole
+finger, which put about 8 fF more on casc and 5 fF on D1. The column now stops short of the drain
+straps, and the plate stays off the gate bar.
+
+| Device | Degeneration | Metal before | Metal after | Contacts included, before | after |
+|---|---|---|---|---|---|
+| M1 | 9.69 ohm | 0.322 ohm (3.32 %) | 0.197 ohm (2.04 %) | 1.316 ohm | 1.173 ohm |
+| M2 | 4.84 ohm | 0.234 ohm (4.83 %) | 0.135 ohm (2.79 %) | 0.856 ohm | 0.734 ohm |
+| Replica 1 | 188.5 ohm | 3.61 ohm (1.92 %) | 2.07 ohm (1.10 %) | 19.03 ohm | 17.50 ohm |
+| Replica 2 | 126.9 ohm | 2.24 ohm (1.76 %) | 1.30 ohm (1.02 %) | 10.45 ohm | 9.71 ohm |
+
+Before is `python -m chroma_span.ground_return --layout build/layout --sources` on a build of
+layout/core.tcl at commit 67252ad, after is `signoff run signoff/core.toml`, which ends SIGNOFF
+PASS with the ground return unchanged at 0.378 ohm. The plates add capacitance that the extraction
+sees and not the metal they remove, so S21 of the capacitance-only extraction fell from 11.08 to
+11.05 dB at ss_hot, 13.69 to 13.67 dB at tt and 15.75 to 15.72 dB at ff_cold. The driver's sparam
+bench at the five corners moved S11 up by at most 0.044 dB, S22 and K by less than 0.01 and the
+ripple by less than 0.012 dB either way (`signoff sim signoff/driver.toml sparam --corner CORNER
+--samples 0`). With each figure added in series with M1's and M2's sources in the merged
+extraction, S21 read 10.89 dB before and 10.94 dB after at ss_hot, and 13.50 and 13.55 dB at tt.
+
+Rf2's end stacks and the wires onto Cm now follow rf2_length and cm_side in layout/core.tcl. A
+scratch build with Rf2 at l = 5 and Cm at 13.5 um passed DRC, and LVS reported only those two
+sizes against the schematic.
+
+Replica 1's right-hand dummy still sits on its drain and gate node. Its inner side shares the
+drain stripe of the third finger, so with an odd finger count it cannot be shorted on the source.
+Taken to the source, it became a device from the drain to the source with its gate on the source,
+and LVS counted 9 nfets in the layout against 8 in the schematic. The extraction
+(build/extracted/bg1/core.spice, the nfets of l = 0.15 with drain, gate and source on one net)
+shows two shorted dummies on s1, s2, casc and replica 2's source, and replica 1's on its source
+and its drain. An even finger count or the dummy in the netlist would settle it.

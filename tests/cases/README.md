@@ -9,3 +9,7 @@ ground_rc.spice is written by hand in the layout of Magic's resistance netlist (
 extresist on): the degeneration legs from s1 and s2, two diode-connected replicas with their
 resistors, and resistor networks on vss1 and vss2 whose answers are worked out in
 tests/test_ground_return.py.
+
+source_rc.spice is written in the same layout for the source figures: two fingers of M1 with a
+dummy and a finger whose gate sits on s1, M2, both replicas, their degeneration legs and resistor
+networks on each source net, whose answers are worked out in tests/test_ground_return.py.
