@@ -51,8 +51,9 @@ xrdamp_b vdd damp vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
 xrdamp_c vdd damp vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
 
 * output L-match, shunt Cm at D2 and series Lm outside
-* 0.5 pF steps the 50 ohm port up towards the impedance that D2 needs for swing.
-xcm ld2 cm sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* 0.35 pF steps the 50 ohm port up towards D2. A 14 um square took S22 to -9.4 dB at ss_hot but
+* the ss_cold ripple to 1.29 dB and S21 at ss_hot to 10.5 dB.
+xcm ld2 cm sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * 6.5 ohm lowers the match's Q, which keeps K up at ff_cold.
 xrcm_a cm vss2 vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51
 xrcm_b cm vss2 vss1 sky130_fd_pr__res_high_po w=30.16 l=0.51

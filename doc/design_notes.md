@@ -633,3 +633,38 @@ and LVS counted 9 nfets in the layout against 8 in the schematic. The extraction
 (build/extracted/bg1/core.spice, the nfets of l = 0.15 with drain, gate and source on one net)
 shows two shorted dummies on s1, s2, casc and replica 2's source, and replica 1's on its source
 and its drain. An even finger count or the dummy in the netlist would settle it.
+
+## S22 at -5.7 dB on the redrawn core
+
+After the redraw, S22 read -6.5 dB at tt and -5.66 dB at ss_hot, worst at 3.168 GHz, where D2
+sees about 101 ohm with a capacitive part. Cm and Lm alone only trade S22 against the ripple
+within a band, so the output resistance at D2 was lowered instead. Rf2 was shortened with stage
+2 held at 100 fingers and 9.4 mA, and L2, Lm and Cm were re-centred around it. About 135 sparam
+sweeps at all five corners led to the attempts below, each then run through the sparam, power,
+compression, package and ground benches at all five corners. Every figure comes from signoff sim
+on the extraction with Rf2 and Cm edited and 0.1/0.05 ohm of source metal in series with Rs1 and
+Rs2. L1 stayed at 5 nH in every row.
+
+| Rf2 l (um) | L2 (nH) | Lm (nH) | Cm side (um) | S22 worst | S21 ss_hot | Ripple worst | S11 worst | OP1dB ss_hot | VDS of M2, M3 worst |
+|---|---|---|---|---|---|---|---|---|---|
+| 8 | 5 | 2.2 | 15.7 | -5.66 dB (ss_hot) | 11.03 dB | 1.09 dB (ss_cold) | -7.90 dB (ss_cold) | +1.89 dBm | 0.531 V (ss_cold), 0.825 V (ff_hot) |
+| 5.0 | 10 | 2.8 | 13.5 | -8.02 dB (ss_hot) | 10.50 dB | 0.83 dB (ss_cold) | -7.31 dB (ss_cold) | +2.03 dBm | 0.526 V, 0.718 V |
+| 5.5 | 11 | 3.2 | 13.0 | -8.01 dB (ss_hot) | 10.85 dB | 0.96 dB (ss_cold) | -7.35 dB (ss_cold) | +2.23 dBm | 0.525 V, 0.697 V |
+| 5.25 | 11 | 3.4 | 13.0 | -8.36 dB (ss_hot) | 10.72 dB | 1.03 dB (ss_cold) | -7.24 dB (ss_cold) | +2.17 dBm | 0.525 V, 0.697 V |
+| 5.4 | 12 | 3.3 | 13.0 | -8.48 dB (ss_hot) | 10.82 dB | 1.04 dB (ss_cold) | -7.25 dB (ss_cold) | +2.13 dBm | 0.524 V, 0.676 V |
+| 5.25 | 12 | 3.2 | 13.0 | -8.45 dB (ss_hot) | 10.77 dB | 0.97 dB (ss_cold) | -7.24 dB (ss_cold) | +2.12 dBm | 0.524 V, 0.676 V |
+
+The first row is the drawn core. M2's VDS is worst at ss_cold and M3's at ff_hot in every row.
+The last row was taken: Rf2 at l = 5.25 (about 730 ohm), L2 12 nH, Lm 3.2 nH and Cm a 13 um square
+(0.35 pF). It keeps the ripple under the drawn core's and leaves the most even margins on S21,
+the ripple and S11. With it K is at least 2.76 and abs(delta) at most 0.894, the device voltages
+at ff_cold read 1.853 V at -6 dBm, the package bench's S21, S11, S22, K and abs(delta) rows are
+met at every corner, the ground tolerance is 300 pH (the top of the sweep) at every corner, and
+DC power at tt is 27.3 mW. S22 of -9 dB was reached only with the ss_cold ripple at 1.14 dB or
+more, or with S21 at ss_hot below 10.7 dB. L2's 30 ohm puts D2 0.28 V below vdd, so M3's VDS at
+ff_hot falls from 0.825 to 0.676 V, and OP1dB at ff_hot reads +2.73 dBm.
+
+The layout still draws Rf2 at l = 8 and Cm at 15.7 um, so the extraction no longer matches the
+schematic until both are redrawn. On the schematic, sparam at ss_hot gives S22 of -7.94 dB and
+S21 of 10.80 dB (`signoff sim signoff/driver.toml sparam --corner ss_hot --schematic`). Mismatch
+samples, the function and model benches, `make crossings` and the layout were not run.
