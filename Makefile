@@ -101,14 +101,14 @@ plots: setup
 # Outside CI. signoff sim exits non-zero on a missed row, which the record keeps, so its
 # status is left to the generator, which fails on any run that printed no figures.
 cw: setup layout
-	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) compression cw --corner $(CW_CORNERS) --schematic \
+	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) compression cw --corner $(CW_CORNERS) \
 	  --samples 0 --seed 1 -j 3 --out build/outside/cw > build/cw.log 2>&1
 	$(PY) -m chroma_span.cw_report build/outside/cw $(OUTSIDE) doc/cw.md --corners $(CW_CORNERS)
 
 crossings: setup layout
-	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) sparam power --corner $(CROSSINGS) \
+	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE) sparam compression power --corner $(CROSSINGS) \
 	  --samples 0 --seed 1 -j 3 --out build/outside/crossings > build/crossings.log 2>&1
-	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE_BG3) sparam power --corner $(CROSSINGS_BG3) \
+	-OPENBLAS_NUM_THREADS=1 signoff sim $(OUTSIDE_BG3) sparam compression power --corner $(CROSSINGS_BG3) \
 	  --samples 0 --seed 1 -j 3 --out build/outside/crossings_bg3 > build/crossings_bg3.log 2>&1
 	$(PY) -m chroma_span.crossings doc/crossings.md \
 	  --group "Band group 1, SKY130" build/outside/crossings $(OUTSIDE) $(CROSSINGS) \

@@ -1,4 +1,4 @@
-"""Writes doc/crossings.md from the sparam and power runs at the crossings outside CI."""
+"""Writes doc/crossings.md from the sparam, compression and power runs at the crossings outside CI."""
 
 import argparse
 import sys
@@ -9,7 +9,7 @@ from .records import (
     row, write_document,
 )
 
-BENCHES = ("sparam", "power")
+BENCHES = ("sparam", "compression", "power")
 
 # judged rows, in table order
 JUDGED = (
@@ -18,13 +18,23 @@ JUDGED = (
     ("s22_max", "S22 max (dB)", "{:.2f}"),
     ("k_min", "K min", "{:.3f}"),
     ("delta_max", "abs(delta) max", "{:.3f}"),
+    ("op1db", "OP1dB (dBm)", "{:.2f}"),
+    ("device_voltage", "VDS, VGS, VDG, VSB max (V)", "{:.3f}"),
+    ("device_voltage_body", "VDB, VGB max (V)", "{:.3f}"),
+    ("body_forward_bias", "VBS max (V)", "{:.3f}"),
 )
 RECORDED = (
+    ("compression.vdev_holds_pin_dbm", "Rating holds to (dBm)", "{:g}"),
     ("power.pdc_mw", "Pdc (mW)", "{:.1f}"),
     ("power.id1_ma", "Id1 (mA)", "{:.2f}"),
     ("power.id2_ma", "Id2 (mA)", "{:.2f}"),
 )
-SHORT_NAMES = {"s21_min": "S21", "s11_max": "S11", "s22_max": "S22", "k_min": "K", "delta_max": "abs(delta)"}
+SHORT_NAMES = {
+    "s21_min": "S21", "s11_max": "S11", "s22_max": "S22", "k_min": "K", "delta_max": "abs(delta)",
+    "op1db": "OP1dB", "device_voltage": "device voltage", "device_voltage_body": "body voltage",
+    "body_forward_bias": "VBS",
+}
+UNITS = {"dB": " dB", "dBm": " dBm", "V": " V"}
 
 
 def bound_words(spec):
@@ -88,7 +98,7 @@ def section(out, config_path, names):
 
     supplies = [corner["vdd"] for corner in defined.values()]
     temperatures = [corner["temp"] for corner in defined.values()]
-    limits = ", ".join(f"{SHORT_NAMES[spec['name']]} {bound_words(spec)}{' dB' if spec.get('unit') == 'dB' else ''}" for spec, _, _ in judged)
+    limits = ", ".join(f"{SHORT_NAMES[spec['name']]} {bound_words(spec)}{UNITS.get(spec.get('unit'), '')}" for spec, _, _ in judged)
     lines = [
         f"Each run is `signoff sim {config_path}` with no mismatch samples, on the {kind} netlist of "
         f"{netlist_cells}, with {netlist_state()}.",
@@ -102,9 +112,10 @@ def section(out, config_path, names):
         f"These runs take the crossings that the pairing leaves out, within {min(supplies):g} to {max(supplies):g} V "
         f"and {min(temperatures):g} to {max(temperatures):g} C. "
         "Each process corner is run with the opposite passives, and slow and cold and fast and hot are run "
-        f"at {max(supplies):g} V with both passive corners. The small-signal figures are judged against the specification's "
-        f"rows ({limits}). The DC power and the drain currents of M1 and M2 are read after the power-up ramp "
-        "and recorded only.",
+        f"at {max(supplies):g} V with both passive corners. The figures are judged against the configuration's "
+        f"rows ({limits}), the device voltages over every input step up to the largest allowed input. "
+        "The largest input at which the rating still holds, the DC power and the drain currents of M1 and M2 "
+        "(read after the power-up ramp) are recorded only.",
         "",
         markdown_table(header, rows),
     ]

@@ -22,7 +22,6 @@ TYPICAL = "tt"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 LOG_FILES = ("post.log", "command.log")
 LOG_LINE = re.compile(r"\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*")
-SAMPLE = re.compile(rf"{TYPICAL} sample ([1-9][0-9]*)")
 
 
 @dataclass(frozen=True)
@@ -33,6 +32,7 @@ class Entry:
     form: str
     taken: str = "corners"
     source: str = "circuit"
+    sampled_at: str = TYPICAL
 
     def __post_init__(self):
         if self.taken not in ("corners", "tt", "samples") or self.source not in ("circuit", "model"):
@@ -52,7 +52,7 @@ class Entry:
 # One line each, in this order. A figure with a dot is BENCH.NAME from each corner's
 # post.log or command.log, and any other is a row of spec/values.csv. taken is
 # corners (Min and Max over every corner, Typ at tt), tt (Typ alone) or samples
-# (Min and Max over the mismatch samples at tt).
+# (Min and Max over the mismatch samples at sampled_at, tt unless named).
 ENTRIES = (
     # small signal
     Entry("s21_min", "S21, lowest from {band} GHz", "dB", "{:.1f}"),
@@ -70,6 +70,10 @@ ENTRIES = (
     Entry("op1db_mismatch", "Output P1dB at {tone} GHz, over mismatch at tt", "dBm", "{:.1f}", "samples"),
     Entry("device_voltage", "Largest VDS, VGS, VDG or VSB of M1 to M3 up to the largest input", "V", "{:.2f}"),
     Entry("device_voltage_body", "Largest VDB or VGB of M1 to M3 up to the largest input", "V", "{:.2f}"),
+    Entry("device_voltage_mismatch", "Largest VDS, VGS, VDG or VSB of M1 to M3 up to the largest input, over mismatch at ff_cold",
+          "V", "{:.3f}", "samples", sampled_at="ff_cold"),
+    Entry("device_voltage_body_mismatch", "Largest VDB or VGB of M1 to M3 up to the largest input, over mismatch at ff_cold",
+          "V", "{:.2f}", "samples", sampled_at="ff_cold"),
 
     # supply and power-up
     Entry("pdc", "DC power at {vdd} V, reference branch included", "mW", "{:.1f}", "tt"),
@@ -193,9 +197,9 @@ def sample_values(entry, values):
     for (name, place), (field, unit, where) in values.items.items():
         if name != entry.figure:
             continue
-        match = SAMPLE.fullmatch(place)
+        match = re.fullmatch(rf"{re.escape(entry.sampled_at)} sample ([1-9][0-9]*)", place)
         if not match:
-            raise MeasurementError(f"{where}: {name} at '{place}', not a sample at {TYPICAL}")
+            raise MeasurementError(f"{where}: {name} at '{place}', not a sample at {entry.sampled_at}")
         if unit != entry.unit:
             raise MeasurementError(f"{where}: unit '{unit}' where the datasheet has '{entry.unit}'")
         found[int(match.group(1))] = parse_number(field, where)

@@ -215,15 +215,27 @@ def length_um(device):
 
 
 def replica_sources(devices, kit=KITS["sky130"]):
-    """Source nets of the diode-connected RF-length nmos, which are the two replicas."""
+    """Source nets of the diode-connected RF-length nmos, which are the two replicas.
+
+    The extraction cannot tell a drain from a source, so either side may carry the gate. An off
+    dummy has its gate on its source side too, and is told apart by the degeneration resistor to
+    a ground that only a replica's source has.
+    """
+    grounded = {net_of(end) for device in devices if is_resistor(device, kit)
+                for end in device.terminals[:2] if ground_end(device, net_of(end)) is not None}
     sources = []
     for device in devices:
         if kit.nmos not in device.model or len(device.terminals) < 4:
             continue
+        if abs(length_um(device) - kit.replica_length) > 1e-6:
+            continue
         drain, gate, source = (net_of(node) for node in device.terminals[:3])
-        # a dummy finger has its gate, drain and source on one net
-        if drain == gate != source and abs(length_um(device) - kit.replica_length) < 1e-6:
-            sources.append(source)
+        # a shorted dummy has its gate, drain and source on one net
+        if drain == source or gate not in (drain, source):
+            continue
+        other = source if gate == drain else drain
+        if other in grounded:
+            sources.append(other)
     return sorted(set(sources))
 
 

@@ -107,14 +107,16 @@ proc mim_columns {x unit} {
 # nfet_01v8 with 2 um fingers at l = 0.15, on a 0.48 um pitch, with one dummy
 # finger at each end of the diffusion. Stripes are numbered 0 to nf from the
 # left. Inside the dummies odd stripes are sources and even ones drains, and
-# each outer stripe takes the net of its neighbour. At this length the
+# both outer stripes are sources, so every dummy sits on its device's source.
+# With an odd finger count the last dummy is then an off device from the drain
+# to the source, which the schematic carries as well. At this length the
 # generator alternates the gate pads between a top row (odd fingers) and a
 # bottom row (even fingers). Both rows get a metal1 bar, and the bars meet in a
 # side stripe that leaves over the ring's side, which has no metal1.
 
 # The device is flattened so that each dummy's pad can lose its mcon. The bar
 # then passes over the pad, and li ties the dummy's gate to its outer stripe,
-# as in the mirror rows, so LVS drops the dummies as shorted devices.
+# as in the mirror rows, so LVS drops the shorted dummies.
 proc rf_fet {name x y fingers} {
     device $name nfet_01v8 w 2 l 0.15 nf $fingers guard 1 viagb 100 viagt 100
     place $name $x $y
@@ -148,9 +150,15 @@ proc rf_stripe {x fingers k} {
 
 # 0 for a source stripe, 1 for a drain stripe
 proc rf_net {fingers k} {
-    if {$k == 0} {set k 1}
-    if {$k == $fingers} {set k [expr {$fingers - 1}]}
+    if {$k == 0 || $k == $fingers} {return 0}
     return [expr {$k % 2 ? 0 : 1}]
+}
+
+# whether an outer stripe's strap merges with its neighbour's (met2.3a)
+proc rf_merges {fingers k} {
+    if {$k == 0} {return [expr {[rf_net $fingers 1] == 0}]}
+    if {$k == $fingers} {return [expr {[rf_net $fingers [expr {$fingers - 1}]] == 0}]}
+    return 0
 }
 
 # gate bars and side stripe, returning the end of the exit stub
@@ -184,9 +192,9 @@ proc rf_straps {x y fingers net y_end} {
         stripe_via $stripe $via_y
         set left [expr {$stripe - 0.15}]
         set right [expr {$stripe + 0.15}]
-        # an outer stripe's strap merges with its neighbour's (met2.3a)
-        if {$k == 0} {set right [expr {$right + 0.48}]}
-        if {$k == $fingers} {set left [expr {$left - 0.48}]}
+        if {[rf_merges $fingers $k]} {
+            if {$k == 0} {set right [expr {$right + 0.48}]} else {set left [expr {$left - 0.48}]}
+        }
         rect metal2 $left $start $right $y_end
     }
 }
@@ -207,7 +215,9 @@ proc rf_source_plate {x y fingers x1 x2 y1 top} {
         set right [expr {$stripe + 0.15}]
         if {$k == 0 || $k == $fingers} {
             stripe_via $stripe [expr {$y - 0.58}]
-            if {$k == 0} {set right [expr {$right + 0.48}]} else {set left [expr {$left - 0.48}]}
+            if {[rf_merges $fingers $k]} {
+                if {$k == 0} {set right [expr {$right + 0.48}]} else {set left [expr {$left - 0.48}]}
+            }
             rect metal2 $left $y1 $right [expr {$y - 0.42}]
             continue
         }
@@ -337,8 +347,8 @@ set right_edge 372
 set top_edge 189
 
 # sizes that the wiring follows
-set rf2_length 8
-set cm_side 15.7
+set rf2_length 5.4
+set cm_side 13
 
 # ---------------------------------------------------------------------------
 # top row

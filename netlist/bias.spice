@@ -32,6 +32,10 @@ xpsource1 replica1 pmirror1 vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 nf=36
 + ad=26.1 as=27.55 pd=190.44 ps=201.02  $ 1:4.5 of the diode, 225 uA
 xreplica1 replica1 replica1 rsource1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3
 + ad=1.16 as=1.16 pd=9.16 ps=9.16  $ 1:20 slice of M1, 37 uA/um
+* The third finger ends on a drain, so the right-hand dummy shares that stripe. Its far side and
+* gate go to the source, as every other dummy's do, which leaves it an off device here.
+xreplica1_end replica1 rsource1 rsource1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.29 as=0.58 pd=2.29 ps=4.58
 xrdegen1 rsource1 vss vss sky130_fd_pr__res_high_po w=3.02 l=0.51  $ 190 ohm, 20 times Rs1
 xrb1 replica1 vb1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5  $ 5 kohm, about 70 ns with Cin and Cf1 at G1
 xfilter1 replica1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF

@@ -35,6 +35,14 @@ figure = "sparam.gain_db"
 min = 9
 unit = "dB"
 samples = 3
+
+[[spec]]
+name = "loss_mismatch"
+figure = "sparam.loss_db"
+max = -6
+unit = "dB"
+samples = 2
+corners = ["ff_cold"]
 """
 
 # The lowest gain comes before the highest in corner order, the highest loss
@@ -55,6 +63,8 @@ power,tt,27.35,mW,configured
 gain_mismatch,tt sample 1,12.25,dB,configured
 gain_mismatch,tt sample 2,12.75,dB,configured
 gain_mismatch,tt sample 3,11.5,dB,configured
+loss_mismatch,ff_cold sample 1,-9.5,dB,configured
+loss_mismatch,ff_cold sample 2,-9,dB,configured
 """
 
 CURRENTS = {"tt": 5.0, "ss_hot": 4.5, "ss_cold": 4.25, "ff_cold": 5.5, "ff_hot": 5.25}
@@ -63,6 +73,7 @@ NOISE = {"tt": 4.2, "ss_hot": 5.1, "ss_cold": 3.9, "ff_cold": 3.6, "ff_hot": 4.8
 ENTRIES = (
     Entry("gain_min", "Gain, lowest in band", "dB", "{:.2f}"),
     Entry("gain_mismatch", "Gain, lowest in band, over mismatch", "dB", "{:.2f}", "samples"),
+    Entry("loss_mismatch", "Return loss over mismatch, fast corner", "dB", "{:.2f}", "samples", sampled_at="ff_cold"),
     Entry("loss_max", "Return loss, highest in band", "dB", "{:.2f}"),
     Entry("power", "DC power", "mW", "{:.1f}", "tt"),
     Entry("power.id1_ma", "Drain current of M1", "mA", "{:.2f}"),
@@ -138,6 +149,20 @@ def test_typical_only_and_samples(tmp_path):
     ]
 
 
+def test_samples_at_another_corner(tmp_path):
+    rows, _ = table(tmp_path, write_run(tmp_path))
+    assert rows["Return loss over mismatch, fast corner"] == [
+        "at most -6", "-9.50", "", "-9.00", "dB", "extracted, signoff run, 2 samples"
+    ]
+
+
+def test_samples_at_the_wrong_corner_fail(tmp_path):
+    config = write_run(tmp_path)
+    replace_line(tmp_path / "spec" / "values.csv", "loss_mismatch,ff_cold sample 2,", "loss_mismatch,tt sample 2,")
+    with pytest.raises(MeasurementError, match="not a sample at ff_cold"):
+        table(tmp_path, config)
+
+
 def test_lines_keep_the_table_order(tmp_path):
     rows, _ = table(tmp_path, write_run(tmp_path))
     assert list(rows) == [entry.words for entry in ENTRIES]
@@ -185,7 +210,7 @@ def test_every_problem_is_named(tmp_path):
     config = write_run(tmp_path)
     replace_line(tmp_path / "spec" / "values.csv", "power,tt,27.35,mW,configured\n", "")
     replace_line(tmp_path / "spec" / "power" / "tt" / "post.log", "id1_ma = 5\n", "")
-    with pytest.raises(MeasurementError, match="2 of 6 figures") as failure:
+    with pytest.raises(MeasurementError, match="2 of 7 figures") as failure:
         table(tmp_path, config)
     assert "power: " in str(failure.value) and "power.id1_ma: " in str(failure.value)
 
@@ -252,7 +277,10 @@ def test_sentence_without_report(tmp_path):
 
 def test_skip_leaves_out_and_says_so(tmp_path):
     rows, lines = table(tmp_path, write_run(tmp_path), skip=["model", "gain_mismatch"])
-    assert list(rows) == ["Gain, lowest in band", "Return loss, highest in band", "DC power", "Drain current of M1"]
+    assert list(rows) == [
+        "Gain, lowest in band", "Return loss over mismatch, fast corner", "Return loss, highest in band", "DC power",
+        "Drain current of M1",
+    ]
     assert lines[-2].endswith(", and this table leaves out gain_mismatch and model.nf_db.")
 
 

@@ -92,6 +92,20 @@ def test_missing_replica(tmp_path):
         measure(variant(tmp_path, "X6 rep2 rep2 rsrc2", "X6 rep2 gate2 rsrc2"))
 
 
+@pytest.mark.parametrize("dummy", ["X12 rsrc1 rsrc1 rep1", "X12 rep1 rsrc1 rsrc1"])
+def test_off_dummy_is_not_a_replica(tmp_path, dummy):
+    # an end dummy from replica 1's drain to its source, gate on the source, in either order
+    line = f"{dummy} vss1 sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=2 l=0.15\n"
+    figures = measure(variant(tmp_path, "R11 vss1.t1", line + "R11 vss1.t1"))
+    assert figures["replica1_return_ohm"] == pytest.approx(1.2)
+    assert figures["replica2_return_ohm"] == pytest.approx(0.55)
+
+
+def test_replica_with_its_gate_on_the_second_terminal(tmp_path):
+    figures = measure(variant(tmp_path, "X6 rep2 rep2 rsrc2", "X6 rsrc2 rep2 rep2"))
+    assert figures["replica2_return_ohm"] == pytest.approx(0.55)
+
+
 def test_missing_legs(tmp_path):
     with pytest.raises(MeasurementError, match="rs2 legs are missing"):
         measure(variant(tmp_path, "X3 s2 vss2.t1", "X3 s3 vss2.t1"))
@@ -224,7 +238,8 @@ def test_missing_degeneration_resistor(tmp_path):
 
 
 def test_metal_netlist_of_another_core(tmp_path):
-    text = SOURCE_CASE.read_text().replace("rep2 rep2 rsrc2", "rep2 rep2 rsrc3")
+    # replica 2's source net, its resistor and its metal all under another name
+    text = SOURCE_CASE.read_text().replace("rsrc2", "rsrc3")
     metal = write(tmp_path, text, "metal.spice")
     with pytest.raises(MeasurementError, match="name the replica sources differently"):
         sources(SOURCE_CASE, metal)

@@ -655,8 +655,8 @@ Rs2. L1 stayed at 5 nH in every row.
 | 5.25 | 12 | 3.2 | 13.0 | -8.45 dB (ss_hot) | 10.77 dB | 0.97 dB (ss_cold) | -7.24 dB (ss_cold) | +2.12 dBm | 0.524 V, 0.676 V |
 
 The first row is the drawn core. M2's VDS is worst at ss_cold and M3's at ff_hot in every row.
-The last row was taken: Rf2 at l = 5.25 (about 730 ohm), L2 12 nH, Lm 3.2 nH and Cm a 13 um square
-(0.35 pF). It keeps the ripple under the drawn core's and leaves the most even margins on S21,
+The last row was taken first: Rf2 at l = 5.25 (about 730 ohm), L2 12 nH, Lm 3.2 nH and Cm a 13 um
+square (0.35 pF). It keeps the ripple under the drawn core's and leaves the most even margins on S21,
 the ripple and S11. With it K is at least 2.76 and abs(delta) at most 0.894, the device voltages
 at ff_cold read 1.853 V at -6 dBm, the package bench's S21, S11, S22, K and abs(delta) rows are
 met at every corner, the ground tolerance is 300 pH (the top of the sweep) at every corner, and
@@ -664,7 +664,11 @@ DC power at tt is 27.3 mW. S22 of -9 dB was reached only with the ss_cold ripple
 more, or with S21 at ss_hot below 10.7 dB. L2's 30 ohm puts D2 0.28 V below vdd, so M3's VDS at
 ff_hot falls from 0.825 to 0.676 V, and OP1dB at ff_hot reads +2.73 dBm.
 
-The layout still draws Rf2 at l = 8 and Cm at 15.7 um, so the extraction no longer matches the
-schematic until both are redrawn. On the schematic, sparam at ss_hot gives S22 of -7.94 dB and
-S21 of 10.80 dB (`signoff sim signoff/driver.toml sparam --corner ss_hot --schematic`). Mismatch
-samples, the function and model benches, `make crossings` and the layout were not run.
+Rf2 and Cm were then redrawn (rf2_length and cm_side in layout/core.tcl) together with the
+source plates. With the drawn plates' own metal figures added in series to the extraction (below),
+S21 at ss_hot read 10.69 dB, just under the 10.7 dB aimed at, because the plates left 0.20 and
+0.13 ohm rather than the 0.1 and 0.05 ohm of the sweeps, and the ground returns add 0.06 ohm to
+each leg. The fifth row of the table, Rf2 at l = 5.4 with Lm at 3.3 nH, was taken instead. On the
+drawn core it gives S22 of -8.37 dB at ss_hot, S21 of 10.87 dB at ss_hot (10.75 dB with the metal
+figures in series), the ripple at 1.02 dB and S11 at -7.26 dB at ss_cold, OP1dB of +2.11 dBm at
+ss_hot and 27.4 mW at tt (`signoff run signoff/driver.toml`, every row met).
