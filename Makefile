@@ -16,7 +16,7 @@ CROSSINGS := ss_hot_high,ss_cold_low,ff_cold_low,ff_hot_high,ss_cold_1v98_low,ss
 OUTSIDE_BG3 := signoff/outside/driver_bg3_outside.toml
 CROSSINGS_BG3 := ss_hot_wcs,ss_cold_bcs,ff_cold_bcs,ff_hot_wcs,ss_cold_1v32_bcs,ss_cold_1v32_wcs,ff_hot_1v32_bcs,ff_hot_1v32_wcs
 
-.PHONY: all $(BENCHES:%=sim-%) setup test pytest signoff layout layout-plot tables budget plots cw crossings model evm datasheet clean
+.PHONY: all $(BENCHES:%=sim-%) setup test pytest signoff model-current layout layout-plot tables budget plots cw crossings model evm datasheet clean
 
 # Typical corner on the extracted core, every bench at once. Mismatch is left to make test.
 SIM_DIR := build/sim
@@ -47,6 +47,15 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 test: pytest signoff
+	@$(MAKE) --no-print-directory model-current
+
+# The committed tt models must be the fit that this sign-off run's model bench just made, so a
+# core change cannot leave them behind.
+model-current: setup
+	$(PY) -m chroma_span.model_current model/tt.txt build/signoff/driver/spec/model/tt/model.txt \
+	  --centres 3.432e9,3.96e9,4.488e9
+	$(PY) -m chroma_span.model_current model/bg3/tt.txt build/signoff/driver_bg3/spec/model/tt/model.txt \
+	  --centres 6.6e9,7.128e9,7.656e9
 
 pytest: setup
 	$(PY) -m pytest -q tests

@@ -4,8 +4,9 @@ chroma-span is a wideband transmit driver for MB-OFDM band group 1 (bands 1 to 3
 4.752 GHz) in SKY130 at 1.8 V. It takes a 50 ohm mixer output and drives a 50 ohm antenna
 filter with at least 9 dB of gain over the whole group, at every corner, with no trim. It is
 built for linear margin at the emission mask's level rather than for power: at the mask's
--14.0 dBm per band its EVM is -32.1 dB or better at every corner, and its output P1dB is
-+1.9 dBm or more.
+-14.0 dBm per band its EVM is -33.6 dB or better at every corner, and its output P1dB is
++2.1 dBm or more. S22 is -8.4 dB or better at every corner, which leaves margin for an antenna
+filter that is not an exact 50 ohm.
 
 Two class-A stages with series R-C shunt feedback match both ports across the group. Stage 1
 is a common source at 5.0 mA and stage 2 a cascode at 9.4 mA, each with source degeneration,
@@ -55,12 +56,14 @@ L1, L2 and Lm are not part of the core. Everything else is.
 | Inductor | Between | Value | Loss |
 |---|---|---|---|
 | L1 | vdd1 and ld1 | 5 nH | Q of 10 at 4 GHz, 12.6 ohm series |
-| L2 | vdd and ld2 | 5 nH | Q of 10 at 4 GHz, 12.6 ohm series |
-| Lm | ld2 and lm | 2.2 nH | Q of 10 at 4 GHz, 5.5 ohm series |
+| L2 | vdd and ld2 | 12 nH | Q of 10 at 4 GHz, 30.2 ohm series |
+| Lm | ld2 and lm | 3.3 nH | Q of 10 at 4 GHz, 8.3 ohm series |
 
 Every figure here was simulated with these lumped models (an ideal inductor with a series
 resistor of 2.51 ohm per nH). A real inductor with a different Q or self-resonance moves the
-match, so the user's own inductors should be checked in the package bench.
+match, so the user's own inductors should be checked in the package bench. L2's series
+resistor also drops 0.28 V at stage 2's 9.4 mA, which takes M3's drain-to-source voltage down
+to 0.68 V at ff_hot. An L2 with less DC resistance leaves M3 more room.
 
 ## Operating conditions
 
@@ -87,12 +90,20 @@ records the device voltages during it, which stay within the 1.95 V rating (1.72
 The bench's 1 us ramp records them too, with 1.40 V on the rated pairs and 1.98 V from gate or
 drain to body at ff_cold (the signoff run of the electrical table). No other ramp has been run.
 
-The largest input of -6 dBm is set by M1's drain-to-source voltage at ff_cold, which reads
-1.94 V there and passes 1.95 V at -5 dBm. Up to it every terminal pair of M1, M2 and M3 stays
-within the ratings that the SkyWater SKY130 PDK documentation gives for nfet_01v8 (section
-Device Details, 1.8V NMOS FET: VDS and VGS of 0 to 1.95 V, VBS of +0.3 to -1.95 V). The kit
-gives no rating of its own for VDG, VDB or VGB. VDG is held to 1.95 V, and VDB and VGB to the
-3.9 V that the documented VDS and VBS ranges span together.
+Up to the largest input of -6 dBm every terminal pair of M1, M2 and M3 stays within the ratings
+that the SkyWater SKY130 PDK documentation gives for nfet_01v8 (section Device Details, 1.8V
+NMOS FET: VDS and VGS of 0 to 1.95 V, VBS of +0.3 to -1.95 V), at every corner, at each of the
+eight crossings of doc/crossings.md and in each of 16 mismatch samples at ff_cold. The case
+nearest the rating is M1's drain-to-source voltage in one of those samples, 1.880 V, against
+1.849 V at ff_cold itself and 1.869 V at the worst crossing (ss_cold at 1.98 V with high
+passives). The compression sweep stops at -6 dBm, so no larger input has been judged.
+
+The kit gives no rating of its own for VDG, VDB or VGB. VDG is held to 1.95 V like the gate
+oxide's other pairs. The 3.9 V held on VDB and VGB is not a rating but the bound that the
+documented VDS (or VGS) and VBS ranges imply together, and the other rows already hold both
+parts. M3's gate-to-body voltage passes 1.95 V at ff_cold (2.0 V), because its gate sits at
+vdd. That is harmless, since its channel is inverted and the oxide sees VGS and VDG, which stay
+under 1.95 V.
 
 ## Connecting the driver
 
@@ -116,8 +127,7 @@ A connection in which both ports are referred to board ground and the two ground
 inductance to it is harder, because the output current then flows in the input's ground. The
 ground tolerance in the table is the largest such inductance at which K stays above 1 and
 abs(delta) below 1, with the 1 nH supply branch kept. The sweep stops at 300 pH, so 300 pH
-means that no step failed. Keep the shared inductance below the least figure, 230 pH at
-ff_cold.
+means that no step failed, which is the case at every corner.
 
 ## Electrical characteristics
 
@@ -173,21 +183,40 @@ These figures come from `signoff run signoff/driver.toml` in the .ci/run of a cl
 The figures that need a word more:
 
 - Within band 3 the gain falls towards the top edge at the cold corners, so the peak-to-peak
-  figure above comes from band 3 at tt, ss_cold and ff_cold (1.08 dB at ss_cold). The error
-  budget gives the ripple 0.78 dB within any one band, which is met at tt, ss_hot and ff_hot.
-  The EVM of each band alone still meets the driver's -27 dB share at every corner, with
-  -28.8 dB for band 3 at ss_cold.
+  figure above comes from band 3 at ss_cold and ff_cold (1.02 dB at ss_cold). The error budget
+  gives the ripple 0.78 dB within any one band, which is met at tt, ss_hot and ff_hot. The EVM
+  of each band alone still meets the driver's -27 dB share at every corner, with -29.4 dB for
+  band 3 at ss_cold.
+- S22 is worst at the low band edge at ss_hot. The project holds it to -8 dB at every corner
+  (the s22_match row), tighter than the specification's -4 dB, so that an antenna filter of a
+  few ohms off 50 moves the gain little.
 - The output P1dB above is read 30 cycles after a tone starts, before the stage-2 gate has
   recovered from the tone's own pull through Cc. That is the fast-envelope figure that an OFDM
-  signal sees, and it is the conservative one. The steady CW figure is higher: +5.17 dBm at tt
-  and +3.16 dBm at ss_hot, against +4.85 and +2.95 dBm for the fast figure on the same netlist
-  (schematic, `make cw` with netlist/ at commit 04e9e72, doc/cw.md).
+  signal sees, and it is the conservative one. The steady CW figure is 0.25 to 0.32 dB higher:
+  +4.24 dBm at tt and +2.35 dBm at ss_hot, against +3.92 and +2.11 dBm for the fast figure
+  (extracted, `make cw` with netlist/ and layout/ at commit bb58da9, doc/cw.md).
 - The noise figure is taken at 290 K from .noise of the extracted core at each corner's own
   temperature, with both terminations noiseless. The output noise density is what the driver
   adds into the 50 ohm load. The error budget allows -136.2 dBm/Hz for its noise share, so
   noise is about 17 dB below that at the worst point.
 - The model's P1dB comes from its fitted AM-AM curve alone, and the line below it gives its
   difference from the transistors' own tone steps in the same run.
+
+The extraction is capacitance only. Magic's resistance extraction of the drawn core
+(`signoff run signoff/core.toml`) gives the metal that it leaves out in the degeneration paths:
+0.060 and 0.062 ohm from each Rs1 and Rs2 leg to its ground pin, and 0.197 and 0.135 ohm from
+M1's and M2's sources to their legs, against 9.69 and 4.84 ohm of degeneration. Added in series
+to the extraction, they lower S21 from 13.44 to 13.32 dB at tt and from 10.87 to 10.75 dB at
+ss_hot. The source figures leave out Magic's resistance of the n-diffusion contacts, which the
+kit's device model is taken to hold. Counted as well (1.173 and 0.734 ohm), they would lower S21
+at ss_hot to 10.28 dB (design notes, "What the capacitance-only extraction leaves out").
+
+Rs1, Rs2, Rcm and Rdamp are legs of res_high_po 30.16 um wide and 0.51 um long, five times the
+widest standard width of the kit. Most of each leg's 19.4 ohm is the contact head (about 11.4
+ohm), which the kit's model gives, but the spread of the head term at this width is not
+characterised. The corners move it only as the model's res corner does, so a real spread of the
+heads beyond that would move the degeneration, and with it the gain and the bias, by more than
+the tables show.
 
 ## EVM and spectrum
 
@@ -196,20 +225,21 @@ the group in the order of time-frequency code 1 (200 symbols, fixed seeds), thro
 each corner. The receiver removes one delay for the whole record and one complex gain per band, as
 the error budget assumes, with no tone-by-tone equalisation. Every figure in this section is
 model, from doc/evm.md (`make evm` on the parameter files that `make model` fitted to the model
-bench's runs on the extracted cores of both band groups, netlist/ and layout/ at commit 94b0706).
+bench's runs on the extracted cores of both band groups, netlist/ and layout/ at commit bb58da9).
 
 | Corner | EVM at -14.0 dBm (dB) | Band 1 / 2 / 3 (dB) | EVM at -8 dBm (dB) | EVM at -4 dBm (dB) |
 |---|---|---|---|---|
-| tt | -34.6 | -34.9 / -40.5 / -31.7 | -33.8 | -30.5 |
-| ss_hot | -35.6 | -33.3 / -45.1 / -34.6 | -33.3 | -27.1 |
-| ss_cold | -32.1 | -35.8 / -35.2 / -28.4 | -31.1 | -27.5 |
-| ff_cold | -32.9 | -36.6 / -36.2 / -29.3 | -32.6 | -30.8 |
-| ff_hot | -36.2 | -33.8 / -46.1 / -35.5 | -34.4 | -29.3 |
+| tt | -36.5 | -39.3 / -41.1 / -33.0 | -35.3 | -30.0 |
+| ss_hot | -38.5 | -36.6 / -46.1 / -37.2 | -35.0 | -26.9 |
+| ss_cold | -33.6 | -40.9 / -37.0 / -29.4 | -32.6 | -27.9 |
+| ff_cold | -33.8 | -41.6 / -36.1 / -29.8 | -33.1 | -29.8 |
+| ff_hot | -38.7 | -37.7 / -45.1 / -36.9 | -35.6 | -28.0 |
 
-The driver's share of the EVM budget is -27 dB at -14.0 dBm, and every corner meets it. Up to
-about -12 dBm the EVM hardly moves with level, because the gain ripple sets it, and band 3 is the
-worst band at the cold corners. Compression takes over above about -8 dBm, and ss_hot comes
-within 0.1 dB of -27 dB at -4 dBm.
+The driver's share of the EVM budget is -27 dB at -14.0 dBm. The hopping signal meets it at
+every corner, with -33.6 dB at worst (ss_cold), and so does every band on its own, with band 3
+at ss_cold the worst at -29.4 dB. Up to about -12 dBm the EVM hardly moves with level, because
+the gain ripple sets it, and band 3 is the worst band at the cold corners. Compression takes
+over above about -8 dBm, and at -4 dBm ss_hot reads -26.9 dB, just past -27 dB.
 
 At -14.0 dBm, with the spectrum referred to one band's slot (no credit for hopping), the output
 sits 0.5 to 0.7 dB over the -41.25 dBm/MHz mask in its highest 1 MHz bins, of which about
@@ -217,7 +247,7 @@ sits 0.5 to 0.7 dB over the -41.25 dBm/MHz mask in its highest 1 MHz bins, of wh
 gain tilt across the group. A system that transmits at the mask's full level must therefore
 back off by about 1 dB or equalise the tilt. Regrowth into the neighbouring bands is small. The
 upper neighbour (4.752 to 5.280 GHz) keeps 11.5 dB or more of margin, and the lower one keeps
-0.7 dB or more against the 1.99 to 3.1 GHz limit, which the clean signal's own sidelobes already
+0.6 dB or more against the 1.99 to 3.1 GHz limit, which the clean signal's own sidelobes already
 come within 0.8 dB of.
 
 Band group 3 (bands 7 to 9), from the same record:
@@ -236,8 +266,9 @@ ss_hot, ss_cold and ff_hot.
 
 ## Behavioural model
 
-The model holds, at each corner, a rational fit of S21 from 1.584 to 9.504 GHz (4 complex pole
-pairs and 2 real poles, from scikit-rf's vector fitting), AM-AM and AM-PM polynomials in the
+The model holds, at each corner, a rational fit of S21 from 1.584 to 9.504 GHz (scikit-rf's
+vector fitting, with the fewest poles up to 10 that hold S21 within 1e-5 of the run, which is 3
+or 4 complex pole pairs and 1 or 2 real poles on the current cores), AM-AM and AM-PM polynomials in the
 input amplitude from single-tone steps at 3.96 GHz (-30 to +2 dBm available), and the output
 noise density from .noise. Its forward path applies S21 to the signal's spectrum, then the
 AM-AM and AM-PM curves to the envelope, then adds noise at the fitted density. It refuses an

@@ -672,3 +672,52 @@ each leg. The fifth row of the table, Rf2 at l = 5.4 with Lm at 3.3 nH, was take
 drawn core it gives S22 of -8.37 dB at ss_hot, S21 of 10.87 dB at ss_hot (10.75 dB with the metal
 figures in series), the ripple at 1.02 dB and S11 at -7.26 dB at ss_cold, OP1dB of +2.11 dBm at
 ss_hot and 27.4 mW at tt (`signoff run signoff/driver.toml`, every row met).
+
+## What the capacitance-only extraction leaves out
+
+The extraction that every row runs on has no metal resistance, so the two metal figures of
+`signoff run signoff/core.toml` were added in series to it once by hand: each Rs1 and Rs2 leg got
+its ground return (0.060 and 0.062 ohm) at its ground end, and M1's and M2's sources got their
+source metal (0.197 and 0.135 ohm) ahead of the legs. The same run was repeated with the source
+figures that include Magic's 185 ohm n-diffusion contacts (1.173 and 0.734 ohm), which the kit's
+device model is taken to hold already. Each is `signoff sim signoff/driver.toml sparam --corner C
+--samples 0` on build/extracted/bg1/core_fingers.spice with the resistors added, on the core of
+commit bb58da9.
+
+| Case | S21 tt | S21 ss_hot | S22 ss_hot |
+|---|---|---|---|
+| extraction as judged | 13.44 dB | 10.87 dB | -8.37 dB |
+| with the ground and source metal | 13.32 dB | 10.75 dB | -8.34 dB |
+| with the contacts counted as well | 12.82 dB | 10.28 dB | -8.26 dB |
+
+So the metal costs 0.12 dB of S21. If the diffusion contacts are not in the kit's model after
+all, they would cost another 0.5 dB, which the 9 dB row still absorbs at ss_hot.
+
+## Device voltages over mismatch at ff_cold
+
+Device voltages had been run at the five corners only, and M1's drain-to-source voltage at
+ff_cold sat 12 mV under the 1.95 V rating at the largest input of -6 dBm. The compression bench
+with 16 mismatch samples at ff_cold (`signoff sim signoff/driver.toml compression --corner
+ff_cold`) on the core of commit 67252ad put 8 of the 16 samples over the rating, with 1.973 V at
+worst, because M1's current has about 4 % sigma and its drain swing follows it. Those rows are
+now in both driver configurations (device_voltage_mismatch, device_voltage_body_mismatch and
+body_forward_bias_mismatch).
+
+The shorter Rf2 lowers stage 2's input resistance, so the interstage node, and with it M1's
+drain, swings less. On the final core the same run gives 1.849 V at the corner and 1.819 to
+1.880 V over the samples, and `make crossings`, which now runs compression as well, gives
+1.869 V at worst (ss_cold at 1.98 V with high passives). The largest input therefore stays at
+-6 dBm, the last step of the sweep, and the mismatch sample at ff_cold is the case nearest the
+rating. Band group 3 got the same rows, which read 1.394 V against its 1.6 V limit.
+
+## Replica 1's end dummy
+
+Replica 1 has three active fingers, so its last finger ends on a drain stripe, and the dummy
+beyond it was shorted on that drain and gate node while every other dummy sat on its device's
+source. Taking the dummy's far side to the source makes it a real device from the drain to the
+source with its gate on the source, off, and LVS then found 9 nfets against 8. The schematic now
+carries it (xreplica1_end in netlist/bias.spice), and both outer stripes of every RF device and
+replica are sources in layout/core.tcl. The resistance extraction names drain and source
+arbitrarily, so this off device looked like a third diode-connected replica to
+chroma_span.ground_return. A replica is now the one whose other side has a degeneration
+resistor to a ground.

@@ -24,33 +24,33 @@ The signal hops over bands 1, 2 and 3. Every figure in this section comes from t
 in model/, one file a corner, which `make model` fitted to the model bench's runs on the extracted
 netlist. The runs are named in each file's header:
 
-- tt: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/tt.
-- ss_hot: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/ss_hot.
-- ss_cold: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/ss_cold.
-- ff_cold: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/ff_cold.
-- ff_hot: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model/spec/model/ff_hot.
+- tt: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model/spec/model/tt.
+- ss_hot: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model/spec/model/ss_hot.
+- ss_cold: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model/spec/model/ss_cold.
+- ff_cold: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model/spec/model/ff_cold.
+- ff_hot: Fitted by the model bench of `signoff sim signoff/driver.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model/spec/model/ff_hot.
 
 ### EVM against average output power
 
 | Output (dBm) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| -20 | -34.4 | -35.5 | -32.1 | -32.8 | -36.1 |
-| -19 | -34.5 | -35.6 | -32.1 | -32.9 | -36.1 |
-| -18 | -34.5 | -35.6 | -32.1 | -32.9 | -36.2 |
-| -17 | -34.5 | -35.6 | -32.1 | -32.9 | -36.2 |
-| -16 | -34.5 | -35.6 | -32.1 | -32.9 | -36.3 |
-| -15 | -34.6 | -35.6 | -32.1 | -32.9 | -36.3 |
-| -14 | -34.6 | -35.6 | -32.1 | -32.9 | -36.2 |
-| -13 | -34.5 | -35.5 | -32.0 | -32.9 | -36.2 |
-| -12 | -34.5 | -35.3 | -32.0 | -32.9 | -36.1 |
-| -11 | -34.4 | -35.1 | -31.9 | -32.9 | -35.9 |
-| -10 | -34.3 | -34.7 | -31.7 | -32.8 | -35.5 |
-| -9 | -34.1 | -34.1 | -31.5 | -32.7 | -35.1 |
-| -8 | -33.8 | -33.3 | -31.1 | -32.6 | -34.4 |
-| -7 | -33.3 | -32.1 | -30.5 | -32.4 | -33.5 |
-| -6 | -32.6 | -30.7 | -29.8 | -32.0 | -32.3 |
-| -5 | -31.7 | -29.0 | -28.8 | -31.5 | -30.9 |
-| -4 | -30.5 | -27.1 | -27.5 | -30.8 | -29.3 |
+| -20 | -36.3 | -38.3 | -33.5 | -33.7 | -38.4 |
+| -19 | -36.4 | -38.4 | -33.6 | -33.7 | -38.6 |
+| -18 | -36.4 | -38.4 | -33.6 | -33.8 | -38.7 |
+| -17 | -36.5 | -38.5 | -33.6 | -33.8 | -38.7 |
+| -16 | -36.5 | -38.5 | -33.6 | -33.8 | -38.8 |
+| -15 | -36.5 | -38.5 | -33.6 | -33.8 | -38.8 |
+| -14 | -36.5 | -38.5 | -33.6 | -33.8 | -38.7 |
+| -13 | -36.5 | -38.3 | -33.6 | -33.8 | -38.6 |
+| -12 | -36.5 | -38.1 | -33.5 | -33.7 | -38.4 |
+| -11 | -36.4 | -37.7 | -33.5 | -33.7 | -38.1 |
+| -10 | -36.2 | -37.1 | -33.3 | -33.6 | -37.5 |
+| -9 | -35.9 | -36.2 | -33.0 | -33.4 | -36.7 |
+| -8 | -35.3 | -35.0 | -32.6 | -33.1 | -35.6 |
+| -7 | -34.6 | -33.3 | -32.0 | -32.6 | -34.1 |
+| -6 | -33.4 | -31.4 | -31.0 | -31.9 | -32.3 |
+| -5 | -31.9 | -29.2 | -29.6 | -31.0 | -30.2 |
+| -4 | -30.0 | -26.9 | -27.9 | -29.8 | -28.0 |
 
 ### At the operating point, -14 dBm
 
@@ -59,11 +59,11 @@ are 2.640 to 3.168 GHz and 4.752 to 5.280 GHz.
 
 | Corner | Input (dBm) | EVM (dB) | Band 1 / 2 / 3 (dB) | Peak PSD in group (dBm/MHz) | Margin in group, output / input (dB) | Lower neighbour margin, output / input (dB) | Upper neighbour margin, output / input (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | -28.38 | -34.6 | -34.9 / -40.5 / -31.7 | -40.64 | -0.61 / -0.37 | +1.0 / +0.8 | +11.8 / +11.1 |
-| ss_hot | -25.44 | -35.6 | -33.3 / -45.1 / -34.6 | -40.74 | -0.51 / -0.36 | +1.2 / +0.8 | +11.5 / +11.1 |
-| ss_cold | -28.63 | -32.1 | -35.8 / -35.2 / -28.4 | -40.51 | -0.74 / -0.36 | +0.7 / +0.8 | +12.3 / +11.1 |
-| ff_cold | -30.79 | -32.9 | -36.6 / -36.2 / -29.3 | -40.55 | -0.70 / -0.37 | +0.7 / +0.8 | +12.2 / +11.1 |
-| ff_hot | -27.27 | -36.2 | -33.8 / -46.1 / -35.5 | -40.76 | -0.49 / -0.37 | +1.2 / +0.8 | +11.5 / +11.1 |
+| tt | -28.10 | -36.5 | -39.3 / -41.1 / -33.0 | -40.68 | -0.57 / -0.37 | +0.8 / +0.8 | +11.8 / +11.1 |
+| ss_hot | -25.16 | -38.5 | -36.6 / -46.1 / -37.2 | -40.78 | -0.47 / -0.37 | +1.1 / +0.8 | +11.5 / +11.1 |
+| ss_cold | -28.52 | -33.6 | -40.9 / -37.0 / -29.4 | -40.57 | -0.68 / -0.37 | +0.7 / +0.8 | +12.2 / +11.1 |
+| ff_cold | -30.49 | -33.8 | -41.6 / -36.1 / -29.8 | -40.57 | -0.68 / -0.37 | +0.6 / +0.8 | +12.2 / +11.1 |
+| ff_hot | -26.86 | -38.7 | -37.7 / -45.1 / -36.9 | -40.77 | -0.48 / -0.37 | +1.0 / +0.8 | +11.5 / +11.1 |
 
 In the lower neighbouring band the margin is set by the signal's own sidelobes against the 1.99 to 3.1 GHz limit, with or without the driver.
 
@@ -76,11 +76,11 @@ The signal hops over bands 7, 8 and 9. Every figure in this section comes from t
 in model/bg3/, one file a corner, which `make model` fitted to the model bench's runs on the extracted
 netlist. The runs are named in each file's header:
 
-- tt: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/tt.
-- ss_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/ss_hot.
-- ss_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/ss_cold.
-- ff_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/ff_cold.
-- ff_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 94b0706, in build/model_bg3/spec/model/ff_hot.
+- tt: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/tt.
+- ss_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/ss_hot.
+- ss_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/ss_cold.
+- ff_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/ff_cold.
+- ff_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/ff_hot.
 
 ### EVM against average output power
 
