@@ -9,7 +9,9 @@ code was tried against 27 slips, each applied to a copy (V1 to V7). The changed 
 grounds, supply and band group 3 was read again (W1 to W4). The drawn core, the model and the
 band-group-3 schematic were then read, with one bench run at one corner wherever a figure was
 needed, and the measurement and model code was tried against 43 slips (X1 to X10). Y5, from the
-reading of the modes plan, replaces the first fix for X6. The table keeps the failing case, its
+reading of the modes plan, replaces the first fix for X6. The redrawn band-group-1 core was read
+again from its extraction, with nine benches at single corners, a resistance extraction and 37
+slips in the measurement and model code (Z1 to Z8). The table keeps the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. W2 and W4 also
 bind the band-group-3 version, whose rows are W2-bg3 and W4.
 
@@ -326,3 +328,80 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - Raised to 60 to 100 fF before drawing and every row rechecked on the schematic, then
        replaced by the extraction of the drawn core.
      - Every row of signoff/driver_bg3.toml on the extraction.
+   * - Z1
+     - The metal between the RF sources and their degeneration resistors was in no row: 1.32 ohm
+       on Rs1 (13 %) and 0.86 ohm on Rs2 (18 %), worth 0.7 dB of S21 at ss_hot and tt. Each
+       source stripe reached a 0.8 um metal2 bar through one via1.
+     - medium
+     - Source plates under M1, M2 and both replicas, with a via column on every source stripe.
+       chroma_span.ground_return gives the metal from each device's source terminals to its
+       legs, with the n-diffusion contacts left to the device model, and the project row
+       source_metal holds it to 5 % of the degeneration. Both metal figures were added in series
+       to the extraction once (design notes).
+     - ``signoff run signoff/core.toml``: source_metal 2.79 % (M2, 0.135 ohm), M1 2.04 %
+       (0.197 ohm), ground_return 0.378 ohm. S21 with the metal in series 13.32 dB at tt and
+       10.75 dB at ss_hot. ``tests/test_ground_return.py``.
+   * - Z2
+     - M1's VDS at the largest input sat 6 to 12 mV under 1.95 V at ff_cold and its low-supply
+       crossing, with no mismatch sample at a fast corner and no compression in ``make
+       crossings``.
+     - medium
+     - Device-voltage rows over 16 mismatch samples at ff_cold in both driver configurations,
+       and compression in ``make crossings``. On the core of commit 67252ad 8 of the 16 samples
+       passed 1.95 V. With the shorter Rf2 M1's drain swings less, and -6 dBm holds everywhere.
+     - device_voltage_mismatch: 1.880 V at worst. doc/crossings.md: 1.869 V at worst
+       (ss_cold_1v98_high). The datasheet names the sample as the case nearest the rating.
+   * - Z3
+     - S22 fell to -5.66 dB at ss_hot with the redraw, where D2 sees about 101 ohm.
+     - medium
+     - Rf2 shortened from l = 8 to 5.4, L2 from 5 to 12 nH, Lm from 2.2 to 3.3 nH and Cm from a
+       15.7 to a 13 um square, with stage 2 kept at 100 fingers and 9.4 mA. Six recorded
+       attempts are in the design notes. -9 dB was not reached with the ripple at most 1.1 dB
+       and S21 at ss_hot at least 10.7 dB.
+     - Project row s22_match (at most -8 dB): -8.37 dB at ss_hot. Ripple 1.02 dB and S11
+       -7.26 dB at ss_cold, S21 at ss_hot 10.87 dB, OP1dB at ss_hot +2.11 dBm, 27.4 mW at tt.
+   * - Z4
+     - The model files, doc/evm.md, doc/cw.md and doc/crossings.md came from the first drawn
+       core, and the tt model was 0.5 to 0.85 dB high against the current extraction.
+     - medium
+     - ``make model``, ``make evm``, ``make cw`` (now on the extraction) and ``make crossings``
+       rerun on the core of commit bb58da9, each record naming it. After the sign-off,
+       ``make test`` compares model/tt.txt and model/bg3/tt.txt with the fit that the same
+       run's model bench made (chroma_span.model_current, 0.1 dB and 2 degrees at the band
+       centres).
+     - The model-current step of ``make test``, ``tests/test_model_current.py``.
+   * - Z5
+     - 12 of 37 slips in the measurement and model code passed every test, among them the
+       model's drive divided by the complex S21, s21_error_db without its magnitude, the
+       forward body bias over every step and DC power from the last supply sample.
+     - medium
+     - A test with a known answer for each slip, numpy's ComplexWarning as an error in
+       pytest.ini, and an S21 fit that raises its order until it fits, so that its answer no
+       longer hangs on the BLAS kernel.
+     - pytest, including ``tests/test_model.py``, ``test_model_bench_runs.py``,
+       ``test_compression.py``, ``test_power.py``, ``test_power_up.py``,
+       ``test_ground_return.py``, ``test_touchstone.py``, ``test_ofdm.py`` and ``test_evm.py``.
+       Each new test was seen to fail with its slip applied to a working copy. The suite passes
+       under OPENBLAS_CORETYPE Haswell, Prescott, Sandybridge, Nehalem and Zen. SkylakeX was
+       not run, since this machine has no AVX-512.
+   * - Z6
+     - The body row's 3.9 V read like a rating, and M3's VGB of 2.0 V at ff_cold was not
+       explained.
+     - low
+     - The 3.9 V is called the bound that the documented ranges imply, and M3's VGB is
+       explained, in signoff/driver.toml and the datasheet.
+     - Reading.
+   * - Z7
+     - Replica 1 has three active fingers, so its right-hand dummy sat on its drain and gate
+       node.
+     - low
+     - The dummy's far side and gate go to the source, which makes it an off device that
+       netlist/bias.spice now carries.
+     - LVS of ``signoff run signoff/core.toml`` and the extracted netlist (xbias_replica1 to
+       xbias_rsource1, gate on xbias_rsource1).
+   * - Z8
+     - Rs1, Rs2, Rcm and Rdamp are legs 30.16 um wide and 0.51 um long whose value is mostly the
+       contact head, whose spread at that width the kit does not characterise.
+     - low
+     - Left as drawn, with the risk stated in the datasheet.
+     - Reading.

@@ -40,62 +40,70 @@ stages.
 ## Results
 
 Every figure below comes from `signoff run signoff/driver.toml` in the `.ci/run` of a clean clone
-at commit c5592ba, simulated on the core extracted from the drawn layout (capacitance only, with
+at commit 2370b8f, simulated on the core extracted from the drawn layout (capacitance only, with
 the lumped inductors around it), at five corners. The extraction is simulated with each device's
 parallel fingers merged into one instance (chroma_span.fingers), which is the same circuit and
 runs about seven times faster.
 tt is the typical corner at 1.8 V and 27 C. ss_hot runs the ss models at 1.62 V and 105 C with
 low resistors and capacitors, and ss_cold runs them at 1.62 V and -40 C with high ones. ff_cold
 runs the ff models at 1.98 V and -40 C with high passives, and ff_hot runs them at 1.62 V and
-105 C with low ones. Mismatch is 16 fixed-seed samples at tt. The model rows come from the behavioural model that the model bench
+105 C with low ones. Mismatch is 16 fixed-seed samples at tt, and at ff_cold for the device
+voltages. The model rows come from the behavioural model that the model bench
 fits to the same extracted core at each corner. doc/datasheet.md has the full electrical table
 with minimum, typical and maximum, the pins, the operating conditions and the main curves.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 in band | at least 9 dB | 13.7 dB | 11.1 dB (ss_hot) | extracted |
-| S11 in band | at most -6 dB | -8.5 dB | -7.9 dB (ss_cold) | extracted |
-| S22 in band | at most -4 dB | -6.5 dB | -5.7 dB (ss_hot) | extracted |
-| Rollett K, 0.1 to 20 GHz | above 1 | 3.53 | 3.35 (ff_cold) | extracted |
-| abs(delta), 0.1 to 20 GHz | below 1 | 0.88 | 0.91 (ff_hot) | extracted |
-| S12 in band (stretch) | at most -25 dB | -34.3 dB | -32.6 dB (ss_hot) | extracted |
-| S21 peak to peak within one band (printed, no row) | | 0.72 dB | 1.08 dB (ss_cold, band 3) | extracted |
-| Output P1dB at 3.96 GHz | at least -3 dBm | +4.0 dBm | +1.9 dBm (ss_hot) | extracted |
+| S21 in band | at least 9 dB | 13.4 dB | 10.9 dB (ss_hot) | extracted |
+| S11 in band | at most -6 dB | -7.5 dB | -7.3 dB (ss_cold) | extracted |
+| S22 in band | at most -4 dB | -9.9 dB | -8.4 dB (ss_hot) | extracted |
+| S22 in band, margin for the antenna filter (project row) | at most -8 dB | -9.9 dB | -8.4 dB (ss_hot) | extracted |
+| Rollett K, 0.1 to 20 GHz | above 1 | 2.96 | 2.76 (ff_cold) | extracted |
+| abs(delta), 0.1 to 20 GHz | below 1 | 0.86 | 0.89 (ff_hot) | extracted |
+| S12 in band (stretch) | at most -25 dB | -31.9 dB | -30.0 dB (ss_hot) | extracted |
+| S21 peak to peak within one band (printed, no row) | | 0.67 dB | 1.02 dB (ss_cold, band 3) | extracted |
+| Output P1dB at 3.96 GHz | at least -3 dBm | +3.9 dBm | +2.1 dBm (ss_hot) | extracted |
 | DC power at 1.8 V, 27 C | at most 45 mW | 27.4 mW | | extracted |
-| Gain at the three band centres, -25 dBm | at least 9 dB | 14.1 dB | 11.3 dB (ss_hot) | extracted |
-| S21 over mismatch | at least 9 dB | 13.4 dB lowest | | extracted, 16 samples |
-| Output P1dB over mismatch | at least -3 dBm | +3.6 dBm lowest | | extracted, 16 samples |
-| Peak VDS, VGS, VDG or VSB up to -6 dBm in (project row) | at most 1.95 V | 1.75 V | 1.94 V (ff_cold) | extracted |
-| Peak VDB or VGB up to -6 dBm in (project row) | at most 3.9 V | 2.51 V | 2.87 V (ff_cold) | extracted |
-| Peak VBS up to -6 dBm in (project row) | at most 0.3 V | 0.001 V | 0.004 V (ff_cold) | extracted |
-| Peak VDS, VGS, VDG or VSB in a 10 ns power-up (project row) | at most 1.95 V | 1.64 V | 1.72 V (ff_cold) | extracted |
+| Gain at the three band centres, -25 dBm | at least 9 dB | 13.8 dB | 11.1 dB (ss_hot) | extracted |
+| S21 over mismatch | at least 9 dB | 13.3 dB lowest | | extracted, 16 samples |
+| Output P1dB over mismatch | at least -3 dBm | +3.7 dBm lowest | | extracted, 16 samples |
+| Peak VDS, VGS, VDG or VSB up to -6 dBm in (project row) | at most 1.95 V | 1.68 V | 1.85 V (ff_cold) | extracted |
+| The same over mismatch at ff_cold (project row) | at most 1.95 V | | 1.88 V (sample 8) | extracted, 16 samples |
+| Peak VDB or VGB up to -6 dBm in (project row) | at most 3.9 V | 2.61 V | 2.95 V (ff_cold), 2.96 V over mismatch | extracted |
+| Peak VBS up to -6 dBm in (project row) | at most 0.3 V | 0.000 V | 0.003 V (ff_cold, over mismatch) | extracted |
+| Peak VDS, VGS, VDG or VSB in a 10 ns power-up (project row) | at most 1.95 V | 1.63 V | 1.71 V (ff_cold) | extracted |
 | Peak VDB or VGB in a 10 ns power-up (project row) | at most 3.9 V | 1.80 V | 1.98 V (ff_cold) | extracted |
-| Output ring-down after a kick | at most 1 mV | 0.00001 mV | 0.00001 mV (ff_hot) | extracted |
-| K with the integration model | above 1 | 3.71 | 3.53 (ff_cold) | extracted |
+| Output ring-down after a kick | at most 1 mV | 0.00002 mV | 0.00002 mV (ff_hot) | extracted |
+| K with the integration model | above 1 | 3.07 | 2.87 (ff_cold) | extracted |
 | abs(delta) with the integration model | below 1 | 0.92 | 0.93 (ss_hot) | extracted |
-| S21 / S11 / S22 with the integration model (project rows) | 9 / -6 / -4 dB | 13.8 / -10.7 / -8.3 dB | 11.4 / -10.0 / -7.0 dB | extracted |
-| Ring-down with the integration model | at most 1 mV | 0.00001 mV | 0.00001 mV (ff_hot) | extracted |
-| Ground tolerance (stretch 100 pH) | at least 50 pH | 300 pH or more | 230 pH (ff_cold) | extracted |
+| S21 / S11 / S22 with the integration model (project rows) | 9 / -6 / -4 dB | 13.6 / -9.3 / -13.0 dB | 11.1 / -8.6 / -10.3 dB | extracted |
+| Ring-down with the integration model | at most 1 mV | 0.00002 mV | 0.00002 mV (ff_hot) | extracted |
+| Ground tolerance (stretch 100 pH) | at least 50 pH | 300 pH or more | 300 pH or more | extracted |
 | Ground return, metal from each degeneration resistor or replica to its pin (project row) | at most 0.5 ohm | 0.38 ohm | | drawn layout, resistance extraction |
 | Source metal of M1, M2 or a replica against its degeneration (project row) | at most 5 % | 2.8 % (M2) | | drawn layout, resistance extraction |
-| Model S21 at 3.96 GHz against a -25 dBm tone | within 0.7 dB | 0.04 dB | 0.05 dB (ss_hot) | model against extracted |
-| EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -34.6 dB | -32.1 dB (ss_cold) | model |
-| EVM of one band alone at -14.0 dBm (TFC 5 to 7, printed) | | -32.3 dB | -28.8 dB (ss_cold, TFC 7) | model |
+| Model S21 at 3.96 GHz against a -25 dBm tone | within 0.7 dB | 0.05 dB | 0.06 dB (ss_cold) | model against extracted |
+| EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -36.5 dB | -33.6 dB (ss_cold) | model |
+| EVM of one band alone at -14.0 dBm (TFC 5 to 7, printed) | | -33.1 dB | -29.4 dB (ss_cold, TFC 7) | model |
 
 The largest input that the datasheet allows is -6 dBm of available power at 3.96 GHz. Up to it
 every terminal pair of M1, M2 and M3 stays within the ratings that the SkyWater SKY130 PDK
 documentation gives for nfet_01v8 (section Device Details, 1.8V NMOS FET: VDS and VGS of 0 to
-1.95 V, VBS of +0.3 to -1.95 V). The kit gives no rating of its own for VDG, VDB or VGB. VDG is
-held to 1.95 V like the gate oxide's other pairs, and VDB and VGB to the 3.9 V that the
-documented VDS and VBS ranges span together. M1's drain at ff_cold sets the largest input, with
-1.94 V at -6 dBm and 2.16 V at +2 dBm.
+1.95 V, VBS of +0.3 to -1.95 V), at every corner, in 16 mismatch samples at ff_cold and at the
+eight crossings of doc/crossings.md. The kit gives no rating of its own for VDG, VDB or VGB. VDG
+is held to 1.95 V like the gate oxide's other pairs. VDB and VGB are held to 3.9 V, which is not
+a rating but the bound that the documented VDS (or VGS) and VBS ranges imply together. M1's
+drain sets the largest input: its VDS reads 1.88 V in the worst sample at ff_cold, 1.85 V at
+ff_cold itself and 1.87 V at the worst crossing. The sweep stops at -6 dBm, so no larger input
+has been judged.
 
 The ground return row comes from `signoff run signoff/core.toml`, which runs Magic's resistance
 extraction of vss1 and vss2 on the drawn core. The worst return is the stage-2 replica's, and
 each Rs1 and Rs2 leg sees 0.06 ohm. The same run gives the source metal row, the metal from each
 RF device's or replica's source terminals to its degeneration resistor, taken from an extraction
 with the n-diffusion contacts at 0 ohm, since those belong to the transistor's model. It reads
-2.0 % for M1 and 2.8 % for M2 (0.20 and 0.13 ohm).
+2.0 % for M1 and 2.8 % for M2 (0.20 and 0.13 ohm). Added in series to the extraction, the ground
+and source metal lower S21 by 0.12 dB, to 10.75 dB at ss_hot (design notes, "What the
+capacitance-only extraction leaves out").
 
 The ground tolerance is the largest single inductance from the joined grounds to board ground,
 with both ports on board ground and the 1 nH supply branch kept, at which K stays above 1 and
@@ -103,22 +111,25 @@ abs(delta) below 1 from 0.1 to 20 GHz. The sweep stops at 300 pH, so 300 pH mean
 failed. The first cut, stable only with an ideal ground, reached 45 pH at ff_cold.
 
 The mismatch of the bias mirrors shows as a spread of the drain currents. Over the 16 samples at
-tt, M1 runs at 4.54 to 5.14 mA (sigma 3.9 %) and M2 at 8.97 to 9.70 mA (sigma 2.3 %), and the
-DC power spans 26.1 to 27.5 mW (`signoff sim signoff/driver.toml power --corner tt --samples 16`,
-extracted with the fingers merged, with dummy fingers beside every replica and RF device). The
-power bench prints these currents as id1_ma and id2_ma.
+tt, M1 runs at 4.62 to 5.33 mA (sigma 3.8 %) and M2 at 9.13 to 9.80 mA (sigma 2.2 %), and the
+DC power spans 26.5 to 28.5 mW (`signoff sim signoff/driver.toml power --corner tt --samples 16`
+on the core of commit bb58da9, extracted with the fingers merged). The power bench prints these
+currents as id1_ma and id2_ma.
 
-Outside CI, `make crossings` ran sparam and power at the eight corner crossings that the five
-corners leave out, for both band groups on their extracted cores, and every small-signal row
-held there (doc/crossings.md, with netlist/ and layout/ at commit 94b0706). `make cw` recorded
-the steady CW P1dB at tt and ss_hot on the schematic (doc/cw.md), and names the commit it ran at.
+Outside CI, `make crossings` ran sparam, compression and power at the eight corner crossings
+that the five corners leave out, for both band groups on their extracted cores, and every row it
+judges held there (doc/crossings.md, with netlist/ and layout/ at commit bb58da9). `make cw`
+recorded the steady CW P1dB at tt and ss_hot on the extraction (doc/cw.md, same commit).
 `make evm` drives a hopping 128-tone OFDM signal through the model of every corner of both band
-groups (doc/evm.md), and each model file names the run that it was fitted from.
+groups (doc/evm.md), and each model file names the run that it was fitted from. After the
+sign-off, `make test` compares model/tt.txt and model/bg3/tt.txt with the fit that the same
+run's model bench made, and fails when S21 at a band centre differs by more than 0.1 dB or
+2 degrees, so the model files cannot fall behind the core.
 The main curves at every corner are in doc/plots/sparam_corners.png and
 doc/plots/compression_corners.png, drawn by `make plots` from the folder of a `signoff run`.
 
-What is still unmet or not built (the faults that are listed misses, band group 3's ground
-return and RF pins, and the records not yet rerun) is listed in signoff/pending, which CI prints
+What is still unmet or not built (the faults that are listed misses, and band group 3's ground
+return and RF pins) is listed in signoff/pending, which CI prints
 on every run.
 
 ## Band-group-3 version
@@ -131,7 +142,7 @@ band group and driver files. Its core is drawn too (layout/bg3/core.tcl), and ev
 comes from `signoff run signoff/driver_bg3.toml` on its capacitance-only extraction, at the five
 corners (tt at 1.2 V and 27 C; ss_hot, ss_cold, ff_cold and ff_hot as for band group 1, at 1.08
 or 1.32 V with the kit's bcs or wcs passives) and 16 mismatch samples at tt, in the `.ci/run` of
-a clean clone at commit c5592ba.
+a clean clone at commit 2370b8f.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -202,9 +213,9 @@ each MIM device, so each MIM reads about 4 % high.
 | Command | What it does |
 |---|---|
 | `make` | sets up the Python environment, draws the core, runs every bench at tt on the extraction side by side (`signoff sim` without mismatch samples), prints each bench's result line as it ends and the results table at the end (29 s on 8 cores, the layout included) |
-| `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
-| `make cw` | steady CW compression at 3.96 GHz at tt and ss_hot, outside CI, recorded in doc/cw.md (about 4 minutes) |
-| `make crossings` | sparam and power at the corner crossings that CI leaves out, for both band groups, recorded in doc/crossings.md (about 70 s on 8 cores) |
+| `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/, then the comparison of the committed tt models with that run's fits |
+| `make cw` | steady CW compression at 3.96 GHz at tt and ss_hot on the extraction, outside CI, recorded in doc/cw.md (about 10 minutes) |
+| `make crossings` | sparam, compression and power at the corner crossings that CI leaves out, for both band groups, recorded in doc/crossings.md (about 4 minutes on 8 cores) |
 | `make model` | runs the model bench at the five corners of both band groups, on the netlists that each configuration simulates, and writes each corner's fitted parameters to model/ (band group 1) and model/bg3/ (about 3.5 minutes) |
 | `make evm` | drives each band group's hopping OFDM signal through each corner's model, writes doc/evm.md with a section for each group and two plots for each (about 1.5 minutes) |
 | `make plots` | draws the S-parameter and compression plots at every corner from build/signoff/driver, the folder that `signoff run signoff/driver.toml` leaves |

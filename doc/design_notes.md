@@ -552,7 +552,9 @@ empty HOME and ../shared beside it took 6 minutes 18 s on 8 cores and 22 CPU-min
 user and 65 s system, /usr/bin/time -v, commit 8c07e4f), against 28.9 minutes and 160
 CPU-minutes at commit 427a19f with band group 3 still on its schematic. pytest took 78 s of it.
 At commit c5592ba, with the records and the pin move, it took 5 minutes 33 s and 20 CPU-minutes
-(1,147 s user and 56 s system).
+(1,147 s user and 56 s system). At commit 2370b8f, with the device voltages over 16 mismatch
+samples at ff_cold in both driver configurations, it took 6 minutes 29 s and 27.6 CPU-minutes
+(1,591 s user and 64 s system).
 
 ## The S21 fit and the BLAS kernel
 
