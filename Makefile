@@ -53,9 +53,9 @@ test: pytest signoff
 # core change cannot leave them behind.
 model-current: setup
 	$(PY) -m chroma_span.model_current model/tt.txt build/signoff/driver/spec/model/tt/model.txt \
-	  --centres 3.432e9,3.96e9,4.488e9
+	  --config signoff/driver.toml
 	$(PY) -m chroma_span.model_current model/bg3/tt.txt build/signoff/driver_bg3/spec/model/tt/model.txt \
-	  --centres 6.6e9,7.128e9,7.656e9
+	  --config signoff/driver_bg3.toml
 
 pytest: setup
 	$(PY) -m pytest -q tests

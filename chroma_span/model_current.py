@@ -1,17 +1,33 @@
 """Compares a committed model file with the model that a sign-off run has just fitted."""
 
+import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import MeasurementError, read_text
 from . import model as behavioural
 from . import options as option_types
 
 # the user's model must follow the core within these
 GAIN_TOLERANCE_DB = 0.1
 PHASE_TOLERANCE_DEG = 2.0
+
+
+def config_centres(config_path):
+    """The band centres of the configuration's [vars], which its sparam bench is given too."""
+    try:
+        settings = tomllib.loads(read_text(config_path)).get("vars", {})
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{config_path}: {error}") from None
+    if "centres" not in settings:
+        raise MeasurementError(f"{config_path}: no centres in [vars]")
+    try:
+        return option_types.hertz(str(settings["centres"]))
+    except argparse.ArgumentTypeError as error:
+        raise MeasurementError(f"{config_path}: centres: {error}") from None
 
 
 def compare(committed, fitted, centres):
@@ -32,10 +48,11 @@ def main(argv=None):
     parser = option_types.Parser(prog="chroma_span.model_current")
     parser.add_argument("committed", type=Path, help="the model file in model/")
     parser.add_argument("fitted", type=Path, help="model.txt of the model bench's run")
-    option_types.add_centres(parser)
+    parser.add_argument("--config", type=Path, required=True, help="the configuration whose [vars] give the band centres")
     try:
         options = parser.parse_args(argv)
-        rows, missed = compare(behavioural.load(options.committed), behavioural.load(options.fitted), options.centres)
+        centres = config_centres(options.config)
+        rows, missed = compare(behavioural.load(options.committed), behavioural.load(options.fitted), centres)
     except MeasurementError as error:
         print(f"chroma_span.model_current: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

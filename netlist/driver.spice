@@ -17,7 +17,7 @@ xl1 vdd1 ld1 inductor l=5n
 * leaves M3 0.68 V of VDS at ff_hot, so it was taken no further.
 xl2 vdd ld2 inductor l=12n
 * series arm of the output match
-* 3.3 nH gives S22 of -8.37 dB (ss_hot) with Rf2 at l = 5.4. In the sweeps 3.0 nH gave back
-* 0.25 dB of S22, and 3.4 nH took the ss_cold ripple to 1.07 dB.
+* 3.3 nH gives S22 of -8.37 dB (ss_hot) with Rf2 at l = 5.4. Around 3.2 nH with Rf2 at l = 5.25,
+* 3.0 nH gave back 0.25 dB of S22 and 3.4 nH took the ss_cold ripple to 1.07 dB.
 xlm ld2 lm inductor l=3.3n
 .ends driver

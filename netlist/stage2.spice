@@ -32,7 +32,8 @@ xm3 d vdd casc sub sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100
 xcf2 fb g sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * About 750 ohm at typical (head 115 + body 635). Shortened from l = 8 to lower the output
 * resistance at D2 for S22. With L2 and the match re-centred it costs 0.2 dB of S21 at ss_hot.
-* l = 5.4 rather than 5.25 buys back the 0.06 dB of S21 that the source metal takes.
+* l = 5.4 rather than 5.25 adds 0.06 dB, which holds S21 at ss_hot at 10.75 dB with the drawn
+* source and ground metal in series.
 xrf2 fb d sub sky130_fd_pr__res_high_po w=2.85 l=5.4
 
 .ends stage2

@@ -1,10 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from chroma_span import model_current
 from chroma_span import model as behavioural
 
-CENTRES = "3.432e9,3.96e9,4.488e9"
+ROOT = Path(__file__).parent.parent
+CONFIG = '[vars]\ncentres = "3.432e9,3.96e9,4.488e9"\n'
 
 
 def flat_model(constant, corner="tt", pole=-1e13, residue=0.0):
@@ -16,10 +19,16 @@ def flat_model(constant, corner="tt", pole=-1e13, residue=0.0):
     )
 
 
+def config(tmp_path, text=CONFIG):
+    path = tmp_path / "driver.toml"
+    path.write_text(text)
+    return str(path)
+
+
 def run(tmp_path, committed, fitted):
     behavioural.save(committed, tmp_path / "tt.txt")
     behavioural.save(fitted, tmp_path / "model.txt")
-    return model_current.main([str(tmp_path / "tt.txt"), str(tmp_path / "model.txt"), "--centres", CENTRES])
+    return model_current.main([str(tmp_path / "tt.txt"), str(tmp_path / "model.txt"), "--config", config(tmp_path)])
 
 
 def test_same_fit_passes(tmp_path, capsys):
@@ -63,17 +72,34 @@ def test_other_corner_fails(tmp_path, capsys):
 
 def test_missing_fit_fails(tmp_path, capsys):
     behavioural.save(flat_model(5.0), tmp_path / "tt.txt")
-    assert model_current.main([str(tmp_path / "tt.txt"), str(tmp_path / "absent.txt"), "--centres", CENTRES]) == 1
+    assert model_current.main([str(tmp_path / "tt.txt"), str(tmp_path / "absent.txt"), "--config", config(tmp_path)]) == 1
     assert "absent.txt" in capsys.readouterr().err
 
 
 def test_garbled_fit_fails(tmp_path, capsys):
     behavioural.save(flat_model(5.0), tmp_path / "tt.txt")
     (tmp_path / "model.txt").write_text("corner = tt\nconstant = 1\n")
-    assert model_current.main([str(tmp_path / "tt.txt"), str(tmp_path / "model.txt"), "--centres", CENTRES]) == 1
+    assert model_current.main([str(tmp_path / "tt.txt"), str(tmp_path / "model.txt"), "--config", config(tmp_path)]) == 1
     assert "model.txt" in capsys.readouterr().err
 
 
-def test_centres_are_required(tmp_path, capsys):
+def test_configuration_is_required(tmp_path, capsys):
     behavioural.save(flat_model(5.0), tmp_path / "tt.txt")
     assert model_current.main([str(tmp_path / "tt.txt"), str(tmp_path / "tt.txt")]) == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[vars]\ntone = "3.96e9"\n', "no centres"),
+    ('[vars]\ncentres = "3.96e9,3.432e9"\n', "must rise"),
+    ("[vars\n", "driver.toml"),
+])
+def test_configuration_without_usable_centres_fails(tmp_path, capsys, text, message):
+    behavioural.save(flat_model(5.0), tmp_path / "tt.txt")
+    arguments = [str(tmp_path / "tt.txt"), str(tmp_path / "tt.txt"), "--config", config(tmp_path, text)]
+    assert model_current.main(arguments) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_centres_of_the_project_configurations():
+    assert model_current.config_centres(ROOT / "signoff" / "driver.toml") == (3.432e9, 3.96e9, 4.488e9)
+    assert model_current.config_centres(ROOT / "signoff" / "driver_bg3.toml") == (6.6e9, 7.128e9, 7.656e9)

@@ -63,7 +63,9 @@ Every figure here was simulated with these lumped models (an ideal inductor with
 resistor of 2.51 ohm per nH). A real inductor with a different Q or self-resonance moves the
 match, so the user's own inductors should be checked in the package bench. L2's series
 resistor also drops 0.28 V at stage 2's 9.4 mA, which takes M3's drain-to-source voltage down
-to 0.68 V at ff_hot. An L2 with less DC resistance leaves M3 more room.
+to 0.68 V at ff_hot in the sweeps of the design notes ("S22 at -5.7 dB on the redrawn core").
+Rf2 and Lm carry no DC, so their final values leave that figure as it was. An L2 with less DC
+resistance leaves M3 more room.
 
 ## Operating conditions
 
