@@ -2,14 +2,14 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, read_text
+from . import MeasurementError
 from . import model as behavioural
 from . import options as option_types
+from .records import config_variable
 
 # the user's model must follow the core within these
 GAIN_TOLERANCE_DB = 0.1
@@ -19,13 +19,7 @@ PHASE_TOLERANCE_DEG = 2.0
 def config_centres(config_path):
     """The band centres of the configuration's [vars], which its sparam bench is given too."""
     try:
-        settings = tomllib.loads(read_text(config_path)).get("vars", {})
-    except tomllib.TOMLDecodeError as error:
-        raise MeasurementError(f"{config_path}: {error}") from None
-    if "centres" not in settings:
-        raise MeasurementError(f"{config_path}: no centres in [vars]")
-    try:
-        return option_types.hertz(str(settings["centres"]))
+        return option_types.hertz(config_variable(config_path, "centres"))
     except argparse.ArgumentTypeError as error:
         raise MeasurementError(f"{config_path}: centres: {error}") from None
 

@@ -2,12 +2,11 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 from . import MeasurementError, parse_number, read_text
 from . import model as behavioural
-from .records import FIGURE_LINE, corner_words, corners, netlist_kind, netlist_state, parse_corner_list, read_config
+from .records import FIGURE_LINE, config_variable, corner_words, corners, netlist_kind, netlist_state, parse_corner_list, read_config
 
 FIGURES = ("s21_error_db", "op1db_dbm", "evm_db")
 TONE_TOLERANCE_HZ = 1.0
@@ -28,13 +27,7 @@ def command_figures(path):
 
 def config_tone(config_path):
     # the tone that the configuration passes to the model bench, which is where the model is fitted
-    try:
-        settings = tomllib.loads(read_text(config_path)).get("vars", {})
-    except tomllib.TOMLDecodeError as error:
-        raise MeasurementError(f"{config_path}: {error}") from None
-    if "tone" not in settings:
-        raise MeasurementError(f"{config_path}: no tone in [vars]")
-    return parse_number(str(settings["tone"]), f"{config_path}: tone")
+    return parse_number(config_variable(config_path, "tone"), f"{config_path}: tone")
 
 
 def write(out, config_path, target, names):

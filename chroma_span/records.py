@@ -84,6 +84,17 @@ def netlist_state(root="."):
     return f"netlist/ and layout/ at commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
+def config_variable(config_path, name):
+    """One entry of a configuration's own [vars], as text."""
+    try:
+        settings = tomllib.loads(read_text(config_path)).get("vars", {})
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{config_path}: {error}") from None
+    if name not in settings:
+        raise MeasurementError(f"{config_path}: no {name} in [vars]")
+    return str(settings[name])
+
+
 def read_config(path, seen=None):
     path = Path(path)
     seen = set() if seen is None else seen
