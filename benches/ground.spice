@@ -12,7 +12,8 @@ iref board iref 50u
 * vss1 and vss2 joined, one inductance to board ground, swept below
 lground joined 0 5p
 
-* both ports on board ground
+* both ports on board ground, straight at the core's pins: the pads and bonds of the RF pins
+* are left out, so this is a stress case and not the supported connection
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 

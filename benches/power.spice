@@ -6,6 +6,7 @@
 
 * VDD ramps from 0 over 1 us in the first run, is flat in the second and rises in 10 ns in the third
 vdd vdd 0 dc {vdd} pwl(0 {start*vdd} {rise} {vdd})
+* iref flows from the first instant of every run, so the figures hold with iref rising with vdd
 iref vdd iref 50u
 
 * 50 ohm source, quiet in the first run, a 100 ps pulse at 1 ns in the second

@@ -79,8 +79,8 @@ ENTRIES = (
     Entry("pdc", "DC power at {vdd} V, reference branch included", "mW", "{:.1f}", "tt"),
     Entry("power.id1_ma", "Drain current of M1", "mA", "{:.2f}"),
     Entry("power.id2_ma", "Drain current of M2", "mA", "{:.2f}"),
-    Entry("powerup_device_voltage", "Largest VDS, VGS, VDG or VSB of M1 to M3 in a 10 ns power-up", "V", "{:.2f}"),
-    Entry("powerup_device_voltage_body", "Largest VDB or VGB of M1 to M3 in a 10 ns power-up", "V", "{:.2f}"),
+    Entry("powerup_device_voltage", "Largest VDS, VGS, VDG or VSB of M1 to M3 in a 10 ns power-up, iref flowing from the start of the ramp", "V", "{:.2f}"),
+    Entry("powerup_device_voltage_body", "Largest VDB or VGB of M1 to M3 in a 10 ns power-up, iref flowing from the start of the ramp", "V", "{:.2f}"),
     Entry("power.powerup_ipeak_ma", "Peak supply current in a 10 ns power-up", "mA", "{:.1f}"),
     Entry("quiet_output", "Output excursion 80 to 100 ns after a 100 ps input kick", "mV", "{:.1e}"),
 
@@ -91,7 +91,7 @@ ENTRIES = (
     Entry("package_k_min", "Rollett K with the integration model, lowest from {wide} GHz", "", "{:.2f}"),
     Entry("package_delta_max", "abs(delta) with the integration model, highest from {wide} GHz", "", "{:.2f}"),
     Entry("package_quiet_output", "Output excursion after a kick, integration model", "mV", "{:.1e}"),
-    Entry("ground_tolerance", "Common ground inductance that keeps K above 1 and abs(delta) below 1", "pH", "{:.0f}"),
+    Entry("ground_tolerance", "Common ground inductance, RF pins without pad or bond, that keeps K above 1 and abs(delta) below 1", "pH", "{:.0f}"),
 
     # behavioural model
     Entry("model_agreement", "Model S21 at {tone} GHz, difference from the transistors", "dB", "{:.2f}", source="model"),

@@ -405,3 +405,9 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - low
      - Left as drawn, with the risk stated in the datasheet.
      - Reading.
+   * - D1
+     - The documents overstated the ground sweep without RF pads and bonds, an off-die rfin
+       source, separate down-bonds and a power-up without iref.
+     - medium
+     - Each statement corrected, the failing cases named.
+     - Reading of README.md and doc/datasheet.md.

@@ -2,8 +2,8 @@
 
 chroma-span is a wideband transmit driver amplifier for an automotive UWB chip (car access and
 in-cabin presence sensing). It covers MB-OFDM band group 1, bands 1 to 3 (3.168 to 4.752 GHz),
-takes a 50 ohm mixer output and drives a 50 ohm antenna filter. It is built in SKY130 at 1.8 V
-from the kit's transistors, poly resistors and MIM capacitors.
+takes the 50 ohm output of a mixer on the same die and drives a 50 ohm antenna filter. It is
+built in SKY130 at 1.8 V from the kit's transistors, poly resistors and MIM capacitors.
 
 Two class-A stages with series R-C shunt feedback match both ports over the whole group
 (Rin = Rf/(1 + Av)), and source degeneration sets more of each stage's gain by resistor ratios,
@@ -33,9 +33,12 @@ snubber, so on chip the output current never shares a path with the input. The s
 connection is the integration model of grounds and supply that benches/package.spice simulates:
 20 pH straps from vss1 and vss2 to the die ground, 0.3 nH down-bonds to board ground, a 1 nH
 supply bond, a 150 fF pad and a 0.8 nH bond on each RF pin, the input referred to the die
-ground and the output to board ground. Separate
-down-bonds for vss1 and vss2 are recommended, since they leave only the board common to both
-stages.
+ground and the output to board ground. rfin must be driven from the same die, with its source
+returned to the die ground (an on-chip mixer). A source off the die that returns through the
+board ground puts the down-bond in the input loop, and the driver can then oscillate near 9 GHz,
+so that connection is not supported. vss1 and vss2 share one down-bond, as in the integration
+model. Separate down-bonds put both bonds in stage 2's input loop, and S21 then falls below 9 dB
+at ss_hot.
 
 ## Results
 
@@ -71,14 +74,14 @@ with minimum, typical and maximum, the pins, the operating conditions and the ma
 | The same over mismatch at ff_cold (project row) | at most 1.95 V | | 1.88 V (sample 8) | extracted, 16 samples |
 | Peak VDB or VGB up to -6 dBm in (project row) | at most 3.9 V | 2.61 V | 2.95 V (ff_cold), 2.96 V over mismatch | extracted |
 | Peak VBS up to -6 dBm in (project row) | at most 0.3 V | 0.000 V | 0.003 V (ff_cold, over mismatch) | extracted |
-| Peak VDS, VGS, VDG or VSB in a 10 ns power-up (project row) | at most 1.95 V | 1.63 V | 1.71 V (ff_cold) | extracted |
-| Peak VDB or VGB in a 10 ns power-up (project row) | at most 3.9 V | 1.80 V | 1.98 V (ff_cold) | extracted |
+| Peak VDS, VGS, VDG or VSB in a 10 ns power-up (project row, iref flowing from the start of the ramp) | at most 1.95 V | 1.63 V | 1.71 V (ff_cold) | extracted |
+| Peak VDB or VGB in a 10 ns power-up (project row, iref flowing from the start of the ramp) | at most 3.9 V | 1.80 V | 1.98 V (ff_cold) | extracted |
 | Output ring-down after a kick | at most 1 mV | 0.00002 mV | 0.00002 mV (ff_hot) | extracted |
 | K with the integration model | above 1 | 3.07 | 2.87 (ff_cold) | extracted |
 | abs(delta) with the integration model | below 1 | 0.92 | 0.93 (ss_hot) | extracted |
 | S21 / S11 / S22 with the integration model (project rows) | 9 / -6 / -4 dB | 13.6 / -9.3 / -13.0 dB | 11.1 / -8.6 / -10.3 dB | extracted |
 | Ring-down with the integration model | at most 1 mV | 0.00002 mV | 0.00002 mV (ff_hot) | extracted |
-| Ground tolerance (stretch 100 pH) | at least 50 pH | 300 pH or more | 300 pH or more | extracted |
+| Ground tolerance, RF pins without pad or bond (stretch 100 pH) | at least 50 pH | 300 pH or more | 300 pH or more | extracted |
 | Ground return, metal from each degeneration resistor or replica to its pin (project row) | at most 0.5 ohm | 0.38 ohm | | drawn layout, resistance extraction |
 | Source metal of M1, M2 or a replica against its degeneration (project row) | at most 5 % | 2.8 % (M2) | | drawn layout, resistance extraction |
 | Model S21 at 3.96 GHz against a -25 dBm tone | within 0.7 dB | 0.05 dB | 0.06 dB (ss_cold) | model against extracted |
@@ -107,8 +110,11 @@ capacitance-only extraction leaves out").
 
 The ground tolerance is the largest single inductance from the joined grounds to board ground,
 with both ports on board ground and the 1 nH supply branch kept, at which K stays above 1 and
-abs(delta) below 1 from 0.1 to 20 GHz. The sweep stops at 300 pH, so 300 pH means that no step
-failed. The first cut, stable only with an ideal ground, reached 45 pH at ff_cold.
+abs(delta) below 1 from 0.1 to 20 GHz. The sweep connects the ports at the core's pins, without
+the pads and bonds of the RF pins, so it is a stress figure and not the supported connection.
+The sweep stops at 300 pH, so 300 pH means that no step failed. With the pads and bonds kept, K
+falls below 1 well short of 300 pH. The first cut, stable only with an ideal ground, reached
+45 pH at ff_cold.
 
 The mismatch of the bias mirrors shows as a spread of the drain currents. Over the 16 samples at
 tt, M1 runs at 4.62 to 5.33 mA (sigma 3.8 %) and M2 at 9.13 to 9.80 mA (sigma 2.2 %), and the

@@ -1,12 +1,12 @@
 # chroma-span datasheet
 
 chroma-span is a wideband transmit driver for MB-OFDM band group 1 (bands 1 to 3, 3.168 to
-4.752 GHz) in SKY130 at 1.8 V. It takes a 50 ohm mixer output and drives a 50 ohm antenna
-filter with at least 9 dB of gain over the whole group, at every corner, with no trim. It is
-built for linear margin at the emission mask's level rather than for power: at the mask's
--14.0 dBm per band its EVM is -33.6 dB or better at every corner, and its output P1dB is
-+2.1 dBm or more. S22 is -8.4 dB or better at every corner, which leaves margin for an antenna
-filter that is not an exact 50 ohm.
+4.752 GHz) in SKY130 at 1.8 V. It takes the 50 ohm output of a mixer on the same die and drives
+a 50 ohm antenna filter with at least 9 dB of gain over the whole group, at every corner, with
+no trim. It is built for linear margin at the emission mask's level rather than for power: at
+the mask's -14.0 dBm per band its EVM is -33.6 dB or better at every corner, and its output
+P1dB is +2.1 dBm or more. S22 is -8.4 dB or better at every corner, which leaves margin for an
+antenna filter that is not an exact 50 ohm.
 
 Two class-A stages with series R-C shunt feedback match both ports across the group. Stage 1
 is a common source at 5.0 mA and stage 2 a cascode at 9.4 mA, each with source degeneration,
@@ -42,9 +42,9 @@ L1, L2 and Lm are not part of the core. Everything else is.
 
 | Pin | Direction | Connect to |
 |---|---|---|
-| rfin | input | 50 ohm source. AC coupled on chip (6 pF), no DC path |
+| rfin | input | 50 ohm source on the same die, returned to the die ground (Connecting the driver). AC coupled on chip (6 pF), no DC path |
 | rfout | output | 50 ohm load. AC coupled on chip (6 pF), no DC path |
-| iref | input | 50 uA reference current flowing into the pin, referred to vdd |
+| iref | input | 50 uA reference current into the pin, referred to vdd, flowing from the start of the supply ramp (Operating conditions) |
 | vdd | supply | 1.8 V supply, also L2's supply end |
 | vss1 | ground | ground of stage 1, the bias, the substrate and every tap |
 | vss2 | ground | ground of stage 2's sources, the output match and the decoupling; metal only |
@@ -73,7 +73,7 @@ resistance leaves M3 more room.
 |---|---|---|---|---|
 | Supply vdd | 1.62 | 1.8 | 1.98 | V |
 | Junction temperature | -40 | 27 | 105 | C |
-| Reference current into iref | | 50 | | uA |
+| Reference current into iref, flowing from the start of the supply ramp | | 50 | | uA |
 | Supply ramp from 0 V to vdd | 10 | | | ns |
 | Available input power at 3.96 GHz | | | -6 | dBm |
 
@@ -88,7 +88,9 @@ The five corners are each paired with the supply and passive corner that make th
 | ff_hot | ff | 1.62 V | 105 C | low |
 
 The supply ramp of 10 ns is the fastest one simulated, and the power bench's power-up run
-records the device voltages during it, which stay within the 1.95 V rating (1.72 V at ff_cold).
+records the device voltages during it, which stay within the 1.95 V rating with iref flowing as
+vdd rises (1.71 V at ff_cold). With no current into iref, M1 is off and its drain sits at vdd,
+so above 1.95 V of supply its VDS passes the rating.
 The bench's 1 us ramp records them too, with 1.40 V on the rated pairs and 1.98 V from gate or
 drain to body at ff_cold (the signoff run of the electrical table). No other ramp has been run.
 
@@ -122,14 +124,22 @@ simulates at every corner:
 | bond on rfin and on rfout | 0.8 nH + 0.1 ohm | from the pad to the port |
 
 With it, K stays above 1 and abs(delta) below 1 from 0.1 to 20 GHz, and S21, S11 and S22 meet
-their limits in band, at every corner (the package rows of the table below). We recommend
-separate down-bonds for vss1 and vss2, which leave only the board common to both stages.
+their limits in band, at every corner (the package rows of the table below).
 
-A connection in which both ports are referred to board ground and the two grounds share one
-inductance to it is harder, because the output current then flows in the input's ground. The
-ground tolerance in the table is the largest such inductance at which K stays above 1 and
-abs(delta) below 1, with the 1 nH supply branch kept. The sweep stops at 300 pH, so 300 pH
-means that no step failed, which is the case at every corner.
+rfin must be driven from the same die, with its source returned to the die ground (an on-chip
+mixer). A source off the die that returns through the board ground puts the down-bond in the
+input loop, and the driver can then oscillate near 9 GHz, so that connection is not supported.
+
+vss1 and vss2 share one down-bond, as in the integration model. Separate down-bonds put both
+bonds in stage 2's input loop, and S21 then falls below 9 dB at ss_hot.
+
+The ground tolerance in the table is a stress figure, not a supported connection. Both ports are
+referred to board ground and the two grounds share one inductance to it, so the output current
+flows in the input's ground. The figure is the largest such inductance at which K stays above 1
+and abs(delta) below 1, with the 1 nH supply branch kept. The sweep connects the ports at the
+core's pins, without the pads and bonds of the RF pins. It stops at 300 pH, so 300 pH means that
+no step failed, which is the case at every corner. With the pads and bonds kept, K falls below 1
+well short of 300 pH.
 
 ## Electrical characteristics
 
@@ -159,8 +169,8 @@ the least and greatest of 16 fixed-seed samples at tt, or at ff_cold where the r
 | DC power at 1.8 V, reference branch included | at most 45 |  | 27.4 |  | mW | extracted, signoff run |
 | Drain current of M1 |  | 4.39 | 5.01 | 5.40 | mA | extracted, signoff run |
 | Drain current of M2 |  | 8.17 | 9.42 | 10.37 | mA | extracted, signoff run |
-| Largest VDS, VGS, VDG or VSB of M1 to M3 in a 10 ns power-up | at most 1.95 | 1.48 | 1.63 | 1.71 | V | extracted, signoff run |
-| Largest VDB or VGB of M1 to M3 in a 10 ns power-up | at most 3.9 | 1.62 | 1.80 | 1.98 | V | extracted, signoff run |
+| Largest VDS, VGS, VDG or VSB of M1 to M3 in a 10 ns power-up, iref flowing from the start of the ramp | at most 1.95 | 1.48 | 1.63 | 1.71 | V | extracted, signoff run |
+| Largest VDB or VGB of M1 to M3 in a 10 ns power-up, iref flowing from the start of the ramp | at most 3.9 | 1.62 | 1.80 | 1.98 | V | extracted, signoff run |
 | Peak supply current in a 10 ns power-up |  | 16.5 | 23.3 | 30.7 | mA | extracted, signoff run |
 | Output excursion 80 to 100 ns after a 100 ps input kick | at most 1 | 1.2e-05 | 1.6e-05 | 2.1e-05 | mV | extracted, signoff run |
 | S21 with the integration model, lowest in band | at least 9 | 11.1 | 13.6 | 15.5 | dB | extracted, signoff run |
@@ -169,7 +179,7 @@ the least and greatest of 16 fixed-seed samples at tt, or at ff_cold where the r
 | Rollett K with the integration model, lowest from 0.1 to 20 GHz | at least 1 | 2.87 | 3.07 | 3.40 |  | extracted, signoff run |
 | abs(delta) with the integration model, highest from 0.1 to 20 GHz | at most 1 | 0.91 | 0.92 | 0.93 |  | extracted, signoff run |
 | Output excursion after a kick, integration model | at most 1 | 1.2e-05 | 1.6e-05 | 2.1e-05 | mV | extracted, signoff run |
-| Common ground inductance that keeps K above 1 and abs(delta) below 1 | at least 50 | 300 | 300 | 300 | pH | extracted, signoff run |
+| Common ground inductance, RF pins without pad or bond, that keeps K above 1 and abs(delta) below 1 | at least 50 | 300 | 300 | 300 | pH | extracted, signoff run |
 | Model S21 at 3.96 GHz, difference from the transistors | at most 0.7 | 0.04 | 0.05 | 0.06 | dB | model, signoff run |
 | Output P1dB at 3.96 GHz, model |  | 2.2 | 4.0 | 4.6 | dBm | model, signoff run |
 | Output P1dB, model less transistors |  | -0.09 | +0.06 | +0.06 | dB | model, signoff run |
@@ -371,8 +381,8 @@ listed in signoff/pending.
 | DC power at 1.2 V, reference branch included | at most 45 |  | 32.6 |  | mW | extracted, signoff run |
 | Drain current of M1 |  | 9.29 | 11.36 | 12.84 | mA | extracted, signoff run |
 | Drain current of M2 |  | 11.76 | 14.97 | 17.49 | mA | extracted, signoff run |
-| Largest VDS, VGS, VDG or VSB of M1 to M3 in a 10 ns power-up | at most 1.6 | 0.99 | 1.14 | 1.22 | V | extracted, signoff run |
-| Largest VDB or VGB of M1 to M3 in a 10 ns power-up | at most 1.6 | 1.01 | 1.15 | 1.24 | V | extracted, signoff run |
+| Largest VDS, VGS, VDG or VSB of M1 to M3 in a 10 ns power-up, iref flowing from the start of the ramp | at most 1.6 | 0.99 | 1.14 | 1.22 | V | extracted, signoff run |
+| Largest VDB or VGB of M1 to M3 in a 10 ns power-up, iref flowing from the start of the ramp | at most 1.6 | 1.01 | 1.15 | 1.24 | V | extracted, signoff run |
 | Peak supply current in a 10 ns power-up |  | 21.8 | 33.3 | 48.7 | mA | extracted, signoff run |
 | Output excursion 80 to 100 ns after a 100 ps input kick | at most 1 | 2.2e-06 | 7.9e-06 | 8.0e-06 | mV | extracted, signoff run |
 | S21 with the integration model, lowest in band | at least 9 | 11.1 | 14.9 | 17.2 | dB | extracted, signoff run |
@@ -381,7 +391,7 @@ listed in signoff/pending.
 | Rollett K with the integration model, lowest from 0.1 to 40 GHz | at least 1 | 3.18 | 3.59 | 4.40 |  | extracted, signoff run |
 | abs(delta) with the integration model, highest from 0.1 to 40 GHz | at most 1 | 0.97 | 0.98 | 0.98 |  | extracted, signoff run |
 | Output excursion after a kick, integration model | at most 1 | 2.0e-06 | 8.0e-06 | 8.1e-06 | mV | extracted, signoff run |
-| Common ground inductance that keeps K above 1 and abs(delta) below 1 | at least 50 | 120 | 175 | 300 | pH | extracted, signoff run |
+| Common ground inductance, RF pins without pad or bond, that keeps K above 1 and abs(delta) below 1 | at least 50 | 120 | 175 | 300 | pH | extracted, signoff run |
 | Model S21 at 7.128 GHz, difference from the transistors | at most 0.7 | 0.07 | 0.08 | 0.13 | dB | model, signoff run |
 | Output P1dB at 7.128 GHz, model |  | 1.3 | 3.2 | 3.5 | dBm | model, signoff run |
 | Output P1dB, model less transistors |  | -0.36 | -0.14 | +0.02 | dB | model, signoff run |
