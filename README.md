@@ -113,8 +113,10 @@ with both ports on board ground and the 1 nH supply branch kept, at which K stay
 abs(delta) below 1 from 0.1 to 20 GHz. The sweep connects the ports at the core's pins, without
 the pads and bonds of the RF pins, so it is a stress figure and not the supported connection.
 The sweep stops at 300 pH, so 300 pH means that no step failed. With the pads and bonds kept, K
-falls below 1 well short of 300 pH. The first cut, stable only with an ideal ground, reached
-45 pH at ff_cold.
+falls below 1 well short of 300 pH. That statement, and those on an off-die source and separate
+down-bonds above, come from runs of the extracted core in variants of the integration model that
+no bench of the project repeats. The first cut, stable only with an ideal ground, reached 45 pH
+at ff_cold.
 
 The mismatch of the bias mirrors shows as a spread of the drain currents. Over the 16 samples at
 tt, M1 runs at 4.62 to 5.33 mA (sigma 3.8 %) and M2 at 9.13 to 9.80 mA (sigma 2.2 %), and the

@@ -89,8 +89,8 @@ The five corners are each paired with the supply and passive corner that make th
 
 The supply ramp of 10 ns is the fastest one simulated, and the power bench's power-up run
 records the device voltages during it, which stay within the 1.95 V rating with iref flowing as
-vdd rises (1.71 V at ff_cold). With no current into iref, M1 is off and its drain sits at vdd,
-so above 1.95 V of supply its VDS passes the rating.
+vdd rises (1.71 V at ff_cold, the signoff run of the electrical table). With no current into
+iref, M1 is off and its drain sits at vdd, so above 1.95 V of supply its VDS passes the rating.
 The bench's 1 us ramp records them too, with 1.40 V on the rated pairs and 1.98 V from gate or
 drain to body at ff_cold (the signoff run of the electrical table). No other ramp has been run.
 
@@ -140,6 +140,10 @@ and abs(delta) below 1, with the 1 nH supply branch kept. The sweep connects the
 core's pins, without the pads and bonds of the RF pins. It stops at 300 pH, so 300 pH means that
 no step failed, which is the case at every corner. With the pads and bonds kept, K falls below 1
 well short of 300 pH.
+
+The statements above on an off-die source, separate down-bonds and the ground sweep with the
+pads and bonds kept come from runs of the extracted core in variants of the integration model.
+No bench of the project runs those connections, so no figure of theirs is given here.
 
 ## Electrical characteristics
 
