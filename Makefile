@@ -16,7 +16,7 @@ CROSSINGS := ss_hot_high,ss_cold_low,ff_cold_low,ff_hot_high,ss_cold_1v98_low,ss
 OUTSIDE_BG3 := signoff/outside/driver_bg3_outside.toml
 CROSSINGS_BG3 := ss_hot_wcs,ss_cold_bcs,ff_cold_bcs,ff_hot_wcs,ss_cold_1v32_bcs,ss_cold_1v32_wcs,ff_hot_1v32_bcs,ff_hot_1v32_wcs
 
-.PHONY: all $(BENCHES:%=sim-%) setup test pytest signoff model-current layout layout-plot tables budget plots cw crossings model evm datasheet clean
+.PHONY: all $(BENCHES:%=sim-%) setup test pytest signoff model-current wide-space layout layout-plot tables budget plots cw crossings model evm datasheet clean
 
 # Typical corner on the extracted core, every bench at once. Mismatch is left to make test.
 SIM_DIR := build/sim
@@ -47,7 +47,15 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 test: pytest signoff
+	@$(MAKE) --no-print-directory wide-space
 	@$(MAKE) --no-print-directory model-current
+
+# SG13G2's space beside wide lines (M1.e, M1.f, Mn.e, Mn.f) on the band-group-3 GDS that make
+# layout left, which the kit's KLayout deck that signoff runs does not report between two wide
+# lines. It fails on any place that breaks one, and on a missing GDS. It is not part of make
+# layout, which the planted faults also run on their patched copies.
+wide-space:
+	$(PYTHON_EXE) layout/bg3/wide_space.py build/layout/bg3/core.gds
 
 # The committed tt models must be the fit that this sign-off run's model bench just made, so a
 # core change cannot leave them behind.

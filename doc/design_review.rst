@@ -411,3 +411,13 @@ signoff/driver.toml`` on the extracted core at the five corners.
      - medium
      - Each statement corrected, the failing cases named.
      - Reading of README.md and doc/datasheet.md.
+   * - D2
+     - The Metal4 combs of band group 3 left 0.22 um between straps 0.68 um wide that run side
+       by side over 2.9 um, at 66 places, against the 0.24 um of M4.e. The kit's KLayout deck, as
+       the sign-off runs it, reported none of them.
+     - high
+     - The straps are 0.66 um wide. ``make test`` runs ``make wide-space``, which checks M1.e,
+       M1.f, Mn.e and Mn.f on the band-group-3 GDS with layout/bg3/wide_space.py and fails on
+       any place that breaks one.
+     - ``make wide-space`` (no place on Metal1 to Metal5), tests/test_wide_space.py, and DRC and
+       LVS of ``signoff run signoff/core_bg3.toml``.

@@ -184,9 +184,9 @@ proc rf_body_tie {x y nf} {
     rect metal1 [expr {$x + $half}] [expr {$y - 0.93}] [expr {$x + $half + 0.5}] [expr {$y + 0.93}]
 }
 
-# Metal4 comb over a device's rows: straps 0.68 um wide on a 0.9 um pitch,
-# alternately drain and source, each with a via3 on its own bus of every row.
-# Drain straps run up to y_drain, source straps down to y_source.
+# Metal4 comb over a device's rows: straps 0.66 um wide on a 0.9 um pitch, 0.24 um apart as
+# M4.e asks beside lines wider than 0.39 um, alternately drain and source, each with a via3 on
+# its own bus of every row. Drain straps run up to y_drain, source straps down to y_source.
 proc rf_comb {x rows half y_drain y_source} {
     set count [expr {int(floor(($half - 0.6) / 0.9))}]
     set lowest [lindex $rows 0]
@@ -194,12 +194,12 @@ proc rf_comb {x rows half y_drain y_source} {
     for {set i [expr {-$count}]} {$i <= $count} {incr i} {
         set centre [expr {$x + $i * 0.9}]
         if {($i + $count) % 2 == 0} {
-            rect metal4 [expr {$centre - 0.34}] [expr {$lowest + 0.15}] [expr {$centre + 0.34}] $y_drain
+            rect metal4 [expr {$centre - 0.33}] [expr {$lowest + 0.15}] [expr {$centre + 0.33}] $y_drain
             foreach row $rows {
                 rect via3 [expr {$centre - 0.25}] [expr {$row + 0.3}] [expr {$centre + 0.25}] [expr {$row + 0.6}]
             }
         } else {
-            rect metal4 [expr {$centre - 0.34}] $y_source [expr {$centre + 0.34}] [expr {$highest - 0.15}]
+            rect metal4 [expr {$centre - 0.33}] $y_source [expr {$centre + 0.33}] [expr {$highest - 0.15}]
             foreach row $rows {
                 rect via3 [expr {$centre - 0.25}] [expr {$row - 0.6}] [expr {$centre + 0.25}] [expr {$row - 0.3}]
             }

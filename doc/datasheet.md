@@ -243,7 +243,7 @@ the group in the order of time-frequency code 1 (200 symbols, fixed seeds), thro
 each corner. The receiver removes one delay for the whole record and one complex gain per band, as
 the error budget assumes, with no tone-by-tone equalisation. Every figure in this section is
 model, from doc/evm.md (`make evm` on the parameter files that `make model` fitted to the model
-bench's runs on the extracted cores of both band groups, netlist/ and layout/ at commit bb58da9).
+bench's runs on the extracted cores of both band groups; each file's header names its run).
 
 | Corner | EVM at -14.0 dBm (dB) | Band 1 / 2 / 3 (dB) | EVM at -8 dBm (dB) | EVM at -4 dBm (dB) |
 |---|---|---|---|---|
@@ -272,11 +272,11 @@ Band group 3 (bands 7 to 9), from the same record:
 
 | Corner | EVM at -14.0 dBm (dB) | Band 7 / 8 / 9 (dB) | EVM at -8 dBm (dB) | EVM at -4 dBm (dB) |
 |---|---|---|---|---|
-| tt | -40.3 | -40.0 / -47.7 / -37.8 | -36.0 | -28.8 |
-| ss_hot | -39.8 | -37.5 / -43.3 / -40.4 | -34.0 | -25.7 |
-| ss_cold | -37.5 | -41.1 / -43.4 / -33.6 | -33.1 | -25.9 |
-| ff_cold | -38.5 | -43.3 / -43.4 / -34.5 | -34.7 | -28.5 |
-| ff_hot | -40.3 | -38.8 / -44.4 / -39.6 | -33.3 | -25.5 |
+| tt | -40.4 | -40.1 / -47.7 / -37.9 | -36.1 | -28.9 |
+| ss_hot | -39.9 | -37.6 / -43.3 / -40.6 | -34.0 | -25.7 |
+| ss_cold | -37.6 | -41.2 / -43.5 / -33.7 | -33.2 | -26.0 |
+| ff_cold | -38.6 | -43.4 / -43.4 / -34.6 | -34.7 | -28.6 |
+| ff_hot | -40.4 | -38.8 / -44.4 / -39.7 | -33.4 | -25.6 |
 
 Band group 3 is flatter within each band, so its EVM at -14.0 dBm is 5 dB or more better than
 band group 1's, but it compresses earlier in output terms and reaches -27 dB near -5 dBm at

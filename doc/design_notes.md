@@ -460,7 +460,8 @@ Each failure met on the way, with its cause and fix:
 | M2.b | Metal2 bars across the bias gate pads came 0.105 um from the stripe pads. | The Metal3 bar replaces them. |
 | M2.d | The PMOS gate pads fall under 0.144 um2 once they are not merged. | Each pad is 0.525 um tall. |
 | M3.c1 | The Metal3 gate bar lacked its end cap over the outer via2. | The bar is 0.1 um longer. |
-| M4.b | Comb straps 0.7 um wide on a 0.9 um pitch left 0.2 um gaps. | The straps are 0.68 um wide. |
+| M4.b | Comb straps 0.7 um wide on a 0.9 um pitch left 0.2 um gaps. | The straps are narrower (next row). |
+| M4.e | Straps 0.68 um wide left 0.22 um between lines wider than 0.39 um that run side by side over more than 1 um, against 0.24 um, at 66 places in the combs over M1, M2 and M3. The kit's KLayout deck, as `signoff run` runs it, reports none of them (layout/bg3/wide_space.py says why). | The straps are 0.66 um wide, and `make test` runs `make wide-space` (layout/bg3/wide_space.py), which fails on any such place on Metal1 to Metal5. |
 | M5.f | The wide vss2 Metal5 came within 0.58 um of the stack on Rcm's head. | That head leaves in Metal3 to a stack beyond the plate. |
 | TM1.a | TopMetal1 links overlapping a MIM top plate corner by 0.8 um formed 1.13 um necks. | They overlap by 2.3 um. |
 | TM1.b | Rf1's TopMetal1 was 1.0 um from Cin's top plate. | Rf1 moved 1 um right. |

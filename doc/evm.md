@@ -76,33 +76,33 @@ The signal hops over bands 7, 8 and 9. Every figure in this section comes from t
 in model/bg3/, one file a corner, which `make model` fitted to the model bench's runs on the extracted
 netlist. The runs are named in each file's header:
 
-- tt: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/tt.
-- ss_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/ss_hot.
-- ss_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/ss_cold.
-- ff_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/ff_cold.
-- ff_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit bb58da9, in build/model_bg3/spec/model/ff_hot.
+- tt: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 2981a02 with uncommitted changes, in build/model_bg3/spec/model/tt.
+- ss_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 2981a02 with uncommitted changes, in build/model_bg3/spec/model/ss_hot.
+- ss_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 2981a02 with uncommitted changes, in build/model_bg3/spec/model/ss_cold.
+- ff_cold: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 2981a02 with uncommitted changes, in build/model_bg3/spec/model/ff_cold.
+- ff_hot: Fitted by the model bench of `signoff sim signoff/driver_bg3.toml` on the extracted netlist of core, with netlist/ and layout/ at commit 2981a02 with uncommitted changes, in build/model_bg3/spec/model/ff_hot.
 
 ### EVM against average output power
 
 | Output (dBm) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| -20 | -40.2 | -40.1 | -37.7 | -38.5 | -40.9 |
-| -19 | -40.4 | -40.2 | -37.8 | -38.6 | -41.0 |
-| -18 | -40.5 | -40.2 | -37.8 | -38.7 | -41.1 |
-| -17 | -40.5 | -40.2 | -37.8 | -38.7 | -41.1 |
-| -16 | -40.5 | -40.2 | -37.7 | -38.7 | -41.0 |
-| -15 | -40.5 | -40.1 | -37.6 | -38.6 | -40.7 |
-| -14 | -40.3 | -39.8 | -37.5 | -38.5 | -40.3 |
-| -13 | -40.1 | -39.5 | -37.2 | -38.3 | -39.8 |
-| -12 | -39.7 | -38.9 | -36.8 | -37.9 | -38.9 |
-| -11 | -39.1 | -38.1 | -36.2 | -37.4 | -37.9 |
-| -10 | -38.3 | -37.0 | -35.4 | -36.7 | -36.6 |
-| -9 | -37.3 | -35.6 | -34.4 | -35.8 | -35.0 |
-| -8 | -36.0 | -34.0 | -33.1 | -34.7 | -33.3 |
-| -7 | -34.4 | -32.1 | -31.5 | -33.3 | -31.5 |
-| -6 | -32.7 | -30.1 | -29.8 | -31.8 | -29.6 |
-| -5 | -30.8 | -27.9 | -27.9 | -30.2 | -27.6 |
-| -4 | -28.8 | -25.7 | -25.9 | -28.5 | -25.5 |
+| -20 | -40.3 | -40.2 | -37.8 | -38.6 | -41.0 |
+| -19 | -40.5 | -40.3 | -37.9 | -38.7 | -41.1 |
+| -18 | -40.6 | -40.3 | -37.9 | -38.7 | -41.2 |
+| -17 | -40.6 | -40.3 | -37.9 | -38.8 | -41.2 |
+| -16 | -40.6 | -40.3 | -37.8 | -38.7 | -41.1 |
+| -15 | -40.6 | -40.2 | -37.7 | -38.7 | -40.8 |
+| -14 | -40.4 | -39.9 | -37.6 | -38.6 | -40.4 |
+| -13 | -40.2 | -39.6 | -37.3 | -38.3 | -39.8 |
+| -12 | -39.8 | -39.0 | -36.9 | -38.0 | -39.0 |
+| -11 | -39.2 | -38.2 | -36.3 | -37.5 | -37.9 |
+| -10 | -38.4 | -37.1 | -35.5 | -36.8 | -36.6 |
+| -9 | -37.4 | -35.7 | -34.5 | -35.9 | -35.1 |
+| -8 | -36.1 | -34.0 | -33.2 | -34.7 | -33.4 |
+| -7 | -34.5 | -32.1 | -31.6 | -33.4 | -31.5 |
+| -6 | -32.8 | -30.1 | -29.9 | -31.9 | -29.6 |
+| -5 | -30.9 | -27.9 | -28.0 | -30.3 | -27.6 |
+| -4 | -28.9 | -25.7 | -26.0 | -28.6 | -25.6 |
 
 ### At the operating point, -14 dBm
 
@@ -111,11 +111,11 @@ are 5.808 to 6.336 GHz and 7.920 to 8.448 GHz.
 
 | Corner | Input (dBm) | EVM (dB) | Band 7 / 8 / 9 (dB) | Peak PSD in group (dBm/MHz) | Margin in group, output / input (dB) | Lower neighbour margin, output / input (dB) | Upper neighbour margin, output / input (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | -29.76 | -40.3 | -40.0 / -47.7 / -37.8 | -40.84 | -0.41 / -0.37 | +1.0 / +0.8 | +11.4 / +11.1 |
-| ss_hot | -26.06 | -39.8 | -37.5 / -43.3 / -40.4 | -40.83 | -0.42 / -0.37 | +1.1 / +0.8 | +11.2 / +11.1 |
-| ss_cold | -29.29 | -37.5 | -41.1 / -43.4 / -33.6 | -40.74 | -0.51 / -0.36 | +0.8 / +0.8 | +11.7 / +11.1 |
-| ff_cold | -32.15 | -38.5 | -43.3 / -43.4 / -34.5 | -40.75 | -0.50 / -0.37 | +0.8 / +0.8 | +11.7 / +11.1 |
-| ff_hot | -27.63 | -40.3 | -38.8 / -44.4 / -39.6 | -40.85 | -0.40 / -0.37 | +1.0 / +0.8 | +11.3 / +11.1 |
+| tt | -29.74 | -40.4 | -40.1 / -47.7 / -37.9 | -40.84 | -0.41 / -0.37 | +1.0 / +0.8 | +11.4 / +11.1 |
+| ss_hot | -26.05 | -39.9 | -37.6 / -43.3 / -40.6 | -40.83 | -0.42 / -0.37 | +1.1 / +0.8 | +11.2 / +11.1 |
+| ss_cold | -29.28 | -37.6 | -41.2 / -43.5 / -33.7 | -40.75 | -0.50 / -0.36 | +0.8 / +0.8 | +11.7 / +11.1 |
+| ff_cold | -32.14 | -38.6 | -43.4 / -43.4 / -34.6 | -40.75 | -0.50 / -0.37 | +0.8 / +0.8 | +11.7 / +11.1 |
+| ff_hot | -27.61 | -40.4 | -38.8 / -44.4 / -39.7 | -40.86 | -0.39 / -0.37 | +1.0 / +0.8 | +11.3 / +11.1 |
 
 The plots are doc/plots/evm_corners_bg3.png and doc/plots/spectrum_worst_bg3.png, the latter at the corner with
 the least neighbouring-band margin.
