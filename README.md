@@ -150,25 +150,25 @@ its blocks under the same names and ports. The benches are shared: each configur
 band group and driver files. Its core is drawn too (layout/bg3/core.tcl), and every figure below
 comes from `signoff run signoff/driver_bg3.toml` on its capacitance-only extraction, at the five
 corners (tt at 1.2 V and 27 C; ss_hot, ss_cold, ff_cold and ff_hot as for band group 1, at 1.08
-or 1.32 V with the kit's bcs or wcs passives) and 16 mismatch samples at tt, in the `.ci/run` of
-a clean clone at commit 2370b8f.
+or 1.32 V with the kit's bcs or wcs passives) and 16 mismatch samples at tt, in `signoff run
+signoff/driver_bg3.toml` on a clean clone at commit 2ee6bb6.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| S21 in band | at least 9 dB | 15.5 dB | 11.8 dB (ss_hot) | extracted |
+| S21 in band | at least 9 dB | 15.5 dB | 11.7 dB (ss_hot) | extracted |
 | S11 / S22 in band | -6 / -4 dB | -10.7 / -6.8 dB | -10.2 / -5.8 dB (ss_hot) | extracted |
 | K / abs(delta), 0.1 to 40 GHz | above 1 / below 1 | 3.70 / 0.98 | 3.30 (ff_cold) / 0.98 (ff_hot) | extracted |
-| S21 / S11 / S22 / K with M3's well junctions (project rows) | 9 / -6 / -4 dB / 1 | 15.0 / -10.5 / -7.6 dB / 3.40 | 11.4 / -10.3 / -6.6 dB / 3.08 | extracted, with the kit's isolbox model |
+| S21 / S11 / S22 / K with M3's well junctions (project rows) | 9 / -6 / -4 dB / 1 | 15.0 / -10.5 / -7.6 dB / 3.41 | 11.4 / -10.2 / -6.6 dB / 3.08 | extracted, with the kit's isolbox model |
 | Output P1dB at 7.128 GHz | at least -3 dBm | +3.4 dBm | +1.3 dBm (ss_hot) | extracted |
 | DC power at 1.2 V, 27 C | at most 45 mW | 32.6 mW | | extracted |
 | Gain at the three band centres, -25 dBm | at least 9 dB | 15.6 dB | 11.9 dB (ss_hot) | extracted |
 | S21 / P1dB over mismatch | 9 dB / -3 dBm | 15.3 dB / +3.3 dBm lowest | | extracted, 16 samples |
 | Peak VDS, VGS, VDG or VSB up to -6 dBm in / in a 10 ns power-up (project rows) | at most 1.6 V | 1.28 / 1.14 V | 1.38 / 1.22 V (ff_cold) | extracted |
 | Peak VDB or VGB up to -6 dBm in / in a 10 ns power-up (project rows) | at most 1.6 V | 1.31 / 1.15 V | 1.42 / 1.24 V (ff_cold) | extracted |
-| Package rows, K and S21 (RF pins without bond and pad) | above 1 / 9 dB | 3.59 / 14.9 dB | 3.18 (ff_cold) / 11.1 dB (ss_hot) | extracted |
+| Package rows, K and S21 (RF pins without bond and pad) | above 1 / 9 dB | 3.59 / 14.8 dB | 3.18 (ff_cold) / 11.1 dB (ss_hot) | extracted |
 | Ground tolerance (project row, stretch 100 pH) | at least 50 pH | 175 pH | 120 pH (ff_cold) | extracted |
 | Model S21 at 7.128 GHz against a -25 dBm tone | within 0.7 dB | 0.08 dB | 0.13 dB (ss_cold) | model against extracted |
-| EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -40.3 dB | -37.5 dB (ss_cold) | model |
+| EVM of hopping OFDM at -14.0 dBm (project row) | at most -27 dB | -40.4 dB | -37.6 dB (ss_cold) | model |
 
 The 1.6 V device-voltage limit is the safe operating area that the SG13G2 model library sets for
 sg13_lv_nmos, on every terminal pair. M3 sits in an isolated p-well over nBuLay (the kit's
@@ -177,7 +177,7 @@ pair of every device holds up to the largest allowed input of -6 dBm at every co
 body on vss1, M3's drain-to-body voltage had read 2.52 V at ff_cold. The extraction has no well
 junctions, so the well bench adds the kit's isolbox model for the drawn well to the extraction,
 and its rows hold S21, S11, S22, K and abs(delta) to the specification's limits with it, and K,
-abs(delta) and the kick's ring-down with the integration model as well (K 2.99 at ff_cold).
+abs(delta) and the kick's ring-down with the integration model as well (K 3.00 at ff_cold).
 
 signoff/core_bg3.toml checks the drawn core on its own (KLayout DRC with the kit's decks, LVS
 in netgen, S21 of the driver around the extraction at three corners) and ends SIGNOFF OPEN: its

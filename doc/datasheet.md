@@ -355,8 +355,8 @@ there is M1's drain to body, 1.42 V. The
 n-well ring and nBuLay around it sit on vdd. The extraction has no well junctions, so a separate
 bench adds the kit's isolbox model for the drawn well (550 um2) and holds S21, S11, S22, K and
 abs(delta) with it to the same limits, and K, abs(delta) and the kick's ring-down with the
-integration model too. It costs about 0.4 dB of S21 at the top band edge (15.04
-against 15.53 dB at tt, 11.40 against 11.76 dB at ss_hot).
+integration model too. It costs about 0.4 dB of S21 at the top band edge (15.03
+against 15.52 dB at tt, 11.39 against 11.74 dB at ss_hot).
 
 The ground return of this core is not a figure yet. Magic's resistance extraction of the SG13G2
 layout joins each resistor head straight to the pin node, and a hand count of the drawn metal
@@ -367,7 +367,7 @@ listed in signoff/pending.
 
 | Figure | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| S21, lowest from 6.336 to 7.92 GHz | at least 9 | 11.8 | 15.5 | 17.6 | dB | extracted, signoff run |
+| S21, lowest from 6.336 to 7.92 GHz | at least 9 | 11.7 | 15.5 | 17.6 | dB | extracted, signoff run |
 | S21, lowest in band, over mismatch at tt | at least 9 | 15.3 |  | 15.7 | dB | extracted, signoff run, 16 samples |
 | S21 peak to peak within any one band |  | 0.28 | 0.34 | 0.60 | dB | extracted, signoff run |
 | S11, highest in band | at most -6 | -10.9 | -10.7 | -10.2 | dB | extracted, signoff run |
@@ -380,7 +380,7 @@ listed in signoff/pending.
 | Output P1dB at 7.128 GHz, over mismatch at tt | at least -3 | 3.3 |  | 3.4 | dBm | extracted, signoff run, 16 samples |
 | Largest VDS, VGS, VDG or VSB of M1 to M3 up to the largest input | at most 1.6 | 1.14 | 1.28 | 1.38 | V | extracted, signoff run |
 | Largest VDB or VGB of M1 to M3 up to the largest input | at most 1.6 | 1.16 | 1.31 | 1.42 | V | extracted, signoff run |
-| Largest VDS, VGS, VDG or VSB of M1 to M3 up to the largest input, over mismatch at ff_cold | at most 1.6 | 1.373 |  | 1.394 | V | extracted, signoff run, 16 samples |
+| Largest VDS, VGS, VDG or VSB of M1 to M3 up to the largest input, over mismatch at ff_cold | at most 1.6 | 1.374 |  | 1.394 | V | extracted, signoff run, 16 samples |
 | Largest VDB or VGB of M1 to M3 up to the largest input, over mismatch at ff_cold | at most 1.6 | 1.41 |  | 1.43 | V | extracted, signoff run, 16 samples |
 | DC power at 1.2 V, reference branch included | at most 45 |  | 32.6 |  | mW | extracted, signoff run |
 | Drain current of M1 |  | 9.29 | 11.36 | 12.84 | mA | extracted, signoff run |
@@ -389,29 +389,29 @@ listed in signoff/pending.
 | Largest VDB or VGB of M1 to M3 in a 10 ns power-up, iref flowing from the start of the ramp | at most 1.6 | 1.01 | 1.15 | 1.24 | V | extracted, signoff run |
 | Peak supply current in a 10 ns power-up |  | 21.8 | 33.3 | 48.7 | mA | extracted, signoff run |
 | Output excursion 80 to 100 ns after a 100 ps input kick | at most 1 | 2.2e-06 | 7.9e-06 | 8.0e-06 | mV | extracted, signoff run |
-| S21 with the integration model, lowest in band | at least 9 | 11.1 | 14.9 | 17.2 | dB | extracted, signoff run |
+| S21 with the integration model, lowest in band | at least 9 | 11.1 | 14.8 | 17.2 | dB | extracted, signoff run |
 | S11 with the integration model, highest in band | at most -6 | -11.1 | -10.8 | -10.2 | dB | extracted, signoff run |
 | S22 with the integration model, highest in band | at most -4 | -7.7 | -6.9 | -6.1 | dB | extracted, signoff run |
-| Rollett K with the integration model, lowest from 0.1 to 40 GHz | at least 1 | 3.18 | 3.59 | 4.40 |  | extracted, signoff run |
+| Rollett K with the integration model, lowest from 0.1 to 40 GHz | at least 1 | 3.18 | 3.59 | 4.41 |  | extracted, signoff run |
 | abs(delta) with the integration model, highest from 0.1 to 40 GHz | at most 1 | 0.97 | 0.98 | 0.98 |  | extracted, signoff run |
 | Output excursion after a kick, integration model | at most 1 | 2.0e-06 | 8.0e-06 | 8.1e-06 | mV | extracted, signoff run |
 | Common ground inductance, RF pins without pad or bond, that keeps K above 1 and abs(delta) below 1 | at least 50 | 120 | 175 | 300 | pH | extracted, signoff run |
 | Model S21 at 7.128 GHz, difference from the transistors | at most 0.7 | 0.07 | 0.08 | 0.13 | dB | model, signoff run |
 | Output P1dB at 7.128 GHz, model |  | 1.3 | 3.2 | 3.5 | dBm | model, signoff run |
-| Output P1dB, model less transistors |  | -0.36 | -0.14 | +0.02 | dB | model, signoff run |
+| Output P1dB, model less transistors |  | -0.36 | -0.14 | +0.03 | dB | model, signoff run |
 | Noise figure at 290 K, highest in band (.noise) |  | 3.3 | 4.6 | 6.5 | dB | extracted, signoff run |
-| Output noise density added, highest in band (.noise) |  | -157.0 | -155.5 | -155.2 | dBm/Hz | extracted, signoff run |
-| EVM of a hopping 128-subcarrier OFDM signal | at most -27 | -40.3 | -40.3 | -37.5 | dB | model, signoff run |
-| EVM in the lowest band alone (TFC 5) |  | -44.3 | -40.9 | -38.2 | dB | model, signoff run |
-| EVM in the middle band alone (TFC 6) |  | -47.6 | -47.6 | -43.2 | dB | model, signoff run |
-| EVM in the highest band alone (TFC 7) |  | -42.5 | -38.4 | -33.7 | dB | model, signoff run |
+| Output noise density added, highest in band (.noise) |  | -157.1 | -155.5 | -155.2 | dBm/Hz | extracted, signoff run |
+| EVM of a hopping 128-subcarrier OFDM signal | at most -27 | -40.4 | -40.4 | -37.6 | dB | model, signoff run |
+| EVM in the lowest band alone (TFC 5) |  | -44.4 | -40.9 | -38.3 | dB | model, signoff run |
+| EVM in the middle band alone (TFC 6) |  | -47.6 | -47.6 | -43.3 | dB | model, signoff run |
+| EVM in the highest band alone (TFC 7) |  | -42.7 | -38.5 | -33.8 | dB | model, signoff run |
 
-These figures come from `signoff run signoff/driver_bg3.toml` in the .ci/run of a clean clone at commit 2370b8f (driver_bg3, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit bb58da9.
+These figures come from `signoff run signoff/driver_bg3.toml` on a clean clone at commit 2ee6bb6 (driver_bg3, signoff 1.6c, verdict SIGNOFF OPEN), with netlist/ and layout/ at commit 2ee6bb6.
 
 <!-- end of band-group-3 electrical table -->
 
 Band group 3 is flatter than band group 1 (0.6 dB or less peak to peak within any band at every
-corner), so its model EVM at -14.0 dBm stays at -37.5 dB or better. Its ground tolerance is
+corner), so its model EVM at -14.0 dBm stays at -37.6 dB or better. Its ground tolerance is
 lowest at ff_cold, where the gain is highest, and reads 120 pH there against the 100 pH stretch
 aim. M2's headroom at ss_cold is the tight point of the design. With vdd at 1.08 V and
 M3's gate at vdd, M2 keeps 0.37 V against a VDsat of 0.25 V at idle, since M3 in its own well has

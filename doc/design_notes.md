@@ -468,7 +468,8 @@ Each failure met on the way, with its cause and fix:
 
 `signoff run signoff/core_bg3.toml` then passed its KLayout DRC, LVS (46 devices and 10 ports)
 and the extraction (1,364 fF of wiring), with S21 of 15.53, 11.76 and 17.65 dB at tt, ss_hot
-and ff_cold.
+and ff_cold. With the straps at 0.66 um (row M4.e), the same run on a clean clone at commit
+2ee6bb6 passes DRC and LVS, with 1,356 fF of wiring and S21 of 15.52, 11.74 and 17.64 dB.
 
 The circuit faults of band group 3 now patch the layout as well as the netlist, as band group
 1's do. Rf2 drawn at l = 0.44 um cannot pass the kit's DRC, so its slip became the width and
